@@ -1,0 +1,130 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from addunit import design as design_module
+from addunit import netlist
+
+CASES = Path(__file__).parent / "cases"
+INSTANCE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) L=(\S+) W=(\S+)$")
+
+
+def case(tmp_path, old=None, new=None):
+    text = (CASES / "design_ok.toml").read_text()
+    if old is not None:
+        assert old in text, old
+        text = text.replace(old, new)
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    return path
+
+
+def instances(lines):
+    found = []
+    for line in lines:
+        if line.startswith(("*", ".subckt", ".ends")):
+            continue
+        match = INSTANCE.match(line)
+        assert match, f"not an instance line: {line}"
+        found.append(match.groups())
+    return found
+
+
+@pytest.fixture
+def design(tmp_path):
+    return design_module.load(case(tmp_path))
+
+
+# INSTANCES
+
+@pytest.mark.parametrize("mn, mp", [(16, 1), (4, 4), (1, 16)])
+def test_one_instance_for_each_gate(design, mn, mp):
+    devices = instances(netlist.comparator_lines(design, mn, mp))
+    nfets = [d for d in devices if d[5] == "sky130_fd_pr__nfet_01v8"]
+    pfets = [d for d in devices if d[5] == "sky130_fd_pr__pfet_01v8"]
+    assert len(nfets) == 2 * mn + 2 + 2
+    assert len(pfets) == 2 * mp + 2 + 2
+    assert sum(1 for d in nfets if d[2] == "vin") == 2 * mn
+    assert sum(1 for d in pfets if d[2] == "vin") == 2 * mp
+    assert len({d[0] for d in devices}) == len(devices)
+
+
+def test_unit_sizes_follow_the_design(design):
+    devices = instances(netlist.comparator_lines(design, 4, 4))
+    for name, drain, gate, source, body, model, length, width in devices:
+        if model.endswith("nfet_01v8"):
+            assert (float(width), float(length)) == (3.0, 0.35)
+        else:
+            assert (float(width), float(length)) == (2.0, 0.5)
+
+
+def test_no_multiplier_on_any_line(design):
+    for mn, mp in design.comparators:
+        for line in netlist.comparator_lines(design, mn, mp):
+            assert not re.search(r"\b(m|mult|nf)\s*=", line, re.IGNORECASE), line
+
+
+def test_dummies_have_every_terminal_on_their_rail(design):
+    devices = instances(netlist.comparator_lines(design, 16, 1))
+    dummies = [d for d in devices if d[0][1] == "d"]
+    assert len(dummies) == 4
+    for name, drain, gate, source, body, model, *_ in dummies:
+        rail = "vss" if "nfet" in model else "vdd"
+        assert (drain, gate, source, body) == (rail,) * 4, name
+
+
+def test_bodies_on_rails(design):
+    for name, drain, gate, source, body, model, *_ in instances(netlist.comparator_lines(design, 4, 4)):
+        assert body == ("vss" if "nfet" in model else "vdd"), name
+
+
+def test_ports_and_first_line(design, tmp_path):
+    paths = netlist.write_all(design, tmp_path / "spice")
+    assert [p.stem for p in paths] == ["tiq_comp_n16p1", "tiq_comp_n4p4", "tiq_comp_n1p16"]
+    lines = paths[1].read_text().splitlines()
+    assert lines[0].startswith("* tiq_comp_n4p4: written by addunit/netlist.py")
+    assert lines[1] == ".subckt tiq_comp_n4p4 vin out vdd vss"
+    assert lines[-1] == ".ends"
+
+
+# DESIGN INPUTS
+
+def test_largest_unit_count_is_accepted(tmp_path):
+    path = case(tmp_path, "sizes = [[16, 1], [4, 4], [1, 16]]", "sizes = [[16, 16]]")
+    assert design_module.load(path).comparators == ((16, 16),)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("sizes = [[16, 1], [4, 4], [1, 16]]", "sizes = [[17, 1]]", "outside 1 to 16"),
+    ("sizes = [[16, 1], [4, 4], [1, 16]]", "sizes = [[1, 17]]", "outside 1 to 16"),
+    ("sizes = [[16, 1], [4, 4], [1, 16]]", "sizes = [[0, 4]]", "outside 1 to 16"),
+    ("sizes = [[16, 1], [4, 4], [1, 16]]", "sizes = [[4, 4], [4, 4]]", "listed twice"),
+    ("sizes = [[16, 1], [4, 4], [1, 16]]", "sizes = [[4.0, 4]]", "not a pair"),
+    ("sizes = [[16, 1], [4, 4], [1, 16]]", "sizes = [[4, 4, 4]]", "not a pair"),
+    ("w = 3.0", 'w = "3u"', "not a number"),
+    ("l = 0.35", "l = 0", "must be positive"),
+    ("l = 0.35", "", "'l' is missing"),
+    ("bits = 4", "bits = 4.5", "not a whole number"),
+    ('"ss_1v71_m40"', '"slow"', "not like tt_1v80_27"),
+    ('kit = "sky130A"', 'kit = "nokit"', "kit 'nokit' is not installed"),
+])
+def test_bad_design_fails(tmp_path, old, new, says):
+    with pytest.raises(design_module.DesignError, match=re.escape(says)):
+        design_module.load(case(tmp_path, old, new))
+
+
+def test_garbled_design_fails():
+    with pytest.raises(design_module.DesignError):
+        design_module.load(CASES / "design_garbled.toml")
+
+
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(design_module.DesignError, match="no such design file"):
+        design_module.load(tmp_path / "absent.toml")
+
+
+def test_netlister_exits_nonzero_on_bad_input(tmp_path, capsys):
+    assert netlist.main([str(CASES / "design_garbled.toml"), str(tmp_path)]) == 1
+    assert "error:" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
