@@ -68,3 +68,17 @@ def test_every_vertex_on_grid(layouts):
                     assert point.x % grid == 0 and point.y % grid == 0, name
                     checked += 1
         assert checked > 1000, name
+
+
+def test_drawn_gate_pitch_is_the_hand_figure(layouts):
+    design, found = layouts
+    for name, layout in found.items():
+        gates = (region(layout, lay.POLY) & region(layout, lay.DIFF)).merged()
+        well = region(layout, lay.NWELL)
+        for kind, row in (("nfet", gates - well), ("pfet", gates & well)):
+            unit = design.units[kind]
+            hand = unit.l + 2 * 0.055 + 0.17
+            xs = sorted(p.bbox().center().x * layout.dbu for p in row.each())
+            steps = {round(b - a, 4) for a, b in zip(xs, xs[1:])}
+            assert steps == {round(hand, 4)}, (name, kind, steps)
+            assert lay.gate_pitch(unit.l) == pytest.approx(hand)

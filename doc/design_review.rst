@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan of tiq_flash4 was reviewed once before any design work, in three passes that looked for faults in ordinary operation, in limits and mode changes, and in budgets. A second review of the plan and the specification added two cases, S1 and S2 below. Each finding has a row here with the case that failed, its severity, the fix and what now covers it. A row whose part is not built yet says so and names its row in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_1v71_85 on a ramp of LSB/4 a cycle, 1 um long units let the front end lag vin by 10.6 ns to 32 ns, and the ROM read the OR of every code seen during evaluate, so 12 to 17 samples failed a limit of 0.
+     - High, binding row clocked_ramp
+     - A thermometer latch closes at the rising edge of clk. A clocked code error is a code that no input of the period ending at the sampling edge would give, so the front end must resolve within 10 ns. The unit size is chosen by a study of lag, current, matching and INL.
+     - Not built yet: ``addunit:bench:clocked``, ``addunit:cell:thermo_latch``, ``addunit:study``.
+   * - R2
+     - W = 4 um, L = 0.25 um lags 2.6 ns to 4.4 ns but draws 1.28 mA at tt_1v89_85 for 160 first-stage units before mismatch scaling. W = 1 um, L = 1 um draws 31 uA but fails R1.
+     - High, binding rows clocked_ramp and supply_current
+     - ``make study`` reports lag, current, Monte Carlo yield and worst INL for each candidate unit, and the chosen unit is recorded with that run.
+     - Not built yet: ``addunit:study``, ``addunit:bench:supply``. The unit of ``designs/tiq_flash4.toml`` (W = 3 um, L = 0.35 um) is the starting point, not a result.
+   * - R3
+     - The (16, 1) comparator drawn as dummy, P1, dummy with shared strips put a dummy on P1's drain strip. Tied to vdd it shorted the output, and left on the output it added an off pfet that the schematic lacks.
+     - High, every comparator with a single-unit device
+     - Every device is a whole number of two-gate units (source, gate, drain, gate, source), so each row starts and ends on a source strip at its rail, which the end dummies share.
+     - LVS of tiq_comp_n16p1 and tiq_comp_n1p16 in ``signoff run signoff/tiq_flash4.toml`` (42 devices and 4 ports match in each). ``tests/test_netlist.py`` holds the dummies on their rails and ``tests/test_comparator.py`` compares the drawn gate count with the netlist.
+   * - R4
+     - At ss_1v71_m40 the front end lags 64 ns to 167 ns, 0.2 LSB to 0.52 LSB at 1/32 LSB a cycle, and the lag differs between comparators, so a rising ramp alone misread DNL by up to 0.25 LSB and INL by up to 0.28 LSB.
+     - High, binding rows at two corners
+     - A rising and a falling ramp from T1 − 2 LSB to T15 + 2 LSB, with T(k) the mean of the two transitions, and a cross-check against the DC thresholds at tt_1v80_27 and ss_1v71_m40.
+     - Not built yet: ``addunit:bench:ramp``, ``addunit:bench:thresholds``.
+   * - R5
+     - At ff_1v89_85 precharge began on the capturing edge and d fell 0.21 ns later, so a capture flop clocked one buffer late read 0000, a valid code.
+     - High, silent failure in use
+     - Four flip-flops capture the ROM at the falling edge and precharge follows a delayed copy of that edge. Benches read d mid-period, and the datasheet gives t_cq.
+     - Not built yet: ``addunit:cell:gray_rom``, ``addunit:bench:codes``, ``addunit:view:datasheet``.
+   * - R6
+     - At tt, AR = 0.225 V and LSB = 15.0 mV. The pairs nearest Vref(14) within 16 units miss it by 0.13 LSB, so no table met "within 0.1 LSB", and the square-law seed cannot go below Vtn.
+     - Medium, first step of the flow
+     - Vmin and the LSB are fitted as free parameters, and a table is accepted when the fitted series has DNL and INL below 0.1 LSB at tt. The equation pass only seeds the search.
+     - Not built yet: ``addunit:sizing``.
+   * - R7
+     - The gate pitch is L + 2 × licon.11 + licon.1, and licon.11, poly.8 and difftap.8 to difftap.11 are missing from the reduced deck ``sky130A_mr.drc``.
+     - Medium, DRC rows
+     - Every rule value a primitive uses is named in ``addunit/layers.py`` with the kit's rule name and taken from the full deck ``sky130A.lydrc``, and the one rule that Magic holds tighter (licon.5c) is named from Magic's tech file.
+     - ``tests/test_layers.py`` reads each value back from ``sky130A.lydrc`` and from ``sky130A.tech``, and checks the drawn pitch of 0.63 um at L = 0.35 um against the hand figure. DRC in ``signoff run signoff/tiq_flash4.toml`` (KLayout and Magic's full rules) passes on all three comparator cells.
+   * - R8
+     - With both ramp directions the simulation work was about 105 CPU minutes, over 52 minutes on two cores before build and tests.
+     - Medium, every landing
+     - The simulation work of one signoff run stays under 90 CPU minutes and the ramp under 1.5 CPU minutes a direction. CI prints its wall time and the CPU minutes of the signoff run, and a two-core run is timed whenever a bench changes.
+     - ``.ci/run`` prints both figures. No bench is simulated yet, so the budget itself is not exercised: ``addunit:bench:ramp``.
+
+Notes on R7
+-----------
+
+The full deck's own header sets ``FEOL = false``, so a plain run of ``sky130A.lydrc`` skips the well, diffusion, poly and contact rules. The layer-map test proves names and values, not that a run applies them. Sign-off runs KLayout's reduced deck with its front-end rules switched on, and Magic's full rules, which hold licon.11, poly.8 and the well clearances.
+
+Reading the deck for the test showed two oddities of the kit's deck that do not change a value we use. The helper of m2.5 measures ``width(0.2 + 1.dbu)``, the size of a via2 rather than a via1, and the helper of m1.5 selects contacts by ``poly.enclosing(m1, ...)``, so it seldom fires. Magic's full rules cover both enclosures.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Rule for the part when it is built
+     - State
+   * - S1
+     - The clocked ramp starts at T1 − 2 LSB and rises 1 LSB in four clocks, so it crosses T1 at one fixed clock phase, 80 ns after its start. With sampling edges at 85 ns and 95 ns, a T1 lag just under 15 ns still reads 1 at 95 ns and gives no error. Started 4.9 ns later, the same lag fails. T15 is locked the same way.
+     - The clocked bench repeats the ramp with its start shifted against clk in 1 ns steps over one period, including shifts that put the T1 and T15 crossings just before a sampling edge, and sums the errors of all shifts.
+     - Not built yet, listed as ``addunit:miss:clocked_ramp_phase`` beside ``addunit:bench:clocked``.
+   * - S2
+     - With vin held near T(8), l8 can sit near the latch's balance point when clk rises. A NAND2 with its other input high switches above an inverter of like devices, so both NAND2 outputs can stay high and neither w(7) nor w(8) fires. No bit line discharges and the flip-flops capture 0000, an error of 7 or 8 counts, most likely at ss_1v71_m40, where regeneration is slowest. The ramps cross each threshold once each way and can miss it.
+     - Each latch output drives an inverter whose threshold is skewed clear of the latch's balance point, and both neighbouring word lines are derived from that inverter, so an undecided latch still selects one of them. A bench holds vin at each threshold across the sampling edge.
+     - Not built yet, listed as ``addunit:miss:undecided_latch`` beside ``addunit:cell:thermo_latch`` and ``addunit:cell:onehot_gen``.
+
+Neither case was simulated, because neither the clocked bench nor the latch and '01' generator exist yet. Both were worked through on the plan's definitions and hold for the plan.

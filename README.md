@@ -1,0 +1,41 @@
+# addunit
+
+addunit is a Python library on gdstk that draws matched unit-finger devices for sky130 (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`) and builds from them a 4-bit threshold-inverter-quantization (TIQ) flash ADC, tiq_flash4. The converter has no reference ladder. Each of its 15 comparators is an inverter pair, and the threshold of the first inverter is set by the ratio of its nfet and pfet unit counts.
+
+Every device is a whole number of two-gate units (source, gate, drain, gate, source) of one size per polarity, drawn in rows that start and end on a source strip shared with an end dummy. Each row sits in its own closed guard ring. The netlister writes each cell's SPICE from the same design inputs as the layout generator, with one kit device instance for each gate.
+
+## Set-up
+
+```
+make        # every cell's GDS and SPICE under build/, then signoff
+make test   # pytest
+```
+
+The project needs these tools on PATH: `signoff` (the sign-off command, which runs KLayout, Magic, Netgen and ngspice), `ngspice`, `magic`, `netgen`, `klayout`, and the sky130A PDK under `$PDK_ROOT`. Python 3.11 or later with the packages of `pyproject.toml` (`pip install -e '.[test]'`).
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is signed off. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`, which is the one list of what is not met yet.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `designs/tiq_flash4.toml` | design inputs: kit, supply, resolution, unit nfet and pfet W and L, largest unit count, comparator sizes, corner list |
+| `addunit/layers.py` | sky130 layer map and every rule value the primitives use, by the kit's rule name |
+| `addunit/primitives.py` | unit row with end dummies, straps and bars, guard ring, via |
+| `addunit/comparator.py` | comparator layout generator (`python -m addunit.comparator DESIGN FOLDER`) |
+| `addunit/netlist.py` | schematic netlister (`python -m addunit.netlist DESIGN FOLDER`) |
+| `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
+| `tests/` | pytest modules, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design notes and the review table |
+
+## Make targets
+
+| target | result |
+|---|---|
+| `make` | `make views`, then `make signoff` |
+| `make views` | `build/gds/{cell}.gds` and `build/spice/{cell}.spice` of every cell |
+| `make signoff` | `signoff run signoff/tiq_flash4.toml` |
+| `make extract` | `signoff extract` netlists under `build/extracted/` |
+| `make test` | pytest |
+
+The comparator cells and their figures are described in `doc/comparator.md`, and the design review with its coverage in `doc/design_review.rst`.
