@@ -1,7 +1,6 @@
 """Layout of the TIQ comparator: a first-stage inverter of mn nfet and mp pfet units and a
 single-unit second stage, as a common-centroid nfet row and pfet row, each in its own ring."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -95,18 +94,7 @@ def write_all(design, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m addunit.comparator")
-    parser.add_argument("design", help="designs/NAME.toml")
-    parser.add_argument("folder", help="output folder, one NAME.gds for each comparator")
-    args = parser.parse_args(argv)
-    try:
-        design = design_module.load(args.design)
-    except design_module.DesignError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for path in write_all(design, args.folder):
-        print(path)
-    return 0
+    return design_module.generator_main("python -m addunit.comparator", write_all, "NAME.gds", argv)
 
 
 if __name__ == "__main__":

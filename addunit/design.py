@@ -1,7 +1,9 @@
 """Design inputs: designs/NAME.toml, read and checked once for every generator."""
 
+import argparse
 import os
 import re
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -115,3 +117,19 @@ def load(path):
             raise DesignError(f"{where}: corner name {name!r} is not like tt_1v80_27")
 
     return Design(path, kit, vdd, bits, max_units, units, tuple(comparators), tuple(names))
+
+
+def generator_main(prog, write_all, what, argv=None):
+    """Command line of a generator: read the design, write one file for each cell."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("design", help="designs/NAME.toml")
+    parser.add_argument("folder", help=f"output folder, one {what} for each cell")
+    args = parser.parse_args(argv)
+    try:
+        design = load(args.design)
+    except DesignError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for path in write_all(design, args.folder):
+        print(path)
+    return 0

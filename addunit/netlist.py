@@ -4,7 +4,6 @@ Every gate is one instance of the kit's device, so no m= or nf= is written.  Eac
 end dummy on both sides, with all four terminals on the row's rail.
 """
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -62,18 +61,7 @@ def write_all(design, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m addunit.netlist")
-    parser.add_argument("design", help="designs/NAME.toml")
-    parser.add_argument("folder", help="output folder, one NAME.spice for each cell")
-    args = parser.parse_args(argv)
-    try:
-        design = design_module.load(args.design)
-    except design_module.DesignError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for path in write_all(design, args.folder):
-        print(path)
-    return 0
+    return design_module.generator_main("python -m addunit.netlist", write_all, "NAME.spice", argv)
 
 
 if __name__ == "__main__":

@@ -52,22 +52,14 @@ class Canvas:
         self.cell.add(gdstk.Label(text, self.point(x, y), layer=target[0], texttype=target[1]))
 
 
-def contact_column(length):
-    """Centres of licons (or mcons) along a strip of the given length, at minimum pitch."""
-    size, space = RULES["licon.1"], RULES["licon.2"]
+def contact_column(length, size=None, space=None):
+    """Centres of contacts along a strip of the given length, at minimum pitch (licons by default)."""
+    size = RULES["licon.1"] if size is None else size
+    space = RULES["licon.2"] if space is None else space
     pitch = size + space
     count = math.floor((length + space) / pitch)
     if count < 1:
         raise ValueError(f"no room for a contact in {length} um")
-    span = count * pitch - space
-    start = (length - span) / 2 + size / 2
-    return [snap(start + i * pitch) for i in range(count)]
-
-
-def mcon_column(length):
-    size, space = RULES["ct.1"], RULES["ct.2"]
-    pitch = size + space
-    count = math.floor((length + space) / pitch)
     span = count * pitch - space
     start = (length - span) / 2 + size / 2
     return [snap(start + i * pitch) for i in range(count)]
@@ -271,7 +263,7 @@ def guard_ring(canvas, inner, kind, rail_side=None):
     rail_y = None
     if rail_side:
         rail_y = y0 - t / 2 if rail_side == "bottom" else y1 + t / 2
-        for p in mcon_column(x1 - x0):
+        for p in contact_column(x1 - x0, RULES["ct.1"], RULES["ct.2"]):
             canvas.box(lay.MCON, x0 + p, rail_y, RULES["ct.1"], RULES["ct.1"])
         canvas.rect(lay.MET1, outer[0], rail_y - RAIL_WIDTH / 2, outer[2], rail_y + RAIL_WIDTH / 2)
     return outer, rail_y

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of tiq_flash4 was reviewed once before any design work, in three passes that looked for faults in ordinary operation, in limits and mode changes, and in budgets. A second review of the plan and the specification added two cases, S1 and S2 below. Each finding has a row here with the case that failed, its severity, the fix and what now covers it. A row whose part is not built yet says so and names its row in ``signoff/pending``.
+The findings R1 to R8 come from the document Design review of the architecture (section Findings), whose three passes looked for faults in ordinary operation, in limits and mode changes, and in budgets before any design work. A second review of the plan and the specification added the cases S1 and S2 below. Each finding has a row here with the case that failed, its severity, the fix and what now covers it. A row whose part is not built yet says so and names its row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
