@@ -24,7 +24,7 @@ The gate pitch is L + 2 × licon.11 + licon.1, which is 0.63 um at L = 0.35 um, 
 
 ## Sign-off figures
 
-From `signoff run signoff/tiq_flash4.toml` at commit 275f4f7 (layout and netlists unchanged since commit 0c5bf91). DRC (KLayout and Magic), LVS and extraction pass on all three cells.
+From `signoff run signoff/tiq_flash4.toml`, run by `.ci/run` on a clean clone at commit 5b74d8b. DRC (KLayout and Magic), LVS and extraction pass on all three cells.
 
 | cell | devices matched in LVS | area_um2 | wiring_fF |
 |---|---|---|---|
