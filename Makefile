@@ -1,7 +1,8 @@
 PYTHON ?= python3
 DESIGN := designs/tiq_flash4.toml
 CONFIG := signoff/tiq_flash4.toml
-SOURCES := $(wildcard addunit/*.py) $(DESIGN)
+LAYOUT_SOURCES := addunit/comparator.py addunit/primitives.py addunit/layers.py addunit/design.py $(DESIGN)
+NETLIST_SOURCES := addunit/netlist.py addunit/design.py $(DESIGN)
 
 .PHONY: all views gds spice signoff extract test clean
 
@@ -13,11 +14,11 @@ gds: build/gds/.stamp
 
 spice: build/spice/.stamp
 
-build/gds/.stamp: $(SOURCES)
+build/gds/.stamp: $(LAYOUT_SOURCES)
 	$(PYTHON) -m addunit.comparator $(DESIGN) build/gds
 	touch $@
 
-build/spice/.stamp: $(SOURCES)
+build/spice/.stamp: $(NETLIST_SOURCES)
 	$(PYTHON) -m addunit.netlist $(DESIGN) build/spice
 	touch $@
 

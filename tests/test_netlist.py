@@ -7,6 +7,7 @@ from addunit import design as design_module
 from addunit import netlist
 
 CASES = Path(__file__).parent / "cases"
+SIZES = "sizes = [[16, 1], [4, 4], [1, 16]]"
 INSTANCE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) L=(\S+) W=(\S+)$")
 
 
@@ -91,17 +92,17 @@ def test_ports_and_first_line(design, tmp_path):
 # DESIGN INPUTS
 
 def test_largest_unit_count_is_accepted(tmp_path):
-    path = case(tmp_path, "sizes = [[16, 1], [4, 4], [1, 16]]", "sizes = [[16, 16]]")
+    path = case(tmp_path, SIZES, "sizes = [[16, 16]]")
     assert design_module.load(path).comparators == ((16, 16),)
 
 
 @pytest.mark.parametrize("old, new, says", [
-    ("sizes = [[16, 1], [4, 4], [1, 16]]", "sizes = [[17, 1]]", "outside 1 to 16"),
-    ("sizes = [[16, 1], [4, 4], [1, 16]]", "sizes = [[1, 17]]", "outside 1 to 16"),
-    ("sizes = [[16, 1], [4, 4], [1, 16]]", "sizes = [[0, 4]]", "outside 1 to 16"),
-    ("sizes = [[16, 1], [4, 4], [1, 16]]", "sizes = [[4, 4], [4, 4]]", "listed twice"),
-    ("sizes = [[16, 1], [4, 4], [1, 16]]", "sizes = [[4.0, 4]]", "not a pair"),
-    ("sizes = [[16, 1], [4, 4], [1, 16]]", "sizes = [[4, 4, 4]]", "not a pair"),
+    (SIZES, "sizes = [[17, 1]]", "outside 1 to 16"),
+    (SIZES, "sizes = [[1, 17]]", "outside 1 to 16"),
+    (SIZES, "sizes = [[0, 4]]", "outside 1 to 16"),
+    (SIZES, "sizes = [[4, 4], [4, 4]]", "listed twice"),
+    (SIZES, "sizes = [[4.0, 4]]", "not a pair"),
+    (SIZES, "sizes = [[4, 4, 4]]", "not a pair"),
     ("w = 3.0", 'w = "3u"', "not a number"),
     ("l = 0.35", "l = 0", "must be positive"),
     ("l = 0.35", "", "'l' is missing"),
