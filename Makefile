@@ -1,34 +1,47 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+BASE_PYTHON ?= python3
 DESIGN := designs/tiq_flash4.toml
 CONFIG := signoff/tiq_flash4.toml
 LAYOUT_SOURCES := addunit/comparator.py addunit/primitives.py addunit/layers.py addunit/design.py $(DESIGN)
-NETLIST_SOURCES := addunit/netlist.py addunit/design.py $(DESIGN)
+NETLIST_SOURCES := addunit/netlist.py addunit/design.py addunit/layers.py $(DESIGN)
 
-.PHONY: all views gds spice signoff extract test clean
+.PHONY: all venv views gds spice signoff extract test clean
 
-all: views signoff
+all: venv views signoff
 
+# PYTHON ENVIRONMENT
+# The system site packages stay visible, so the machine's klayout module serves the venv too.
+venv: $(VENV)/.stamp
+
+$(VENV)/.stamp: pyproject.toml
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install -q -e '.[test]'
+	touch $@
+
+# VIEWS
 views: gds spice
 
 gds: build/gds/.stamp
 
 spice: build/spice/.stamp
 
-build/gds/.stamp: $(LAYOUT_SOURCES)
+build/gds/.stamp: $(LAYOUT_SOURCES) | $(VENV)/.stamp
 	$(PYTHON) -m addunit.comparator $(DESIGN) build/gds
 	touch $@
 
-build/spice/.stamp: $(NETLIST_SOURCES)
+build/spice/.stamp: $(NETLIST_SOURCES) | $(VENV)/.stamp
 	$(PYTHON) -m addunit.netlist $(DESIGN) build/spice
 	touch $@
 
+# SIGNOFF
 signoff: views
 	signoff run $(CONFIG)
 
 extract: views
 	signoff extract $(CONFIG)
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q
 
 clean:

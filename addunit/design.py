@@ -8,8 +8,19 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .layers import RULES
+
 DEVICES = ("nfet", "pfet")
-CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_1v[0-9]{2}_(m?[0-9]+)$")
+CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_1v([0-9]{2})_(m?[0-9]+)$")
+BUILT_BITS = (4,)
+
+# Kit bounds on the 1.8 V devices. The gate length and width are the rules poly.1a and
+# difftap.2. The supply bound is the largest VDS and VGS at which the SkyWater SKY130 PDK
+# documentation (Device Details, sections 1.8V NMOS FET and 1.8V PMOS FET) calls the SPICE
+# models valid.
+MIN_LENGTH = RULES["poly.1a"]
+MIN_WIDTH = RULES["difftap.2"]
+MAX_SUPPLY = 1.95
 
 
 class DesignError(ValueError):
@@ -81,8 +92,14 @@ def load(path):
         raise DesignError(f"{where}: kit '{kit}' is not installed under {root}")
 
     vdd = _number(_table(data, "supply", where), "vdd", where)
+    if vdd > MAX_SUPPLY:
+        raise DesignError(f"{where} [supply]: vdd = {vdd} V is above the {MAX_SUPPLY} V "
+                          "that the kit's 1.8 V devices are modelled for")
     converter = _table(data, "converter", where)
     bits = _number(converter, "bits", where, int)
+    if bits not in BUILT_BITS:
+        raise DesignError(f"{where} [converter]: bits = {bits} is not built; only "
+                          f"{', '.join(map(str, BUILT_BITS))} bits can be generated")
     max_units = _number(converter, "max_units", where, int)
 
     unit_table = _table(data, "unit", where)
@@ -91,8 +108,16 @@ def load(path):
         entry = unit_table.get(device)
         if not isinstance(entry, dict):
             raise DesignError(f"{where}: table [unit.{device}] is missing")
-        units[device] = Unit(_number(entry, "w", f"{where} [unit.{device}]"),
-                             _number(entry, "l", f"{where} [unit.{device}]"))
+        table = f"{where} [unit.{device}]"
+        w = _number(entry, "w", table)
+        l = _number(entry, "l", table)
+        if l <= MIN_LENGTH:
+            raise DesignError(f"{table}: l = {l} um is at or below the kit's minimum gate length "
+                              f"of {MIN_LENGTH} um, and the unit must be longer")
+        if w < MIN_WIDTH:
+            raise DesignError(f"{table}: w = {w} um is below the kit's minimum transistor width "
+                              f"of {MIN_WIDTH} um")
+        units[device] = Unit(w, l)
 
     sizes = _table(data, "comparators", where).get("sizes")
     if not isinstance(sizes, list) or not sizes:
@@ -113,8 +138,12 @@ def load(path):
     if not isinstance(names, list) or not names:
         raise DesignError(f"{where}: [corners] names is missing")
     for name in names:
-        if not isinstance(name, str) or not CORNER_NAME.match(name):
+        match = CORNER_NAME.match(name) if isinstance(name, str) else None
+        if not match:
             raise DesignError(f"{where}: corner name {name!r} is not like tt_1v80_27")
+        if 1 + int(match.group(2)) / 100 > MAX_SUPPLY:
+            raise DesignError(f"{where} [corners]: {name} runs above the {MAX_SUPPLY} V "
+                              "that the kit's 1.8 V devices are modelled for")
 
     return Design(path, kit, vdd, bits, max_units, units, tuple(comparators), tuple(names))
 

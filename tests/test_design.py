@@ -1,0 +1,64 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from addunit import comparator, netlist
+from addunit import design as design_module
+
+CASES = Path(__file__).parent / "cases"
+GENERATORS = [comparator.main, netlist.main]
+
+
+def edited(tmp_path, old, new):
+    text = (CASES / "design_ok.toml").read_text()
+    assert old in text, old
+    path = tmp_path / "design.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# REFUSED INPUTS, WITH NOTHING WRITTEN
+
+@pytest.mark.parametrize("case, says", [
+    ("design_l_below_min.toml", "[unit.pfet]: l = 0.1 um is at or below the kit's minimum gate length of 0.15 um"),
+    ("design_l_at_min.toml", "[unit.nfet]: l = 0.15 um is at or below the kit's minimum gate length of 0.15 um"),
+    ("design_w_below_min.toml", "[unit.nfet]: w = 0.415 um is below the kit's minimum transistor width of 0.42 um"),
+    ("design_vdd_3v3.toml", "[supply]: vdd = 3.3 V is above the 1.95 V"),
+    ("design_bits_5.toml", "[converter]: bits = 5 is not built"),
+])
+@pytest.mark.parametrize("generator", GENERATORS, ids=["comparator", "netlist"])
+def test_refused_design_writes_nothing(tmp_path, capsys, case, says, generator):
+    folder = tmp_path / "out"
+    assert generator([str(CASES / case), str(folder)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("error: ") and says in error, error
+    assert not folder.exists()
+
+
+# JUST INSIDE AND JUST PAST EACH BOUND
+
+@pytest.mark.parametrize("old, new", [
+    ("l = 0.35", "l = 0.155"),
+    ("w = 3.0", "w = 0.42"),
+    ("vdd = 1.8", "vdd = 1.95"),
+    ('"ss_1v71_m40"', '"ff_1v95_85"'),
+])
+def test_bound_is_accepted(tmp_path, old, new):
+    design_module.load(edited(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("l = 0.35", "l = 0.15", "l = 0.15 um is at or below"),
+    ("w = 3.0", "w = 0.415", "w = 0.415 um is below"),
+    ("vdd = 1.8", "vdd = 1.955", "vdd = 1.955 V is above"),
+    ('"ss_1v71_m40"', '"ff_1v96_85"', "ff_1v96_85 runs above"),
+    ("bits = 4", "bits = 3", "bits = 3 is not built"),
+])
+def test_past_bound_is_refused(tmp_path, old, new, says):
+    with pytest.raises(design_module.DesignError, match=re.escape(says)):
+        design_module.load(edited(tmp_path, old, new))
+
+
+def test_kit_bounds_are_the_rule_values():
+    assert (design_module.MIN_LENGTH, design_module.MIN_WIDTH) == (0.15, 0.42)

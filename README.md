@@ -7,11 +7,13 @@ Every device is a whole number of two-gate units (source, gate, drain, gate, sou
 ## Set-up
 
 ```
-make        # every cell's GDS and SPICE under build/, then signoff
-make test   # pytest
+make        # Python environment, every cell's GDS and SPICE under build/, then signoff
+make test   # Python environment, then pytest
 ```
 
-The project needs these tools on PATH: `signoff` (the sign-off command, which runs KLayout, Magic, Netgen and ngspice), `ngspice`, `magic`, `netgen`, `klayout`, and the sky130A PDK under `$PDK_ROOT`. Python 3.11 or later with the packages of `pyproject.toml` (`pip install -e '.[test]'`).
+Both commands start by making a virtual environment in `build/venv`, with the system site packages visible so that the machine's `klayout` module serves it, and installing this package into it in editable mode with its test extra. Of numpy, scipy, gdstk and pytest, pip fetches from PyPI whatever the system site packages lack. This happens once and again only when `pyproject.toml` changes. Every Python step of the Makefile runs with `build/venv/bin/python`, and nothing is installed outside `build/`. `make clean` removes it all.
+
+The project needs these tools on PATH: `signoff` (the sign-off command, which runs KLayout, Magic, Netgen and ngspice), `ngspice`, `magic`, `netgen`, `klayout`, `make` and `python3` (3.11 or later, with `venv`), and the sky130A PDK under `$PDK_ROOT`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is signed off. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending`, which is the one list of what is not met yet.
 
@@ -20,10 +22,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 | path | contents |
 |---|---|
 | `designs/tiq_flash4.toml` | design inputs: kit, supply, resolution, unit nfet and pfet W and L, largest unit count, comparator sizes, corner list |
+| `addunit/design.py` | loads the design inputs and refuses, before any file is written, a unit at or below the kit's minimum length or below its minimum width, a supply above 1.95 V and a resolution other than 4 bits |
 | `addunit/layers.py` | sky130 layer map and every rule value the primitives use, by the kit's rule name |
 | `addunit/primitives.py` | unit row with end dummies, straps and bars, guard ring, via |
 | `addunit/comparator.py` | comparator layout generator (`python -m addunit.comparator DESIGN FOLDER`) |
 | `addunit/netlist.py` | schematic netlister (`python -m addunit.netlist DESIGN FOLDER`) |
+| `benches/` | ngspice decks that signoff runs on the extracted cells |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `tests/` | pytest modules, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design notes and the review table |
@@ -32,10 +36,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 
 | target | result |
 |---|---|
-| `make` | `make views`, then `make signoff` |
+| `make` | `make venv`, `make views`, then `make signoff` |
+| `make venv` | `build/venv` with the package and its test extra installed |
 | `make views` | `build/gds/{cell}.gds` and `build/spice/{cell}.spice` of every cell |
 | `make signoff` | `signoff run signoff/tiq_flash4.toml` |
 | `make extract` | `signoff extract` netlists under `build/extracted/` |
-| `make test` | pytest |
+| `make test` | `make venv`, then pytest |
 
 The comparator cells and their figures are described in `doc/comparator.md`, and the design review with its coverage in `doc/design_review.rst`.
