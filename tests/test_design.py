@@ -42,6 +42,7 @@ def test_refused_design_writes_nothing(tmp_path, capsys, case, says, generator):
     ("l = 0.35", "l = 0.155"),
     ("w = 3.0", "w = 0.42"),
     ("vdd = 1.8", "vdd = 1.95"),
+    ("vdd = 1.8", "vdd = 0.005"),
     ('"ss_1v71_m40"', '"ff_1v95_85"'),
 ])
 def test_bound_is_accepted(tmp_path, old, new):
@@ -52,6 +53,7 @@ def test_bound_is_accepted(tmp_path, old, new):
     ("l = 0.35", "l = 0.15", "l = 0.15 um is at or below"),
     ("w = 3.0", "w = 0.415", "w = 0.415 um is below"),
     ("vdd = 1.8", "vdd = 1.955", "vdd = 1.955 V is above"),
+    ("vdd = 1.8", "vdd = 0.0", "'vdd' must be positive: 0.0"),
     ('"ss_1v71_m40"', '"ff_1v96_85"', "ff_1v96_85 runs above"),
     ("bits = 4", "bits = 3", "bits = 3 is not built"),
 ])

@@ -22,7 +22,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 | path | contents |
 |---|---|
 | `designs/tiq_flash4.toml` | design inputs: kit, supply, resolution, unit nfet and pfet W and L, largest unit count, comparator sizes, corner list |
-| `addunit/design.py` | loads the design inputs and refuses, before any file is written, a unit at or below the kit's minimum length or below its minimum width, a supply above 1.95 V and a resolution other than 4 bits |
+| `addunit/design.py` | loads the design inputs and refuses, before any file is written, a unit at or below the kit's minimum length or below its minimum width, a supply outside 0 to 1.95 V and a resolution other than 4 bits |
 | `addunit/layers.py` | sky130 layer map and every rule value the primitives use, by the kit's rule name |
 | `addunit/primitives.py` | unit row with end dummies, straps and bars, guard ring, via |
 | `addunit/comparator.py` | comparator layout generator (`python -m addunit.comparator DESIGN FOLDER`) |
