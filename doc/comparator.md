@@ -1,6 +1,6 @@
 # TIQ comparator cell
 
-The comparator is two inverters in series. The first has mn nfet units and mp pfet units, and the ratio sets its switching threshold T(k). The second is a single-unit inverter, which only restores the level because the first stage's gain of 100 or more makes its offset negligible. The output `out` is high when `vin` is above T(k).
+The comparator is two inverters in series. The first has mn nfet units and mp pfet units, and the ratio sets its switching threshold T(k). The second is a single-unit inverter, which restores the level. The first stage's small-signal gain, 61 to 98 over the locked corners (DC figures below), divides the second stage's own offset from the first stage's switching point, so the second stage moves T(k) by 0.2 to 4.8 mV rather than by nothing. The output `out` is high when `vin` is above T(k).
 
 | port | direction | description |
 |---|---|---|
@@ -35,3 +35,25 @@ From `signoff run signoff/tiq_flash4.toml`, run by `.ci/run` on a clean clone at
 The device count includes the four end dummies of each cell, which LVS drops in both views. The area is the bounding box of the cell. The wiring capacitance is Magic's extraction with parasitics = "c", so no wire resistance is extracted.
 
 The planted fault `tests/faults/diffusion_spacing.patch` pulls one ring side of tiq_comp_n16p1 to 0.2 um from its row, and both KLayout (difftap.3) and Magic refuse it in the same run.
+
+## DC figures
+
+From `signoff sim signoff/tiq_flash4.toml comparator_dc -j 8` at commit 6f4ae86, on the extracted cells at every locked corner (52 s wall, 4.2 CPU min on 8 cores). The deck `benches/comparator_dc.sp` sweeps vin from 0.3 V to 1.4 V in 0.1 mV steps with all three cells on it. The threshold is the vin at which `out` crosses VDD/2, and the gain is the largest of −d v(mid)/d vin over the sweep, the first stage's small-signal gain at its switching point.
+
+| corner | threshold n16p1 (V) | threshold n4p4 (V) | threshold n1p16 (V) | gain n16p1 | gain n4p4 | gain n1p16 |
+|---|---|---|---|---|---|---|
+| tt_1v80_27 | 0.6117 | 0.7120 | 0.8222 | 83.9 | 84.7 | 79.3 |
+| tt_1v71_m40 | 0.5926 | 0.6533 | 0.7154 | 93.2 | 92.2 | 86.7 |
+| tt_1v89_85 | 0.6175 | 0.7616 | 0.9401 | 76.1 | 69.2 | 64.9 |
+| ss_1v71_m40 | 0.5968 | 0.6551 | 0.7154 | 97.7 | 94.9 | 89.5 |
+| ss_1v71_85 | 0.5877 | 0.6995 | 0.8210 | 81.4 | 82.7 | 76.5 |
+| ff_1v71_85 | 0.5706 | 0.6923 | 0.8305 | 73.7 | 72.9 | 67.2 |
+| ff_1v89_85 | 0.6070 | 0.7572 | 0.9474 | 72.4 | 64.4 | 60.6 |
+| sf_1v71_m40 | 0.5496 | 0.6087 | 0.6697 | 93.5 | 91.3 | 86.0 |
+| fs_1v89_85 | 0.6563 | 0.8042 | 0.9902 | 75.4 | 67.5 | 63.5 |
+
+The least gain is 60.6, for tiq_comp_n1p16 at ff_1v89_85, and the greatest 97.7, for tiq_comp_n16p1 at ss_1v71_m40. The gain falls where the supply is high and the temperature hot, as the units' output conductance grows there. The span from the (16, 1) threshold to the (1, 16) threshold is 0.12 V at tt_1v71_m40 and 0.33 V at fs_1v89_85, so the full-scale range of the bank follows the supply and temperature by close to a factor of three; the sizing and the corner study have to live with this.
+
+The gain was simulated a second time in the same run: an AC analysis at the vin of each peak gives the same figure within 0.001 at every corner and cell. The threshold of `out` lies 0.2 to 4.8 mV above the vin of the first stage's peak gain at every point of the table, which is the second stage's offset divided by the first stage's gain.
+
+The bench gates nothing: no row of the specification uses it yet, and signoff run notes it as not run.
