@@ -8,6 +8,7 @@ from addunit import design as design_module
 
 CASES = Path(__file__).parent / "cases"
 GENERATORS = [comparator.main, netlist.main]
+SIZES = "sizes = [[16, 1], [4, 4], [1, 16]]"
 
 
 def edited(tmp_path, old, new):
@@ -26,6 +27,7 @@ def edited(tmp_path, old, new):
     ("design_w_below_min.toml", "[unit.nfet]: w = 0.415 um is below the kit's minimum transistor width of 0.42 um"),
     ("design_vdd_3v3.toml", "[supply]: vdd = 3.3 V is above the 1.95 V"),
     ("design_bits_5.toml", "[converter]: bits = 5 is not built"),
+    ("design_garbled.toml", "Expected ']' at the end of a table declaration"),
 ])
 @pytest.mark.parametrize("generator", GENERATORS, ids=["comparator", "netlist"])
 def test_refused_design_writes_nothing(tmp_path, capsys, case, says, generator):
@@ -64,3 +66,34 @@ def test_past_bound_is_refused(tmp_path, old, new, says):
 
 def test_kit_bounds_are_the_rule_values():
     assert (design_module.MIN_LENGTH, design_module.MIN_WIDTH) == (0.15, 0.42)
+
+
+# MALFORMED INPUTS
+
+def test_largest_unit_count_is_accepted(tmp_path):
+    path = edited(tmp_path, SIZES, "sizes = [[16, 16]]")
+    assert design_module.load(path).comparators == ((16, 16),)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    (SIZES, "sizes = [[17, 1]]", "outside 1 to 16"),
+    (SIZES, "sizes = [[1, 17]]", "outside 1 to 16"),
+    (SIZES, "sizes = [[0, 4]]", "outside 1 to 16"),
+    (SIZES, "sizes = [[4, 4], [4, 4]]", "listed twice"),
+    (SIZES, "sizes = [[4.0, 4]]", "not a pair"),
+    (SIZES, "sizes = [[4, 4, 4]]", "not a pair"),
+    ("w = 3.0", 'w = "3u"', "not a number"),
+    ("l = 0.35", "l = 0", "must be positive"),
+    ("l = 0.35", "", "'l' is missing"),
+    ("bits = 4", "bits = 4.5", "not a whole number"),
+    ('"ss_1v71_m40"', '"slow"', "not like tt_1v80_27"),
+    ('kit = "sky130A"', 'kit = "nokit"', "kit 'nokit' is not installed"),
+])
+def test_bad_design_fails(tmp_path, old, new, says):
+    with pytest.raises(design_module.DesignError, match=re.escape(says)):
+        design_module.load(edited(tmp_path, old, new))
+
+
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(design_module.DesignError, match="no such design file"):
+        design_module.load(tmp_path / "absent.toml")

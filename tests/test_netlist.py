@@ -7,18 +7,7 @@ from addunit import design as design_module
 from addunit import netlist
 
 CASES = Path(__file__).parent / "cases"
-SIZES = "sizes = [[16, 1], [4, 4], [1, 16]]"
 INSTANCE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) L=(\S+) W=(\S+)$")
-
-
-def case(tmp_path, old=None, new=None):
-    text = (CASES / "design_ok.toml").read_text()
-    if old is not None:
-        assert old in text, old
-        text = text.replace(old, new)
-    path = tmp_path / "design.toml"
-    path.write_text(text)
-    return path
 
 
 def instances(lines):
@@ -33,8 +22,8 @@ def instances(lines):
 
 
 @pytest.fixture
-def design(tmp_path):
-    return design_module.load(case(tmp_path))
+def design():
+    return design_module.load(CASES / "design_ok.toml")
 
 
 # INSTANCES
@@ -87,45 +76,3 @@ def test_ports_and_first_line(design, tmp_path):
     assert lines[0].startswith("* tiq_comp_n4p4: written by addunit/netlist.py")
     assert lines[1] == ".subckt tiq_comp_n4p4 vin out vdd vss"
     assert lines[-1] == ".ends"
-
-
-# DESIGN INPUTS
-
-def test_largest_unit_count_is_accepted(tmp_path):
-    path = case(tmp_path, SIZES, "sizes = [[16, 16]]")
-    assert design_module.load(path).comparators == ((16, 16),)
-
-
-@pytest.mark.parametrize("old, new, says", [
-    (SIZES, "sizes = [[17, 1]]", "outside 1 to 16"),
-    (SIZES, "sizes = [[1, 17]]", "outside 1 to 16"),
-    (SIZES, "sizes = [[0, 4]]", "outside 1 to 16"),
-    (SIZES, "sizes = [[4, 4], [4, 4]]", "listed twice"),
-    (SIZES, "sizes = [[4.0, 4]]", "not a pair"),
-    (SIZES, "sizes = [[4, 4, 4]]", "not a pair"),
-    ("w = 3.0", 'w = "3u"', "not a number"),
-    ("l = 0.35", "l = 0", "must be positive"),
-    ("l = 0.35", "", "'l' is missing"),
-    ("bits = 4", "bits = 4.5", "not a whole number"),
-    ('"ss_1v71_m40"', '"slow"', "not like tt_1v80_27"),
-    ('kit = "sky130A"', 'kit = "nokit"', "kit 'nokit' is not installed"),
-])
-def test_bad_design_fails(tmp_path, old, new, says):
-    with pytest.raises(design_module.DesignError, match=re.escape(says)):
-        design_module.load(case(tmp_path, old, new))
-
-
-def test_garbled_design_fails():
-    with pytest.raises(design_module.DesignError):
-        design_module.load(CASES / "design_garbled.toml")
-
-
-def test_missing_design_fails(tmp_path):
-    with pytest.raises(design_module.DesignError, match="no such design file"):
-        design_module.load(tmp_path / "absent.toml")
-
-
-def test_netlister_exits_nonzero_on_bad_input(tmp_path, capsys):
-    assert netlist.main([str(CASES / "design_garbled.toml"), str(tmp_path)]) == 1
-    assert "error:" in capsys.readouterr().err
-    assert not list(tmp_path.iterdir())

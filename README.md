@@ -11,7 +11,7 @@ make        # Python environment, every cell's GDS and SPICE under build/, then 
 make test   # Python environment, then pytest
 ```
 
-Both commands start by making a virtual environment in `build/venv`, with the system site packages visible so that the machine's `klayout` module serves it, and installing this package into it in editable mode with its test extra. Of numpy, scipy, gdstk and pytest, pip fetches from PyPI whatever the system site packages lack. This happens once and again only when `pyproject.toml` changes. Every Python step of the Makefile runs with `build/venv/bin/python`, and nothing is installed outside `build/`. `make clean` removes it all.
+Both commands start by making a virtual environment in `build/venv`, with the system site packages visible so that the machine's `klayout` module serves it, and installing this package into it in editable mode with its test extra. Of gdstk (with the numpy it needs), klayout and pytest, pip fetches from PyPI whatever the system site packages lack. This happens once and again only when `pyproject.toml` changes. Every Python step of the Makefile runs with `build/venv/bin/python`, and nothing is installed outside `build/`. `make clean` removes it all.
 
 The project needs these tools on PATH: `signoff` (the sign-off command, which runs KLayout, Magic, Netgen and ngspice), `ngspice`, `magic`, `netgen`, `klayout`, `make` and `python3` (3.11 or later, with `venv`), and the sky130A PDK under `$PDK_ROOT`.
 
