@@ -3,12 +3,15 @@ PYTHON := $(VENV)/bin/python
 BASE_PYTHON ?= python3
 DESIGN := designs/tiq_flash4.toml
 CONFIG := signoff/tiq_flash4.toml
-LAYOUT_SOURCES := addunit/comparator.py addunit/primitives.py addunit/layers.py addunit/design.py $(DESIGN)
-NETLIST_SOURCES := addunit/netlist.py addunit/design.py addunit/layers.py $(DESIGN)
+SIZING := designs/tiq_flash4.sizing.csv
+SIZING_SOURCES := addunit/sizing.py addunit/spice.py addunit/netlist.py addunit/design.py addunit/layers.py $(DESIGN)
+LAYOUT_SOURCES := addunit/comparator.py addunit/primitives.py addunit/layers.py addunit/design.py $(DESIGN) $(SIZING)
+NETLIST_SOURCES := addunit/netlist.py addunit/design.py addunit/layers.py $(DESIGN) $(SIZING)
+JOBS ?= $(shell nproc)
 
-.PHONY: all venv views gds spice signoff extract test clean
+.PHONY: all venv sizing study views gds spice signoff extract test clean
 
-all: venv views signoff
+all: venv sizing views signoff
 
 # PYTHON ENVIRONMENT
 # The system site packages stay visible, so the machine's klayout module serves the venv too.
@@ -18,6 +21,16 @@ $(VENV)/.stamp: pyproject.toml
 	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
 	PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install -q -e '.[test]'
 	touch $@
+
+# SIZING
+# The table is committed; it is written again whenever the sizing code or the design changes.
+sizing: $(SIZING)
+
+$(SIZING): $(SIZING_SOURCES) | $(VENV)/.stamp
+	$(PYTHON) -m addunit.sizing $(DESIGN) build/sizing/tiq_flash4 -j $(JOBS)
+
+study: | $(VENV)/.stamp
+	$(PYTHON) -m addunit.study $(DESIGN) build/study -j $(JOBS)
 
 # VIEWS
 views: gds spice

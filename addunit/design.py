@@ -1,11 +1,12 @@
 """Design inputs: designs/NAME.toml, read and checked once for every generator."""
 
 import argparse
+import csv
 import os
 import re
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .layers import RULES
@@ -21,6 +22,11 @@ BUILT_BITS = (4,)
 MIN_LENGTH = RULES["poly.1a"]
 MIN_WIDTH = RULES["difftap.2"]
 MAX_SUPPLY = 1.95
+
+# The minimum second stage is one two-gate unit at the kit's smallest width and length, so
+# its row ends on source strips like every other row.
+SECOND_STAGES = ("unit", "minimum")
+SIZING_COLUMNS = ["k", "mn", "mp", "threshold_v", "sigma_mv"]
 
 
 class DesignError(ValueError):
@@ -41,15 +47,78 @@ class Design:
     bits: int
     max_units: int
     units: dict
+    second_stage_size: str
+    second_stage: dict
     comparators: tuple
     corners: tuple
+    study: dict
 
     def comparator_cells(self):
         return [comparator_name(mn, mp) for mn, mp in self.comparators]
 
+    @property
+    def sizing_path(self):
+        return sizing_path(self.path)
+
+    def with_units(self, nfet, pfet, second_stage_size):
+        """The same design drawn with other units, for the unit study."""
+        units = {"nfet": nfet, "pfet": pfet}
+        stage = second_stage_units(units, second_stage_size)
+        return replace(self, units=units, second_stage_size=second_stage_size, second_stage=stage)
+
+    def with_comparators(self, comparators):
+        return replace(self, comparators=tuple(comparators))
+
 
 def comparator_name(mn, mp):
     return f"tiq_comp_n{mn}p{mp}"
+
+
+def sizing_path(design_path):
+    path = Path(design_path)
+    return path.with_name(path.stem + ".sizing.csv")
+
+
+def second_stage_units(units, size):
+    if size == "unit":
+        return dict(units)
+    if size == "minimum":
+        return {device: Unit(MIN_WIDTH, MIN_LENGTH) for device in DEVICES}
+    raise DesignError(f"second stage size {size!r} is not one of {', '.join(SECOND_STAGES)}")
+
+
+def read_sizing(path, bits, max_units):
+    """Rows of a sizing table, k = 1 to 2^bits - 1 in order; comment lines start with '#'."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no sizing table; run make sizing") from None
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.reader(lines)
+    header = next(reader, None)
+    if header != SIZING_COLUMNS:
+        raise DesignError(f"{path}: header is {header!r}, not {','.join(SIZING_COLUMNS)}")
+    rows = []
+    for number, fields in enumerate(reader, start=1):
+        if len(fields) != len(SIZING_COLUMNS):
+            raise DesignError(f"{path}: row {number} has {len(fields)} fields: {fields!r}")
+        try:
+            k, mn, mp = (int(value) for value in fields[:3])
+            threshold, sigma = (float(value) for value in fields[3:])
+        except ValueError:
+            raise DesignError(f"{path}: row {number} is not numbers: {fields!r}") from None
+        if k != number:
+            raise DesignError(f"{path}: row {number} has k = {k}")
+        if not (1 <= mn <= max_units and 1 <= mp <= max_units):
+            raise DesignError(f"{path}: k = {k} has ({mn}, {mp}), outside 1 to {max_units} units")
+        rows.append((k, mn, mp, threshold, sigma))
+    if len(rows) != 2 ** bits - 1:
+        raise DesignError(f"{path}: {len(rows)} comparators, not {2 ** bits - 1}")
+    pairs = [(mn, mp) for _, mn, mp, _, _ in rows]
+    if len(set(pairs)) != len(pairs):
+        raise DesignError(f"{path}: a comparator size is listed twice")
+    return rows
 
 
 def _number(table, key, where, kind=float):
@@ -119,20 +188,18 @@ def load(path):
                               f"of {MIN_WIDTH} um")
         units[device] = Unit(w, l)
 
-    sizes = _table(data, "comparators", where).get("sizes")
-    if not isinstance(sizes, list) or not sizes:
-        raise DesignError(f"{where}: [comparators] sizes is missing")
-    comparators = []
-    for pair in sizes:
-        if (not isinstance(pair, list) or len(pair) != 2
-                or not all(isinstance(v, int) and not isinstance(v, bool) for v in pair)):
-            raise DesignError(f"{where}: comparator size {pair!r} is not a pair of unit counts")
-        mn, mp = pair
-        if not (1 <= mn <= max_units and 1 <= mp <= max_units):
-            raise DesignError(f"{where}: comparator size {pair!r} is outside 1 to {max_units} units")
-        comparators.append((mn, mp))
-    if len(set(comparators)) != len(comparators):
-        raise DesignError(f"{where}: a comparator size is listed twice")
+    stage_table = data.get("second_stage", {})
+    stage_size = stage_table.get("size", "unit") if isinstance(stage_table, dict) else None
+    if stage_size not in SECOND_STAGES:
+        raise DesignError(f"{where} [second_stage]: size {stage_size!r} is not one of "
+                          f"{', '.join(SECOND_STAGES)}")
+    second_stage = second_stage_units(units, stage_size)
+
+    comparators = ()
+    table = sizing_path(path)
+    if table.exists():
+        rows = read_sizing(table, bits, max_units)
+        comparators = tuple((mn, mp) for _, mn, mp, _, _ in rows)
 
     names = _table(data, "corners", where).get("names")
     if not isinstance(names, list) or not names:
@@ -145,7 +212,11 @@ def load(path):
             raise DesignError(f"{where} [corners]: {name} runs above the {MAX_SUPPLY} V "
                               "that the kit's 1.8 V devices are modelled for")
 
-    return Design(path, kit, vdd, bits, max_units, units, tuple(comparators), tuple(names))
+    study = data.get("study", {})
+    if not isinstance(study, dict):
+        raise DesignError(f"{where}: [study] is not a table")
+    return Design(path, kit, vdd, bits, max_units, units, stage_size, second_stage, comparators,
+                  tuple(names), study)
 
 
 def generator_main(prog, write_all, what, argv=None):
@@ -158,6 +229,9 @@ def generator_main(prog, write_all, what, argv=None):
         design = load(args.design)
     except DesignError as error:
         print(f"error: {error}", file=sys.stderr)
+        return 1
+    if not design.comparators:
+        print(f"error: {design.sizing_path}: no sizing table; run make sizing", file=sys.stderr)
         return 1
     for path in write_all(design, args.folder):
         print(path)

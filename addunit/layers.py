@@ -46,6 +46,7 @@ RULES = {
     "npc.1": 0.27,           # npc width
     "npc.2": 0.27,           # npc spacing
     "npc.4": 0.09,           # npc to gate
+    "n/psdm.1": 0.38,        # nsdm or psdm spacing
     "n/psdm.5a": 0.125,      # implant enclosure of diff
     "n/psdm.5b": 0.125,      # implant enclosure of tap
     "nsdm.1": 0.38,          # nsdm width

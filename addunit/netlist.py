@@ -1,7 +1,8 @@
 """Schematic netlists of the cells, written from the design inputs and apart from the layout code.
 
 Every gate is one instance of the kit's device, so no m= or nf= is written.  Each row has an
-end dummy on both sides, with all four terminals on the row's rail.
+end dummy on both sides, of the row's own size, with all four terminals on the row's rail.
+A minimum second stage sits in rows of its own, so it brings two more dummies per device kind.
 """
 
 import sys
@@ -29,21 +30,27 @@ def comparator_lines(design, mn, mp):
     lines = [f"* {name}: written by addunit/netlist.py from {design.path.as_posix()}",
              f".subckt {name} vin out vdd vss"]
     stages = (
-        ("first stage", "a", {"nfet": mn, "pfet": mp}, "vin", "mid"),
-        ("second stage", "b", {"nfet": 1, "pfet": 1}, "mid", "out"),
+        ("first stage", "a", {"nfet": mn, "pfet": mp}, "vin", "mid", design.units),
+        ("second stage", "b", {"nfet": 1, "pfet": 1}, "mid", "out", design.second_stage),
     )
-    for title, tag, counts, gate, drain in stages:
+    for title, tag, counts, gate, drain, sizes in stages:
         lines.append(f"* {title}")
         for kind in ("nfet", "pfet"):
             letter = kind[0]
             for index in range(counts[kind] * GATES_PER_UNIT):
                 lines.append(device_line(f"{letter}{tag}{index + 1}", kind, drain, gate, RAIL[kind],
-                                         design.units[kind]))
+                                         sizes[kind]))
+
+    # a unit second stage shares the first-stage rows and their dummies
+    rows = [design.units]
+    if design.second_stage_size != "unit":
+        rows.append(design.second_stage)
     lines.append("* end dummies")
     for kind in ("nfet", "pfet"):
         rail = RAIL[kind]
-        for index in range(DUMMIES_PER_ROW):
-            lines.append(device_line(f"{kind[0]}d{index + 1}", kind, rail, rail, rail, design.units[kind]))
+        sizes = [row[kind] for row in rows for _ in range(DUMMIES_PER_ROW)]
+        for index, size in enumerate(sizes):
+            lines.append(device_line(f"{kind[0]}d{index + 1}", kind, rail, rail, rail, size))
     lines.append(".ends")
     return lines
 

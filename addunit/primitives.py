@@ -79,17 +79,20 @@ class RowPlan:
 
     kind is "nfet" or "pfet". units lists a device key for each unit, left to right.
     near_bar and far_bar are the nets of the met1 bars over the diffusion (near_bar on the gate
-    side), and gate_bar the net of the bar beyond the gate contacts.
+    side), and gate_bar the net of the bar beyond the gate contacts. A row whose drains are all
+    on one net has no far_bar, and its near_bar runs along the middle of the diffusion.
+    ring_top raises the ring's inner top edge to line up with a taller neighbour.
     """
     kind: str
     units: list
     devices: dict
     rail: str
     near_bar: str
-    far_bar: str
     gate_bar: str
     w: float
     l: float
+    far_bar: str = None
+    ring_top: float = None
 
 
 @dataclass
@@ -103,6 +106,9 @@ class RowGeometry:
     bar_y: dict = field(default_factory=dict)
     bar_x: tuple = (0.0, 0.0)
     centroid: dict = field(default_factory=dict)
+    contact_x: list = field(default_factory=list)
+    pad_width: float = 0.0
+    crowded: bool = False
 
 
 def row_geometry(plan):
@@ -121,16 +127,36 @@ def row_geometry(plan):
     pad_top = contact_top + RULES["li.5"] + 0.05
     gate_bar_bottom = contact_top + RULES["m1.5"] + GATE_BAR_GAP
     gate_bar_top = gate_bar_bottom + BAR_HEIGHT
-    ring_inner = (diff_x[0] - DIFF_TO_RING, -SOURCE_SIDE_GAP,
-                  diff_x[1] + DIFF_TO_RING, snap(max(gate_bar_top, pad_top) + GATE_BAR_GAP))
+    ring_top = snap(max(gate_bar_top, pad_top) + GATE_BAR_GAP)
+    if plan.ring_top is not None:
+        ring_top = max(ring_top, snap(plan.ring_top))
+    ring_inner = (diff_x[0] - DIFF_TO_RING, -SOURCE_SIDE_GAP, diff_x[1] + DIFF_TO_RING, ring_top)
     geometry = RowGeometry(pitch, gate_x, strip_x, diff_x, diff_y, ring_inner)
     geometry.bar_y = {
-        plan.near_bar: snap(plan.w * 0.75),
-        plan.far_bar: snap(plan.w * 0.25),
         plan.gate_bar: snap((gate_bar_bottom + gate_bar_top) / 2),
         "contact": (contact_bottom, contact_top),
         "pad_top": pad_top,
     }
+    if plan.far_bar:
+        geometry.bar_y[plan.near_bar] = snap(plan.w * 0.75)
+        geometry.bar_y[plan.far_bar] = snap(plan.w * 0.25)
+    else:
+        geometry.bar_y[plan.near_bar] = snap(plan.w / 2)
+
+    # Poly pads wider than the gate pitch allows (L under 0.2 um) are joined into one bar, which
+    # needs every active gate on one net, and the end dummies' pads move outward to keep poly.2
+    # to that bar.
+    pad_width = max(plan.l, RULES["licon.1"] + 2 * RULES["licon.8"])
+    crowding = max(0.0, snap(RULES["poly.2"] - (pitch - pad_width)))
+    geometry.contact_x = list(gate_x)
+    geometry.contact_x[0] = snap(gate_x[0] - crowding)
+    geometry.contact_x[-1] = snap(gate_x[-1] + crowding)
+    geometry.pad_width = pad_width
+    geometry.crowded = crowding > 0
+    nets = [plan.devices[unit].gate for unit in plan.units]
+    if geometry.crowded and len(set(nets)) > 1:
+        raise ValueError(f"gates on {' and '.join(sorted(set(nets)))} would sit side by side at "
+                         f"L = {plan.l} um, too close for their poly pads")
     geometry.bar_x = (diff_x[0], diff_x[1])
     for key in plan.devices:
         xs = [gate_x[2 * i + 1 + k] for i, unit in enumerate(plan.units) if unit == key for k in (0, 1)]
@@ -178,21 +204,26 @@ def draw_row(canvas, plan):
     # gates, poly contacts and their straps
     contact_bottom, contact_top = g.bar_y["contact"]
     contact_y = (contact_bottom + contact_top) / 2
-    pad_width = max(l, RULES["licon.1"] + 2 * RULES["licon.8"])
+    pad_width = g.pad_width
+    poly_bottom = contact_bottom - 0.05
+    if g.crowded:
+        # A short gate or a moved dummy pad leaves part of the contact's lower edge uncovered
+        # by the gate poly, so the pad itself holds licon.8a there, as it does above.
+        poly_bottom = contact_bottom - RULES["licon.8a"]
     poly_top = contact_top + RULES["licon.8a"]
     li_pad = (contact_bottom - RULES["li.5"], g.bar_y["pad_top"])
     m1_pad = (contact_bottom - RULES["m1.5"], contact_top + RULES["m1.5"])
     m1_width = RULES["ct.1"] + 2 * RULES["m1.4"]
     gate_nets = []
-    for j, x in enumerate(g.gate_x):
+    for j, (x, xc) in enumerate(zip(g.gate_x, g.contact_x)):
         canvas.rect(lay.POLY, x - l / 2, -RULES["poly.8"], x + l / 2, contact_bottom)
-        canvas.rect(lay.POLY, x - pad_width / 2, contact_bottom - 0.05, x + pad_width / 2, poly_top)
-        canvas.box(lay.LICON, x, contact_y, RULES["licon.1"], RULES["licon.1"])
-        canvas.rect(lay.LI, x - half, li_pad[0], x + half, li_pad[1])
+        canvas.rect(lay.POLY, xc - pad_width / 2, poly_bottom, xc + pad_width / 2, poly_top)
+        canvas.box(lay.LICON, xc, contact_y, RULES["licon.1"], RULES["licon.1"])
+        canvas.rect(lay.LI, xc - half, li_pad[0], xc + half, li_pad[1])
         if j in (0, len(g.gate_x) - 1):
             # dummy gate: li bridge to its outer strip
             outer = g.strip_x[0] if j == 0 else g.strip_x[-1]
-            canvas.rect(lay.LI, min(x, outer) - half, li_pad[0], max(x, outer) + half, li_pad[1])
+            canvas.rect(lay.LI, min(xc, outer) - half, li_pad[0], max(xc, outer) + half, li_pad[1])
             gate_nets.append(plan.rail)
             continue
         device = plan.devices[plan.units[(j - 1) // 2]]
@@ -204,13 +235,18 @@ def draw_row(canvas, plan):
             canvas.rect(lay.MET1, x - m1_width / 2, g.bar_y[plan.near_bar], x + m1_width / 2, m1_pad[1])
         else:
             raise ValueError(f"gate net {device.gate} has no bar in this row")
+    if g.crowded:
+        # crowded pads: one poly bar across the active gates, which share a net
+        canvas.rect(lay.POLY, g.gate_x[1], poly_bottom, g.gate_x[-2], poly_top)
     npc = RULES["licon.15"]
-    canvas.rect(lay.NPC, g.gate_x[0] - half - npc, contact_bottom - npc,
-                g.gate_x[-1] + half + npc, contact_top + npc)
+    canvas.rect(lay.NPC, g.contact_x[0] - half - npc, contact_bottom - npc,
+                g.contact_x[-1] + half + npc, contact_top + npc)
 
     # met1 bars
     for net in (plan.near_bar, plan.far_bar, plan.gate_bar):
-        canvas.rect(lay.MET1, g.bar_x[0], g.bar_y[net] - BAR_HEIGHT / 2, g.bar_x[1], g.bar_y[net] + BAR_HEIGHT / 2)
+        if net:
+            canvas.rect(lay.MET1, g.bar_x[0], g.bar_y[net] - BAR_HEIGHT / 2, g.bar_x[1],
+                        g.bar_y[net] + BAR_HEIGHT / 2)
 
     g.gate_nets = gate_nets
     return g

@@ -7,13 +7,15 @@ from addunit import comparator, netlist
 from addunit import design as design_module
 from addunit import layers as lay
 
-DESIGN = Path(__file__).parent.parent / "designs" / "tiq_flash4.toml"
+DESIGN = Path(__file__).parent / "cases" / "design_ok.toml"
+STAGES = ("unit", "minimum")
 
 
-@pytest.fixture(scope="module")
-def layouts(tmp_path_factory):
+@pytest.fixture(scope="module", params=STAGES)
+def layouts(request, tmp_path_factory):
     design = design_module.load(DESIGN)
-    folder = tmp_path_factory.mktemp("gds")
+    design = design.with_units(design.units["nfet"], design.units["pfet"], request.param)
+    folder = tmp_path_factory.mktemp(request.param)
     result = {}
     for path in comparator.write_all(design, folder):
         layout = kdb.Layout()
@@ -27,6 +29,23 @@ def region(layout, layer):
     return kdb.Region(cell.begin_shapes_rec(layout.layer(*layer)))
 
 
+def um(value, layout):
+    return round(value * layout.dbu, 4)
+
+
+def rows(layout):
+    """Each diffusion island as (kind, gates left to right), gates as (x, W, L) in um."""
+    gates = (region(layout, lay.POLY) & region(layout, lay.DIFF)).merged()
+    well = region(layout, lay.NWELL)
+    found = []
+    for island in region(layout, lay.DIFF).merged().each():
+        kind = "pfet" if (kdb.Region(island) & well).area() else "nfet"
+        boxes = sorted(gate.bbox() for gate in gates.interacting(kdb.Region(island)).each())
+        found.append((kind, [(um(b.center().x, layout), um(b.height(), layout), um(b.width(), layout))
+                             for b in boxes]))
+    return found
+
+
 def test_unit_order_keeps_both_centroids_mid_row():
     assert comparator.unit_order(4) == ["a", "a", "b", "a", "a"]
     assert comparator.unit_order(1) == ["a", "b"]
@@ -35,6 +54,7 @@ def test_unit_order_keeps_both_centroids_mid_row():
 
 def test_gate_count_matches_netlist(layouts):
     design, found = layouts
+    assert len(found) == len(design.comparators) == 15
     for mn, mp in design.comparators:
         layout = found[design_module.comparator_name(mn, mp)]
         gates = region(layout, lay.POLY) & region(layout, lay.DIFF)
@@ -52,7 +72,8 @@ def test_ports_are_labelled_on_metal(layouts):
         for layer in (lay.MET1_LABEL, lay.MET2_LABEL):
             for shape in layout.top_cell().shapes(layout.layer(*layer)).each():
                 texts[shape.text.string] = layer
-        assert set(texts) == {"vin", "out", "vdd", "vss"}, name
+        assert texts == {"vin": lay.MET1_LABEL, "out": lay.MET2_LABEL,
+                         "vdd": lay.MET1_LABEL, "vss": lay.MET1_LABEL}, name
 
 
 def test_every_vertex_on_grid(layouts):
@@ -70,15 +91,51 @@ def test_every_vertex_on_grid(layouts):
         assert checked > 1000, name
 
 
-def test_drawn_gate_pitch_is_the_hand_figure(layouts):
+def test_every_row_has_its_own_size_and_hand_pitch(layouts):
     design, found = layouts
     for name, layout in found.items():
-        gates = (region(layout, lay.POLY) & region(layout, lay.DIFF)).merged()
-        well = region(layout, lay.NWELL)
-        for kind, row in (("nfet", gates - well), ("pfet", gates & well)):
+        for kind in ("nfet", "pfet"):
+            expected = {(design.units[kind].w, design.units[kind].l)}
+            if design.second_stage_size != "unit":
+                expected.add((design.second_stage[kind].w, design.second_stage[kind].l))
+            drawn = set()
+            kind_rows = [gates for row_kind, gates in rows(layout) if row_kind == kind]
+            assert len(kind_rows) == len(expected), (name, kind)
+            for gates in kind_rows:
+                sizes = {(w, l) for _, w, l in gates}
+                assert len(sizes) == 1, (name, kind, sizes)
+                drawn |= sizes
+                hand = round(gates[0][2] + 2 * 0.055 + 0.17, 4)
+                steps = {round(b[0] - a[0], 4) for a, b in zip(gates, gates[1:])}
+                assert steps == {hand}, (name, kind, steps)
+                assert lay.gate_pitch(gates[0][2]) == pytest.approx(hand)
+            assert drawn == expected, (name, kind)
+
+
+def test_first_stage_centroids_within_one_pitch(layouts):
+    design, found = layouts
+    for mn, mp in design.comparators:
+        layout = found[design_module.comparator_name(mn, mp)]
+        centroids = {}
+        for kind, gates in rows(layout):
             unit = design.units[kind]
-            hand = unit.l + 2 * 0.055 + 0.17
-            xs = sorted(p.bbox().center().x * layout.dbu for p in row.each())
-            steps = {round(b - a, 4) for a, b in zip(xs, xs[1:])}
-            assert steps == {round(hand, 4)}, (name, kind, steps)
-            assert lay.gate_pitch(unit.l) == pytest.approx(hand)
+            if (gates[0][1], gates[0][2]) != (unit.w, unit.l):
+                continue
+            xs = [x for x, _, _ in gates[1:-1]]
+            if design.second_stage_size == "unit":
+                order = comparator.unit_order(mn if kind == "nfet" else mp)
+                xs = [x for index, x in enumerate(xs) if order[index // 2] == "a"]
+            centroids[kind] = sum(xs) / len(xs)
+        pitch = lay.gate_pitch(design.units["nfet"].l)
+        assert abs(centroids["nfet"] - centroids["pfet"]) <= pitch, (mn, mp, centroids)
+
+
+def test_every_row_inside_a_closed_ring(layouts):
+    _, found = layouts
+    for name, layout in found.items():
+        holes = kdb.Region()
+        for ring in region(layout, lay.TAP).merged().each():
+            for index in range(ring.holes()):
+                holes.insert(kdb.Polygon(list(ring.each_point_hole(index))))
+        for island in region(layout, lay.DIFF).merged().each():
+            assert holes.covering(kdb.Region(island)).count() == 1, name

@@ -8,14 +8,19 @@ from addunit import design as design_module
 
 CASES = Path(__file__).parent / "cases"
 GENERATORS = [comparator.main, netlist.main]
-SIZES = "sizes = [[16, 1], [4, 4], [1, 16]]"
 
 
-def edited(tmp_path, old, new):
+def edited(tmp_path, old, new, table_old=None, table_new=None):
+    """design_ok.toml, and its sizing table beside it, copied with one edit."""
     text = (CASES / "design_ok.toml").read_text()
     assert old in text, old
     path = tmp_path / "design.toml"
     path.write_text(text.replace(old, new, 1))
+    table = (CASES / "design_ok.sizing.csv").read_text()
+    if table_old is not None:
+        assert table_old in table, table_old
+        table = table.replace(table_old, table_new, 1)
+    (tmp_path / "design.sizing.csv").write_text(table)
     return path
 
 
@@ -70,18 +75,45 @@ def test_kit_bounds_are_the_rule_values():
 
 # MALFORMED INPUTS
 
+def test_sizing_table_gives_the_comparators(tmp_path):
+    design = design_module.load(edited(tmp_path, "bits = 4", "bits = 4"))
+    assert len(design.comparators) == 15
+    assert design.comparators[0] == (16, 1) and design.comparators[-1] == (1, 16)
+
+
 def test_largest_unit_count_is_accepted(tmp_path):
-    path = edited(tmp_path, SIZES, "sizes = [[16, 16]]")
-    assert design_module.load(path).comparators == ((16, 16),)
+    path = edited(tmp_path, "bits = 4", "bits = 4", "1,16,1,", "1,16,16,")
+    assert design_module.load(path).comparators[0] == (16, 16)
+
+
+@pytest.mark.parametrize("table_old, table_new, says", [
+    ("1,16,1,", "1,17,1,", "outside 1 to 16"),
+    ("15,1,16,", "15,1,17,", "outside 1 to 16"),
+    ("1,16,1,", "1,0,4,", "outside 1 to 16"),
+    ("2,12,1,", "2,16,1,", "listed twice"),
+    ("2,12,1,0.5810", "2,12,1,0.58x", "not numbers"),
+    ("2,12,1,0.5810,0.85", "2,12,1,0.5810", "has 4 fields"),
+    ("3,8,1,", "4,8,1,", "row 3 has k = 4"),
+    ("15,1,16,0.7950,1.40\n", "", "14 comparators, not 15"),
+    ("k,mn,mp", "k,mp,mn", "header is"),
+])
+def test_bad_sizing_table_fails(tmp_path, table_old, table_new, says):
+    path = edited(tmp_path, "bits = 4", "bits = 4", table_old, table_new)
+    with pytest.raises(design_module.DesignError, match=re.escape(says)):
+        design_module.load(path)
+
+
+@pytest.mark.parametrize("generator", GENERATORS, ids=["comparator", "netlist"])
+def test_missing_sizing_table_stops_the_generators(tmp_path, capsys, generator):
+    path = edited(tmp_path, "bits = 4", "bits = 4")
+    (tmp_path / "design.sizing.csv").unlink()
+    assert generator([str(path), str(tmp_path / "out")]) == 1
+    assert "no sizing table; run make sizing" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
 
 
 @pytest.mark.parametrize("old, new, says", [
-    (SIZES, "sizes = [[17, 1]]", "outside 1 to 16"),
-    (SIZES, "sizes = [[1, 17]]", "outside 1 to 16"),
-    (SIZES, "sizes = [[0, 4]]", "outside 1 to 16"),
-    (SIZES, "sizes = [[4, 4], [4, 4]]", "listed twice"),
-    (SIZES, "sizes = [[4.0, 4]]", "not a pair"),
-    (SIZES, "sizes = [[4, 4, 4]]", "not a pair"),
+    ('[corners]', '[second_stage]\nsize = "tiny"\n\n[corners]', "size 'tiny' is not one of unit, minimum"),
     ("w = 3.0", 'w = "3u"', "not a number"),
     ("l = 0.35", "l = 0", "must be positive"),
     ("l = 0.35", "", "'l' is missing"),

@@ -21,9 +21,19 @@ def instances(lines):
     return found
 
 
+def size(device):
+    """(W, L) of an instance."""
+    return float(device[7]), float(device[6])
+
+
 @pytest.fixture
 def design():
     return design_module.load(CASES / "design_ok.toml")
+
+
+@pytest.fixture
+def minimum(design):
+    return design.with_units(design.units["nfet"], design.units["pfet"], "minimum")
 
 
 # INSTANCES
@@ -38,6 +48,23 @@ def test_one_instance_for_each_gate(design, mn, mp):
     assert sum(1 for d in nfets if d[2] == "vin") == 2 * mn
     assert sum(1 for d in pfets if d[2] == "vin") == 2 * mp
     assert len({d[0] for d in devices}) == len(devices)
+
+
+@pytest.mark.parametrize("mn, mp", [(16, 1), (4, 4), (1, 16)])
+def test_minimum_second_stage_has_its_own_dummies(minimum, mn, mp):
+    devices = instances(netlist.comparator_lines(minimum, mn, mp))
+    for kind, units in (("nfet", mn), ("pfet", mp)):
+        rows = [d for d in devices if d[5] == f"sky130_fd_pr__{kind}_01v8"]
+        rail = "vss" if kind == "nfet" else "vdd"
+        first = [d for d in rows if d[2] == "vin"]
+        second = [d for d in rows if d[2] == "mid"]
+        dummies = [d for d in rows if d[2] == rail]
+        assert len(rows) == 2 * units + 2 + 2 + 2
+        assert (len(first), len(second), len(dummies)) == (2 * units, 2, 4)
+        unit = (minimum.units[kind].w, minimum.units[kind].l)
+        assert {size(d) for d in first} == {unit}
+        assert {size(d) for d in second} == {(0.42, 0.15)}
+        assert sorted(size(d) for d in dummies) == sorted([unit] * 2 + [(0.42, 0.15)] * 2)
 
 
 def test_unit_sizes_follow_the_design(design):
@@ -55,10 +82,12 @@ def test_no_multiplier_on_any_line(design):
             assert not re.search(r"\b(m|mult|nf)\s*=", line, re.IGNORECASE), line
 
 
-def test_dummies_have_every_terminal_on_their_rail(design):
+@pytest.mark.parametrize("stage, count", [("unit", 4), ("minimum", 8)])
+def test_dummies_have_every_terminal_on_their_rail(design, stage, count):
+    design = design.with_units(design.units["nfet"], design.units["pfet"], stage)
     devices = instances(netlist.comparator_lines(design, 16, 1))
     dummies = [d for d in devices if d[0][1] == "d"]
-    assert len(dummies) == 4
+    assert len(dummies) == count
     for name, drain, gate, source, body, model, *_ in dummies:
         rail = "vss" if "nfet" in model else "vdd"
         assert (drain, gate, source, body) == (rail,) * 4, name
@@ -71,8 +100,9 @@ def test_bodies_on_rails(design):
 
 def test_ports_and_first_line(design, tmp_path):
     paths = netlist.write_all(design, tmp_path / "spice")
-    assert [p.stem for p in paths] == ["tiq_comp_n16p1", "tiq_comp_n4p4", "tiq_comp_n1p16"]
+    assert [p.stem for p in paths] == design.comparator_cells()
+    assert paths[1].stem == "tiq_comp_n12p1"
     lines = paths[1].read_text().splitlines()
-    assert lines[0].startswith("* tiq_comp_n4p4: written by addunit/netlist.py")
-    assert lines[1] == ".subckt tiq_comp_n4p4 vin out vdd vss"
+    assert lines[0].startswith("* tiq_comp_n12p1: written by addunit/netlist.py")
+    assert lines[1] == ".subckt tiq_comp_n12p1 vin out vdd vss"
     assert lines[-1] == ".ends"

@@ -17,10 +17,6 @@ l = 0.35
 w = 3.0
 l = 0.35
 
-[comparators]
-# (nfet units, pfet units) of the first stage; these three bound the bank
-sizes = [[16, 1], [4, 4], [1, 16]]
-
 [corners]
 names = [
     "tt_1v80_27", "tt_1v71_m40", "tt_1v89_85",

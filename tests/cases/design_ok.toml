@@ -15,8 +15,5 @@ l = 0.35
 w = 2.0
 l = 0.5
 
-[comparators]
-sizes = [[16, 1], [4, 4], [1, 16]]
-
 [corners]
 names = ["tt_1v80_27", "ss_1v71_m40"]

@@ -1,0 +1,139 @@
+"""ngspice runs for the sizing and the unit study: one thread and one folder for every run."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from .design import CORNER_NAME, DesignError
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+DROPPED = re.compile(r"ignored!|no such command", re.IGNORECASE)
+MODEL = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corner(name):
+    match = CORNER_NAME.match(name)
+    if not match:
+        raise DesignError(f"corner name {name!r} is not like tt_1v80_27")
+    process, centivolts, temp = match.groups()
+    temp = -float(temp[1:]) if temp.startswith("m") else float(temp)
+    return Corner(name, process, 1 + int(centivolts) / 100, temp)
+
+
+def library(kit):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DesignError("PDK_ROOT is not set")
+    path = Path(root) / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise DesignError(f"kit '{kit}' has no {path}")
+    return path
+
+
+def header(kit, where, title, mismatch=False):
+    """Title, models and conditions of a deck at one corner."""
+    section = where.process + ("_mm" if mismatch else "")
+    return [f"* {title}",
+            f".lib {library(kit)} {section}",
+            f".temp {where.temp:g}",
+            f".param vdd={where.vdd:g}"]
+
+
+def device(name, kind, drain, gate, source, unit):
+    body = "vss" if kind == "nfet" else "vdd"
+    return f"X{name} {drain} {gate} {source} {body} {MODEL[kind]} L={unit.l:g} W={unit.w:g}"
+
+
+def run(lines, folder, name):
+    """Run a deck in batch mode in its own folder; return what ngspice printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(log)
+    # ngspice reports a failed analysis or an unknown parameter on a line starting with Error,
+    # and goes on past an instance line or a command that it drops
+    errors = [line for line in log.splitlines()
+              if line.lstrip().lower().startswith("error") or DROPPED.search(line)]
+    if result.returncode != 0 or errors:
+        tail = log.strip().splitlines()
+        detail = errors[0].strip() if errors else (tail[-1] if tail else "no output")
+        raise SimulationError(f"{deck}: ngspice failed (exit {result.returncode}): {detail}")
+    return log
+
+
+def figures(log, names, source="ngspice output"):
+    """The 'name = number' lines of a run, every named one required."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"{source}: {line.strip()!r} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{source}: no figure {', '.join(missing)}")
+    return found
+
+
+def table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise SimulationError(f"{path}: ngspice wrote no data") from None
+    if not lines:
+        raise SimulationError(f"{path}: empty data file")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise SimulationError(f"{path}:{number}: {len(fields)} values for {len(names)} columns")
+        try:
+            rows.append([float(value) for value in fields])
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if not rows:
+        raise SimulationError(f"{path}: no data rows")
+    data = numpy.array(rows)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def crossing(x, y, level, rising, what):
+    """First x at which y crosses level in the given sense, by linear interpolation."""
+    above = y >= level
+    if rising:
+        steps = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        steps = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    if len(steps) == 0:
+        sense = "rise" if rising else "fall"
+        raise SimulationError(f"{what} does not {sense} through {level:.4f} V in "
+                              f"{x[0]:.4f} to {x[-1]:.4f}")
+    i = steps[0]
+    return float(x[i] + (level - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
