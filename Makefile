@@ -9,7 +9,7 @@ LAYOUT_SOURCES := addunit/comparator.py addunit/primitives.py addunit/layers.py 
 NETLIST_SOURCES := addunit/netlist.py addunit/design.py addunit/layers.py $(DESIGN) $(SIZING)
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv sizing study views gds spice signoff extract test clean
+.PHONY: all venv sizing sizing-check study views gds spice signoff extract test clean
 
 all: venv sizing views signoff
 
@@ -28,6 +28,15 @@ sizing: $(SIZING)
 
 $(SIZING): $(SIZING_SOURCES) | $(VENV)/.stamp
 	$(PYTHON) -m addunit.sizing $(DESIGN) build/sizing/tiq_flash4 -j $(JOBS)
+
+# The table and both benches again in build/, compared with the committed copies.
+sizing-check: | $(VENV)/.stamp
+	mkdir -p build/sizing/check
+	$(PYTHON) -m addunit.sizing $(DESIGN) build/sizing/check -j $(JOBS) \
+		--table build/sizing/check/tiq_flash4.sizing.csv --benches build/sizing/check
+	diff -u $(SIZING) build/sizing/check/tiq_flash4.sizing.csv
+	diff -u benches/bank_dc.sp build/sizing/check/bank_dc.sp
+	diff -u benches/comparator_mc.sp build/sizing/check/comparator_mc.sp
 
 study: | $(VENV)/.stamp
 	$(PYTHON) -m addunit.study $(DESIGN) build/study -j $(JOBS)

@@ -528,6 +528,7 @@ def main(argv=None):
     parser.add_argument("folder", help="run folder, one subfolder for each corner")
     parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--benches", default="benches", help="folder for bank_dc.sp and comparator_mc.sp")
+    parser.add_argument("--table", help="sizing table to write (default: beside the design)")
     args = parser.parse_args(argv)
     try:
         design = design_module.load(args.design)
@@ -535,7 +536,7 @@ def main(argv=None):
     except (DesignError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    target = design.sizing_path
+    target = Path(args.table) if args.table else design.sizing_path
     command = f"python -m addunit.sizing {args.design}"
     write_table(result, target, command)
     write_benches(design, result, args.benches, command)

@@ -1,0 +1,21 @@
+import tomllib
+from pathlib import Path
+
+from addunit import design as design_module
+
+ROOT = Path(__file__).parent.parent
+
+
+def config(name):
+    return tomllib.loads((ROOT / "signoff" / name).read_text())
+
+
+def test_signoff_lists_the_cells_of_the_sizing_table():
+    design = design_module.load(ROOT / "designs" / "tiq_flash4.toml")
+    assert config("tiq_flash4.toml")["library"]["cells"] == design.comparator_cells()
+
+
+def test_study_extracts_the_bounding_comparators():
+    design = design_module.load(ROOT / "designs" / "tiq_flash4.toml")
+    names = [design_module.comparator_name(*pair) for pair in design.study["bounding"]]
+    assert config("unit_study.toml")["library"]["cells"] == names

@@ -7,11 +7,11 @@ Every device is a whole number of two-gate units (source, gate, drain, gate, sou
 ## Set-up
 
 ```
-make        # Python environment, every cell's GDS and SPICE under build/, then signoff
+make        # Python environment, sizing table, every cell's GDS and SPICE under build/, then signoff
 make test   # Python environment, then pytest
 ```
 
-Both commands start by making a virtual environment in `build/venv`, with the system site packages visible so that the machine's `klayout` module serves it, and installing this package into it in editable mode with its test extra. Of gdstk (with the numpy it needs), klayout and pytest, pip fetches from PyPI whatever the system site packages lack. This happens once and again only when `pyproject.toml` changes. Every Python step of the Makefile runs with `build/venv/bin/python`, and nothing is installed outside `build/`. `make clean` removes it all.
+Both commands start by making a virtual environment in `build/venv`, with the system site packages visible so that the machine's `klayout` module serves it, and installing this package into it in editable mode with its test extra. Of gdstk, numpy, klayout and pytest, pip fetches from PyPI whatever the system site packages lack. This happens once and again only when `pyproject.toml` changes. Every Python step of the Makefile runs with `build/venv/bin/python`, and nothing is installed outside `build/`. `make clean` removes it all.
 
 The project needs these tools on PATH: `signoff` (the sign-off command, which runs KLayout, Magic, Netgen and ngspice), `ngspice`, `magic`, `netgen`, `klayout`, `make` and `python3` (3.11 or later, with `venv`), and the sky130A PDK under `$PDK_ROOT`.
 
@@ -21,12 +21,16 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 
 | path | contents |
 |---|---|
-| `designs/tiq_flash4.toml` | design inputs: kit, supply, resolution, unit nfet and pfet W and L, largest unit count, comparator sizes, corner list |
+| `designs/tiq_flash4.toml` | design inputs: kit, supply, resolution, unit nfet and pfet W and L, second-stage size, largest unit count, corner list, candidates of the unit study |
+| `designs/tiq_flash4.sizing.csv` | sizing table, (mn, mp), threshold at tt and estimated sigma of each comparator, written by `python -m addunit.sizing` |
 | `addunit/design.py` | loads the design inputs and refuses, before any file is written, a unit at or below the kit's minimum length or below its minimum width, a supply outside 0 to 1.95 V and a resolution other than 4 bits |
 | `addunit/layers.py` | sky130 layer map and every rule value the primitives use, by the kit's rule name |
 | `addunit/primitives.py` | unit row with end dummies, straps and bars, guard ring, via |
 | `addunit/comparator.py` | comparator layout generator (`python -m addunit.comparator DESIGN FOLDER`) |
 | `addunit/netlist.py` | schematic netlister (`python -m addunit.netlist DESIGN FOLDER`) |
+| `addunit/sizing.py` | sizing from ngspice runs of the unit devices and of whole comparator chains (`python -m addunit.sizing DESIGN FOLDER`) |
+| `addunit/spice.py` | ngspice runs in their own folders, and readers of what they print and write |
+| `addunit/study.py` | unit study over the candidate units and second stages (`make study`) |
 | `benches/` | ngspice decks that signoff runs on the extracted cells |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `tests/` | pytest modules, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
@@ -36,11 +40,14 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 
 | target | result |
 |---|---|
-| `make` | `make venv`, `make views`, then `make signoff` |
+| `make` | `make venv`, `make sizing`, `make views`, then `make signoff` |
 | `make venv` | `build/venv` with the package and its test extra installed |
+| `make sizing` | `designs/tiq_flash4.sizing.csv` and the decks `benches/bank_dc.sp` and `benches/comparator_mc.sp`, written again when the sizing code or the design changes (run folders under `build/sizing/`) |
+| `make sizing-check` | the sizing run again under `build/sizing/check/`, compared with the committed table and decks; `.ci/run` runs it |
+| `make study` | the unit study under `build/study/`, with its table in `build/study/table.md` (about 45 minutes on 8 cores; not run in CI) |
 | `make views` | `build/gds/{cell}.gds` and `build/spice/{cell}.spice` of every cell |
 | `make signoff` | `signoff run signoff/tiq_flash4.toml` |
 | `make extract` | `signoff extract` netlists under `build/extracted/` |
 | `make test` | `make venv`, then pytest |
 
-The comparator cells and their figures are described in `doc/comparator.md`, and the design review with its coverage in `doc/design_review.rst`.
+The comparator cells and their figures are described in `doc/comparator.md`, the sizing in `doc/sizing.md`, the unit study in `doc/unit_study.md`, and the design review with its coverage in `doc/design_review.rst`.
