@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R8 come from the document Design review of the architecture (section Findings), whose three passes looked for faults in ordinary operation, in limits and mode changes, and in budgets before any design work. A second review of the plan and the specification added the cases S1 and S2 below. Each finding has a row here with the case that failed, its severity, the fix and what now covers it. A row whose part is not built yet says so and names its row in ``signoff/pending``.
+The findings R1 to R9 come from the document Design review of the architecture (section Findings). Its three passes looked for faults in ordinary operation, in limits and mode changes, and in budgets before any design work, and R9 came from a review of the first cells. A second review of the plan and the specification added the cases S1 and S2 below. Each finding has a row here with the case that failed, its severity, the fix and what now covers it. A row whose part is not built yet says so and names its row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -19,17 +19,17 @@ Findings of the first review
      - At ss_1v71_85 on a ramp of LSB/4 a cycle, 1 um long units let the front end lag vin by 10.6 ns to 32 ns, and the ROM read the OR of every code seen during evaluate, so 12 to 17 samples failed a limit of 0.
      - High, binding row clocked_ramp
      - A thermometer latch closes at the rising edge of clk. A clocked code error is a code that no input of the period ending at the sampling edge would give, so the front end must resolve within 10 ns. The unit size is chosen by a study of lag, current, matching and INL.
-     - Not built yet: ``addunit:bench:clocked``, ``addunit:cell:thermo_latch``, ``addunit:study``.
+     - The lag column of ``make study`` (``doc/unit_study.md``, run at 0656670): the chosen unit, W = 1 um, L = 0.35 um with a minimum second stage, lags at most 7.4 ns at ss_1v71_85 on the extracted bounding comparators with the gain-stage inverters, which leaves 2.6 ns of the period for the latch. The clocked bench and the latch are not built yet: ``addunit:bench:clocked``, ``addunit:cell:thermo_latch``.
    * - R2
      - W = 4 um, L = 0.25 um lags 2.6 ns to 4.4 ns but draws 1.28 mA at tt_1v89_85 for 160 first-stage units before mismatch scaling. W = 1 um, L = 1 um draws 31 uA but fails R1.
      - High, binding rows clocked_ramp and supply_current
      - ``make study`` reports lag, current, Monte Carlo yield and worst INL for each candidate unit, and the chosen unit is recorded with that run.
-     - Not built yet: ``addunit:study``, ``addunit:bench:supply``. The unit of ``designs/tiq_flash4.toml`` (W = 3 um, L = 0.35 um) is the starting point, not a result.
+     - ``make study`` (``doc/unit_study.md``, run at 0656670) over 7 units and 2 second stages. The chosen unit draws 1.05 mA at tt_1v89_85 for the bank's 244 units, against 2.38 mA for W = 3 um, L = 0.35 um, and ``designs/tiq_flash4.toml`` names that run. The supply bench is not built yet: ``addunit:bench:supply``.
    * - R3
      - The (16, 1) comparator drawn as dummy, P1, dummy with shared strips put a dummy on P1's drain strip. Tied to vdd it shorted the output, and left on the output it added an off pfet that the schematic lacks.
      - High, every comparator with a single-unit device
      - Every device is a whole number of two-gate units (source, gate, drain, gate, source), so each row starts and ends on a source strip at its rail, which the end dummies share.
-     - LVS of tiq_comp_n16p1 and tiq_comp_n1p16 in ``signoff run signoff/tiq_flash4.toml`` (42 devices and 4 ports match in each). ``tests/test_netlist.py`` holds the dummies on their rails and ``tests/test_comparator.py`` compares the drawn gate count with the netlist.
+     - LVS of the 15 comparators in ``signoff run signoff/tiq_flash4.toml``, among them tiq_comp_n1p10 and tiq_comp_n1p14 with a single nfet unit (34 and 42 devices and 4 ports match), and tiq_comp_n13p2 and tiq_comp_n9p2 with two pfet units. ``tests/test_netlist.py`` holds the dummies on their rails and ``tests/test_comparator.py`` compares the drawn gate count with the netlist.
    * - R4
      - At ss_1v71_m40 the front end lags 64 ns to 167 ns, 0.2 LSB to 0.52 LSB at 1/32 LSB a cycle, and the lag differs between comparators, so a rising ramp alone misread DNL by up to 0.25 LSB and INL by up to 0.28 LSB.
      - High, binding rows at two corners
@@ -44,17 +44,22 @@ Findings of the first review
      - At tt, AR = 0.225 V and LSB = 15.0 mV. The pairs nearest Vref(14) within 16 units miss it by 0.13 LSB, so no table met "within 0.1 LSB", and the square-law seed cannot go below Vtn.
      - Medium, first step of the flow
      - Vmin and the LSB are fitted as free parameters, and a table is accepted when the fitted series has DNL and INL below 0.1 LSB at tt. The equation pass only seeds the search.
-     - Not built yet: ``addunit:sizing``.
+     - ``tests/test_sizing.py`` (the document's 100 mV LSB from its 1.5 V range, the acceptance just below and above 0.1 LSB, the series' smallest LSB, the seed's diagonal tie-break). ``make sizing`` at 84aa7f7 (``doc/sizing.md``): the seed puts (16, 1) on the lowest five references, 57 tables meet the fitted acceptance, and the kept one has DNL and INL of 0.0998 LSB at tt. A plain DC sweep of the 15 extracted comparators (``bench bank_dc``) lands within 0.004 LSB of the table.
    * - R7
      - The gate pitch is L + 2 × licon.11 + licon.1, and licon.11, poly.8 and difftap.8 to difftap.11 are missing from the reduced deck ``sky130A_mr.drc``.
      - Medium, DRC rows
      - Every rule value a primitive uses is named in ``addunit/layers.py`` with the kit's rule name and taken from the full deck ``sky130A.lydrc``, and the one rule that Magic holds tighter (licon.5c) is named from Magic's tech file.
-     - ``tests/test_layers.py`` reads each value back from ``sky130A.lydrc`` and from ``sky130A.tech``, and checks the drawn pitch of 0.63 um at L = 0.35 um against the hand figure. DRC in ``signoff run signoff/tiq_flash4.toml`` (KLayout and Magic's full rules) passes on all three comparator cells.
+     - ``tests/test_layers.py`` reads each value back from ``sky130A.lydrc`` and from ``sky130A.tech``, and ``tests/test_comparator.py`` checks the drawn pitch of every row against the hand figure at its own L. DRC in ``signoff run signoff/tiq_flash4.toml`` (KLayout and Magic's full rules) passes on all 15 comparator cells.
    * - R8
      - With both ramp directions the simulation work was about 105 CPU minutes, over 52 minutes on two cores before build and tests.
      - Medium, every landing
      - The simulation work of one signoff run stays under 90 CPU minutes and the ramp under 1.5 CPU minutes a direction. CI prints its wall time and the CPU minutes of the signoff run, and a two-core run is timed whenever a bench changes.
      - ``.ci/run`` prints both figures. No bench is simulated yet, so the budget itself is not exercised: ``addunit:bench:ramp``.
+   * - R9
+     - Review of the first cells: at ss_1v71_85 on a ramp of 0.42 mV/ns, the extracted tiq_comp_n16p1 (W = 3 um, L = 0.35 um, single-unit second stage) with the two gain-stage inverters lags 9.8 ns, against 7.0 ns as a schematic, which leaves nothing of the 10 ns for the latch's set-up time.
+     - High, binding row clocked_ramp
+     - The unit study judges the lag on extracted comparators, and the second stage's size is one of its levers.
+     - ``make study`` at 0656670 (``doc/unit_study.md``): the same cell lags 10.0 ns there (2% above the review's figure), and the minimum second stage cuts the lag by 29% to 37% at L = 0.35 um and shorter. The chosen cells use it (7.4 ns at most). The clocked bench with its phase sweep is not built yet: ``addunit:bench:clocked``.
 
 Notes on R7
 -----------

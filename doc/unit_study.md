@@ -1,0 +1,75 @@
+# Unit study
+
+The unit size and the second stage of the comparators are chosen here. We use a unit of W = 1 um, L = 0.35 um for both device kinds, with a minimum second stage, which is one two-gate unit at the kit's minimum W = 0.42 um and L = 0.15 um in rows of its own. `designs/tiq_flash4.toml` holds the choice.
+
+## Method
+
+`make study` runs `python -m addunit.study designs/tiq_flash4.toml build/study`. It takes seven candidate units, each with the single-unit second stage ("unit", the first-stage unit size) and with the minimum one. For each of these 14 candidates it does the following:
+
+- It sizes a full table with the procedure of `doc/sizing.md`, so every candidate is judged on its own table.
+- It draws the bounding comparators (16, 1), (4, 4) and (1, 16) and extracts them through `signoff extract` with `signoff/unit_study.toml`, where Magic gives junction areas and wiring capacitance.
+- **Lag.** Each extracted comparator drives the two gain-stage inverters (one 0.42/0.15 gate each). A DC sweep at ss_1v71_85 first finds its threshold T. A transient run then ramps vin through T at LSB/4 per 10 ns, rising and falling, from 10 mV before T. The LSB is the candidate's table's LSB at ss_1v71_85, 13.7 mV to 15.1 mV, so the slope is 0.34 mV/ns to 0.38 mV/ns. The lag runs from vin crossing T to t crossing VDD/2, and the column gives the largest of the six.
+- **Current.** The 15 comparators of the candidate's table share one vin, swept from T1 to T15 at tt_1v89_85 in 0.5 mV steps. The column is the mean supply current over that sweep. These are the schematic netlists, since the parasitic capacitance does not change a DC current. The gain stage, the latch and the encoder are not included.
+- **Monte Carlo estimate.** This is the share of 20,000 Gaussian draws of the thresholds, with the sigmas the sizing estimates from the kit's mismatch coefficients, whose largest |DNL| exceeds 0.9 LSB.
+- **Worst INL.** This is the largest end-point |INL| over the nine locked corners, from the whole-chain DC sweeps of the table.
+
+## Results
+
+Run: `build/venv/bin/python -m addunit.study designs/tiq_flash4.toml build/study -j 8` at commit 0656670. It took 26 minutes on 8 cores.
+
+| unit W/L (um) | second stage | largest lag at ss_1v71_85 (ns) | 16:1 rising / falling (ns) | bank current at tt_1v89_85 (uA) | units in bank | share with DNL > 0.9 LSB | worst INL (LSB) | fitted LSB at tt (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 1 / 1 | unit | 37.0 | 37.0 / 36.6 | 318 | 224 | 0.0000 | +0.29 (tt_1v71_m40) | 13.42 |
+| 1 / 1 | minimum | 25.3 | 21.4 / 25.3 | 324 | 226 | 0.0000 | +0.31 (tt_1v71_m40) | 13.14 |
+| 1 / 0.35 | unit | 11.7 | 11.1 / 11.7 | 1009 | 241 | 0.0032 | −0.32 (ff_1v89_85) | 13.99 |
+| **1 / 0.35** | **minimum** | **7.4** | **7.1 / 7.4** | **1054** | **244** | **0.0056** | **+0.32 (tt_1v71_m40)** | **13.67** |
+| 2 / 0.35 | unit | 10.4 | 10.1 / 10.4 | 1811 | 225 | 0.0000 | −0.29 (ff_1v89_85) | 12.71 |
+| 2 / 0.35 | minimum | 7.1 | 6.9 / 7.1 | 1810 | 225 | 0.0000 | −0.29 (ff_1v89_85) | 12.70 |
+| 2 / 0.5 | unit | 18.0 | 17.9 / 18.0 | 1028 | 207 | 0.0000 | +0.27 (tt_1v71_m40) | 12.46 |
+| 2 / 0.5 | minimum | 13.1 | 12.1 / 13.1 | 1030 | 207 | 0.0000 | +0.27 (tt_1v71_m40) | 12.46 |
+| 3 / 0.35 | unit | 10.0 | 9.9 / 10.0 | 2381 | 200 | 0.0000 | −0.28 (ff_1v89_85) | 12.36 |
+| 3 / 0.35 | minimum | 7.1 | 6.7 / 7.1 | 2379 | 200 | 0.0000 | −0.28 (ff_1v89_85) | 12.35 |
+| 3 / 0.3 | unit | 7.9 | 7.7 / 7.9 | 3077 | 211 | 0.0000 | −0.31 (ff_1v89_85) | 12.59 |
+| 3 / 0.3 | minimum | 5.4 | 5.3 / 5.4 | 3073 | 211 | 0.0000 | −0.31 (ff_1v89_85) | 12.58 |
+| 4 / 0.25 | unit | 5.6 | 5.6 / 5.5 | 5039 | 210 | 0.0000 | −0.34 (ff_1v89_85) | 12.99 |
+| 4 / 0.25 | minimum | 3.9 | 3.9 / 3.9 | 5142 | 214 | 0.0000 | −0.34 (ff_1v89_85) | 12.97 |
+
+The (16, 1) comparator sets the pace in every row.
+
+- **Second stage.** A minimum second stage cuts the largest lag by 29% to 37% for every unit of L = 0.35 um or shorter. Its effect on the current is negligible.
+- **Unit width.** With the minimum second stage the first stage mostly loads itself, so at L = 0.35 um the lag hardly moves with W: 7.4 ns, 7.1 ns and 7.1 ns at W = 1, 2 and 3 um. The current, by contrast, grows with W.
+- **Unit length.** The length sets the lag, which rises from 5.4 ns at L = 0.3 um to 13.1 ns at 0.5 um and 25.3 ns at 1 um.
+- **Linearity and matching.** Every candidate's table holds its worst INL between 0.27 LSB and 0.34 LSB over the corners. The estimated Monte Carlo failure share stays below 1% everywhere. So matching and INL do not separate the candidates, and the choice rests on lag against current.
+
+## Choice
+
+The 10 ns clock period must hold the lag and the thermometer latch's set-up time. The supply row allows 2.0 mA for the whole converter at the three tt corners.
+
+| candidate | lag | current | why not |
+|---|---|---|---|
+| 1/0.35, minimum (chosen) | 7.4 ns | 1.05 mA | — |
+| 2/0.35, 3/0.35, 3/0.3, 4/0.25 | 3.9 ns to 7.1 ns | 1.8 mA to 5.1 mA | draw most or all of the 2.0 mA by the bank alone |
+| 2/0.5, minimum | 13.1 ns | 1.03 mA | lag too long |
+| 1/1 | 25 ns or more | about 0.32 mA | lag too long |
+
+The chosen unit leaves 2.6 ns of the period for the latch's set-up time at ss_1v71_85, and 0.95 mA of the supply row for the gain stage, the latch and the encoder at tt_1v89_85. Both margins still have to be met by blocks that are not built yet (`addunit:cell:thermo_latch`, `addunit:bench:clocked`, `addunit:bench:supply`).
+
+Its cost is matching. A 0.35 um² gate leaves six comparators of its table above the 0.15 LSB sigma target within the 16-unit limit, as `doc/sizing.md` shows. The estimated share of samples with a DNL above 0.9 LSB is still 0.56%.
+
+## Cross-checks
+
+- **Against the first review (R9).** The extracted tiq_comp_n16p1 with W = 3 um, L = 0.35 um and a single-unit second stage lags 9.9 ns rising and 10.0 ns falling here. The first review's figure was 9.8 ns, so the study's value is 2% above it, within the 10% asked. The slopes differ: the review used 0.42 mV/ns, and this row used 0.34 mV/ns from its table's LSB of 13.7 mV at ss_1v71_85.
+- **Against a hand estimate.** For the same cell, lag ≈ sqrt(2·ΔV·C/(gm·s)) is the time for a current gm·s·t to move mid by ΔV. The study's run gives each input:
+  - gm = 981 uS, the first stage's transconductance at T, from the unit curves at ss_1v71_85;
+  - C = 96 fF on mid, from its admittance at 1 GHz at the same operating point, which includes the second stage's Miller capacitance;
+  - ΔV = 0.275 V, the fall of mid's DC curve over the last LSB/4 of the ramp before T;
+  - s = 0.34 mV/ns.
+
+  Before that last LSB/4, mid follows its DC curve, because the stage's time constant A·C/gm (about 8 ns at a gain of 80) is short against the ramp's 40 ns for each LSB. The estimate is 12.6 ns against the simulated 9.9 ns, 1.27 times as long, within the factor of 1.5 asked. ΔV taken from 2 LSB before T, the whole swing from the rail, gives 22.4 ns, 2.3 times as long. That choice ignores the tracking and is not used.
+
+## Not covered
+
+- The lag is taken on the three bounding comparators. It is not taken on the 15 of the chosen table, whose extremes are (13, 2) and (1, 14).
+- The lag stops at t, so it excludes the thermometer latch.
+- The current excludes the gain stage, which is not built.
+- The Monte Carlo column is an estimate from Vth mismatch alone. It is checked once against the kit's mismatch models in `doc/sizing.md`.
