@@ -29,7 +29,8 @@ sizing: $(SIZING)
 $(SIZING): $(SIZING_SOURCES) | $(VENV)/.stamp
 	$(PYTHON) -m addunit.sizing $(DESIGN) build/sizing/tiq_flash4 -j $(JOBS)
 
-# The table and both benches again in build/, compared with the committed copies.
+# The table and both benches again in build/, compared with the committed copies. When they
+# agree the committed table is current, so it is touched and the views do not size again.
 sizing-check: | $(VENV)/.stamp
 	mkdir -p build/sizing/check
 	$(PYTHON) -m addunit.sizing $(DESIGN) build/sizing/check -j $(JOBS) \
@@ -37,6 +38,7 @@ sizing-check: | $(VENV)/.stamp
 	diff -u $(SIZING) build/sizing/check/tiq_flash4.sizing.csv
 	diff -u benches/bank_dc.sp build/sizing/check/bank_dc.sp
 	diff -u benches/comparator_mc.sp build/sizing/check/comparator_mc.sp
+	touch $(SIZING)
 
 study: | $(VENV)/.stamp
 	$(PYTHON) -m addunit.study $(DESIGN) build/study -j $(JOBS)

@@ -145,6 +145,14 @@ def accepted(thresholds, limit=ACCEPT_LSB):
     return bool(numpy.max(numpy.abs(dnl)) < limit and numpy.max(numpy.abs(inl)) < limit)
 
 
+def require_accepted(thresholds, where):
+    """The confirming sweep must keep the acceptance that the search found."""
+    if not accepted(thresholds):
+        _, dnl, inl = linearity(thresholds)
+        raise SimulationError(f"{where}: the confirmed table has DNL {worst(dnl):+.4f} and INL "
+                              f"{worst(inl):+.4f} LSB at tt, not both below {ACCEPT_LSB}")
+
+
 # SERIES SEARCH
 
 def ratios(limit):
@@ -380,7 +388,7 @@ def size(design, folder, jobs=1, log=print):
         f"mobility ratio {point['mobility_ratio']:.2f}, AR {range_v:.4f} V, LSB {first_lsb * 1e3:.2f} mV")
 
     # unit curves at every corner give every ratio's threshold
-    curves = run_corners(lambda c: unit_curves(design, c, folder / c.name), corners, jobs)
+    curves = run_corners(lambda c: unit_curves(design, c, folder / c.name / "unit_curves"), corners, jobs)
     candidates = ratios(design.max_units)
     predictions = {name: [predicted(curves[name], mn, mp)[0] for mn, mp in candidates] for name in curves}
     order = numpy.argsort(predictions[typical.name])
@@ -433,14 +441,15 @@ def size(design, folder, jobs=1, log=print):
     # confirming sweep of the chosen pairs
     final = [(mn, mp) for mn, mp, _ in rows]
     hint = {name: [float(by_corner[name][i]) for i in table] for name in by_corner}
-    confirmed = run_corners(lambda c: chain_sweep(design, c, final, hint[c.name], folder / c.name, "confirm"),
-                            corners, jobs)
+    confirmed = run_corners(lambda c: chain_sweep(design, c, final, hint[c.name], folder / c.name / "confirm",
+                                                  "confirm"), corners, jobs)
     per_corner = {}
     for name, values in confirmed.items():
         corner_lsb, dnl, inl = linearity(values)
         per_corner[name] = {"lsb_mv": corner_lsb * 1e3, "dnl_lsb": worst(dnl), "inl_lsb": worst(inl),
                             "thresholds_v": list(values)}
     tt = confirmed[typical.name]
+    require_accepted(tt, f"{folder}/{typical.name}/confirm")
     lsb, dnl, inl = linearity(tt)
     fit_vmin, fit_lsb = fitted_series(tt)
     sigmas = [sigma for _, _, sigma in rows]

@@ -159,7 +159,7 @@ def study_one(design, unit, stage, bounding, folder, jobs, log):
     lag_corner = corners[LAG_CORNER]
     lsb = result["corners"][LAG_CORNER]["lsb_mv"] * 1e-3
     slope = RAMP_SHARE * lsb / PERIOD
-    swept = dc_thresholds(variant, lag_corner, cells, netlists, folder / "lag")
+    swept = dc_thresholds(variant, lag_corner, cells, netlists, folder / "dc")
     thresholds = [entry["threshold"] for entry in swept]
     delays = lags(variant, lag_corner, cells, netlists, thresholds, slope, folder / "lag")
 
@@ -190,11 +190,11 @@ def study_one(design, unit, stage, bounding, folder, jobs, log):
         pair = HAND_CASE[3]
         cell = design_module.comparator_name(*pair)
         index = cells.index(cell)
-        curves = sizing.unit_curves(variant, lag_corner, folder / "hand")
+        curves = sizing.unit_curves(variant, lag_corner, folder / "hand" / "unit_curves")
         _, gn, gp = sizing.predicted(curves, *pair)
         gm = pair[0] * gn + pair[1] * gp
         capacitance = mid_capacitance(variant, lag_corner, cell, netlists[index], thresholds[index],
-                                      folder / "hand")
+                                      folder / "hand" / "capacitance")
         # mid follows its DC curve until the last clock period before the crossing, since the
         # stage's own time constant is short against the ramp; the swing left is that of the
         # DC curve over the ramp's last LSB/4

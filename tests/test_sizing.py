@@ -346,3 +346,15 @@ def test_coefficient_comes_from_the_kit_file(tmp_path, monkeypatch, text, expect
     else:
         with pytest.raises(DesignError, match=re.escape(expected)):
             sizing.mismatch_coefficient("sky130A", "nfet")
+
+
+# CONFIRMATION
+
+@pytest.mark.parametrize("middle, passes", [(1.1099, True), (1.1101, False)])
+def test_confirmed_table_keeps_the_acceptance(middle, passes):
+    values = [1.0, middle, 1.2]
+    if passes:
+        sizing.require_accepted(values, "confirm")
+    else:
+        with pytest.raises(SimulationError, match=r"confirm: the confirmed table has DNL"):
+            sizing.require_accepted(values, "confirm")

@@ -43,8 +43,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 | `make` | `make venv`, `make sizing`, `make views`, then `make signoff` |
 | `make venv` | `build/venv` with the package and its test extra installed |
 | `make sizing` | `designs/tiq_flash4.sizing.csv` and the decks `benches/bank_dc.sp` and `benches/comparator_mc.sp`, written again when the sizing code or the design changes (run folders under `build/sizing/`) |
-| `make sizing-check` | the sizing run again under `build/sizing/check/`, compared with the committed table and decks; `.ci/run` runs it |
-| `make study` | the unit study under `build/study/`, with its table in `build/study/table.md` (about 45 minutes on 8 cores; not run in CI) |
+| `make sizing-check` | the sizing run again under `build/sizing/check/`, compared with the committed table and decks, which it marks current when they agree; `.ci/run` runs it |
+| `make study` | the unit study under `build/study/`, with its table in `build/study/table.md` (26 minutes on 8 cores; not run in CI) |
 | `make views` | `build/gds/{cell}.gds` and `build/spice/{cell}.spice` of every cell |
 | `make signoff` | `signoff run signoff/tiq_flash4.toml` |
 | `make extract` | `signoff extract` netlists under `build/extracted/` |
