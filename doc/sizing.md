@@ -62,5 +62,5 @@ These are DC figures of the schematic chains. The specification's DNL and INL ro
 ## Cross-checks
 
 - **Thresholds against a second simulation.** `signoff sim signoff/tiq_flash4.toml bank_dc --corner tt_1v80_27` at 84aa7f7 runs `benches/bank_dc.sp`, a plain DC sweep of vin in 0.1 mV steps over all 15 extracted comparators with their gain-stage inverters. It is a separate deck, with signoff's models and Magic's netlists. Its thresholds lie within 0.06 mV (0.004 LSB) of the table's at every k, and its DNL and INL are both 0.096 LSB. The run took 2.5 minutes on one core.
-- **Sigma against the kit's mismatch models.** `signoff sim signoff/tiq_flash4.toml comparator_mc --corner tt_1v80_27 --samples 30` at 84aa7f7 runs `benches/comparator_mc.sp` on the extracted tiq_comp_n1p10 (k = 14, the largest estimated sigma) for 30 samples with seeds 1 to 30. The threshold's sample sigma is 3.36 mV about a mean of 0.8294 V. The estimate of 3.08 mV is 8% below it, within the 30% asked.
+- **Sigma against the kit's mismatch models.** `signoff sim signoff/tiq_flash4.toml comparator_mc --corner tt_1v80_27 --samples 30` at 84aa7f7 runs `benches/comparator_mc.sp` on the extracted tiq_comp_n1p10 (k = 14, the largest estimated sigma) for 30 samples with seeds 1 to 30. The threshold's sample sigma is 3.36 mV about a mean of 0.8294 V. The estimate of 3.08 mV is 8% below it, inside the 30% that we allow this comparison.
 - **The TIQ document's example.** `tests/test_sizing.py` recomputes its 100 mV LSB from its 1.5 V range.

@@ -36,7 +36,7 @@ Run: `build/venv/bin/python -m addunit.study designs/tiq_flash4.toml build/study
 
 The (16, 1) comparator sets the pace in every row.
 
-- **Second stage.** A minimum second stage cuts the largest lag by 29% to 37% for every unit of L = 0.35 um or shorter. Its effect on the current is negligible.
+- **Second stage.** A minimum second stage cuts the largest lag by 29% to 37% for every unit of L = 0.35 um or shorter. It changes the bank current by 5% at most, and that only through the slightly different tables that the two second stages give.
 - **Unit width.** With the minimum second stage the first stage mostly loads itself, so at L = 0.35 um the lag hardly moves with W: 7.4 ns, 7.1 ns and 7.1 ns at W = 1, 2 and 3 um. The current, by contrast, grows with W.
 - **Unit length.** The length sets the lag, which rises from 5.4 ns at L = 0.3 um to 13.1 ns at 0.5 um and 25.3 ns at 1 um.
 - **Linearity and matching.** Every candidate's table holds its worst INL between 0.27 LSB and 0.34 LSB over the corners. The estimated Monte Carlo failure share stays below 1% everywhere. So matching and INL do not separate the candidates, and the choice rests on lag against current.
@@ -58,14 +58,14 @@ Its cost is matching. A 0.35 um² gate leaves six comparators of its table above
 
 ## Cross-checks
 
-- **Against the first review (R9).** The extracted tiq_comp_n16p1 with W = 3 um, L = 0.35 um and a single-unit second stage lags 9.9 ns rising and 10.0 ns falling here. The first review's figure was 9.8 ns, so the study's value is 2% above it, within the 10% asked. The slopes differ: the review used 0.42 mV/ns, and this row used 0.34 mV/ns from its table's LSB of 13.7 mV at ss_1v71_85.
+- **Against the first review (R9).** The extracted tiq_comp_n16p1 with W = 3 um, L = 0.35 um and a single-unit second stage lags 9.9 ns rising and 10.0 ns falling here. The first review's figure was 9.8 ns, so the study's value is 2% above it, inside the 10% that we allow this comparison. The slopes differ: the review used 0.42 mV/ns, and this row used 0.34 mV/ns from its table's LSB of 13.7 mV at ss_1v71_85.
 - **Against a hand estimate.** For the same cell, lag ≈ sqrt(2·ΔV·C/(gm·s)) is the time for a current gm·s·t to move mid by ΔV. The study's run gives each input:
   - gm = 981 uS, the first stage's transconductance at T, from the unit curves at ss_1v71_85;
   - C = 96 fF on mid, from its admittance at 1 GHz at the same operating point, which includes the second stage's Miller capacitance;
   - ΔV = 0.275 V, the fall of mid's DC curve over the last LSB/4 of the ramp before T;
   - s = 0.34 mV/ns.
 
-  Before that last LSB/4, mid follows its DC curve, because the stage's time constant A·C/gm (about 8 ns at a gain of 80) is short against the ramp's 40 ns for each LSB. The estimate is 12.6 ns against the simulated 9.9 ns, 1.27 times as long, within the factor of 1.5 asked. ΔV taken from 2 LSB before T, the whole swing from the rail, gives 22.4 ns, 2.3 times as long. That choice ignores the tracking and is not used.
+  Before that last LSB/4, mid follows its DC curve, because the stage's time constant A·C/gm (about 8 ns at a gain of 80) is short against the ramp's 40 ns for each LSB. The estimate is 12.6 ns against the simulated 9.9 ns, 1.27 times as long, inside the factor of 1.5 that we allow this comparison. Note that ΔV was first taken from 2 LSB before T, nearly the whole swing from the rail, which gave 22.4 ns, 2.3 times as long. We changed the definition after seeing that figure, because it ignores the tracking, so this comparison is not an independent test of the formula.
 
 ## Not covered
 
