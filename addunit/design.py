@@ -40,6 +40,23 @@ class Unit:
 
 
 @dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corner(name):
+    match = CORNER_NAME.match(name) if isinstance(name, str) else None
+    if not match:
+        raise DesignError(f"corner name {name!r} is not like tt_1v80_27")
+    process, centivolts, temp = match.groups()
+    temp = -float(temp[1:]) if temp.startswith("m") else float(temp)
+    return Corner(name, process, 1 + int(centivolts) / 100, temp)
+
+
+@dataclass(frozen=True)
 class Design:
     path: Path
     kit: str
@@ -205,10 +222,11 @@ def load(path):
     if not isinstance(names, list) or not names:
         raise DesignError(f"{where}: [corners] names is missing")
     for name in names:
-        match = CORNER_NAME.match(name) if isinstance(name, str) else None
-        if not match:
-            raise DesignError(f"{where}: corner name {name!r} is not like tt_1v80_27")
-        if 1 + int(match.group(2)) / 100 > MAX_SUPPLY:
+        try:
+            supply = corner(name).vdd
+        except DesignError as error:
+            raise DesignError(f"{where}: {error}") from None
+        if supply > MAX_SUPPLY:
             raise DesignError(f"{where} [corners]: {name} runs above the {MAX_SUPPLY} V "
                               "that the kit's 1.8 V devices are modelled for")
 

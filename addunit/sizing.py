@@ -7,7 +7,7 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy
@@ -51,7 +51,7 @@ def size_factor(kind, unit):
 
 def mismatch_coefficient(kit, kind):
     path = spice.library(kit).parent / "continuous" / "models_global.spice"
-    name = f"sw_mm_vth0_{spice.MODEL[kind]}"
+    name = f"sw_mm_vth0_{netlist.MODEL[kind]}"
     pattern = re.compile(rf"^\+?\s*{name}\s*=\s*(\S+)")
     try:
         lines = path.read_text().splitlines()
@@ -252,37 +252,37 @@ def supplies():
 def second_stage_lines(design, gate, drain, tag):
     lines = []
     for kind in ("nfet", "pfet"):
-        rail = "vss" if kind == "nfet" else "vdd"
         for index in range(netlist.GATES_PER_UNIT):
-            lines.append(spice.device(f"{kind[0]}{tag}{index}", kind, drain, gate, rail,
-                                      design.second_stage[kind]))
+            lines.append(netlist.device_line(f"{kind[0]}{tag}{index}", kind, drain, gate, netlist.RAIL[kind],
+                                             design.second_stage[kind]))
     return lines
 
 
 def gain_lines(source, tag):
     lines = []
     for stage, (gate, drain) in enumerate(((source, f"g{tag}"), (f"g{tag}", f"t{tag}"))):
-        lines.append(spice.device(f"g{stage}n{tag}", "nfet", drain, gate, "vss", GAIN_INVERTER))
-        lines.append(spice.device(f"g{stage}p{tag}", "pfet", drain, gate, "vdd", GAIN_INVERTER))
+        lines.append(netlist.device_line(f"g{stage}n{tag}", "nfet", drain, gate, "vss", GAIN_INVERTER))
+        lines.append(netlist.device_line(f"g{stage}p{tag}", "pfet", drain, gate, "vdd", GAIN_INVERTER))
     return lines
 
 
 def operating_point(design, folder):
     """Unit inverter at its switching point, and the units in saturation at VDD."""
-    where = spice.Corner("design", "tt", design.vdd, 27)
+    where = design_module.Corner("design", "tt", design.vdd, 27)
     n, p = design.units["nfet"], design.units["pfet"]
     lines = spice.header(design.kit, where, "unit inverter operating point") + supplies()
-    lines += [spice.device("n1", "nfet", "mid", "mid", "vss", n), spice.device("n2", "nfet", "mid", "mid", "vss", n),
-              spice.device("p1", "pfet", "mid", "mid", "vdd", p), spice.device("p2", "pfet", "mid", "mid", "vdd", p),
-              "Vdn dn 0 {vdd}", "Vdp dp 0 0",
-              spice.device("ns1", "nfet", "dn", "vdd", "vss", n), spice.device("ns2", "nfet", "dn", "vdd", "vss", n),
-              spice.device("ps1", "pfet", "dp", "vss", "vdd", p), spice.device("ps2", "pfet", "dp", "vss", "vdd", p),
-              ".control", "set num_threads=1", "op",
+    lines += ["Vdn dn 0 {vdd}", "Vdp dp 0 0"]
+    for index in range(1, netlist.GATES_PER_UNIT + 1):
+        lines += [netlist.device_line(f"n{index}", "nfet", "mid", "mid", "vss", n),
+                  netlist.device_line(f"p{index}", "pfet", "mid", "mid", "vdd", p),
+                  netlist.device_line(f"ns{index}", "nfet", "dn", "vdd", "vss", n),
+                  netlist.device_line(f"ps{index}", "pfet", "dp", "vss", "vdd", p)]
+    lines += [".control", "set num_threads=1", "op",
               "let vm = v(mid)",
-              f"let vtn = @m.xn1.m{spice.MODEL['nfet']}[vth]",
-              f"let vtp = @m.xp1.m{spice.MODEL['pfet']}[vth]",
-              f"let vtn_on = @m.xns1.m{spice.MODEL['nfet']}[vth]",
-              f"let vtp_on = @m.xps1.m{spice.MODEL['pfet']}[vth]",
+              f"let vtn = @m.xn1.m{netlist.MODEL['nfet']}[vth]",
+              f"let vtp = @m.xp1.m{netlist.MODEL['pfet']}[vth]",
+              f"let vtn_on = @m.xns1.m{netlist.MODEL['nfet']}[vth]",
+              f"let vtp_on = @m.xps1.m{netlist.MODEL['pfet']}[vth]",
               "let idn = -i(vdn)", "let idp = i(vdp)"]
     names = ["vm", "vtn", "vtp", "vtn_on", "vtp_on", "idn", "idp"]
     lines += [f'echo "{name} = $&{name}"' for name in names] + [".endc"]
@@ -302,10 +302,10 @@ def unit_curves(design, where, folder):
     lines += ["Vmid mid 0 0"] + second_stage_lines(design, "mid", "out", "b") + gain_lines("out", "x")
     lines += ["Vg g 0 0", "Vdn dn 0 0", "Vdp dp 0 0"]
     for index in range(netlist.GATES_PER_UNIT):
-        lines.append(spice.device(f"un{index}", "nfet", "dn", "g", "vss", design.units["nfet"]))
-        lines.append(spice.device(f"up{index}", "pfet", "dp", "g", "vdd", design.units["pfet"]))
+        lines.append(netlist.device_line(f"un{index}", "nfet", "dn", "g", "vss", design.units["nfet"]))
+        lines.append(netlist.device_line(f"up{index}", "pfet", "dp", "g", "vdd", design.units["pfet"]))
     low, high = 0.2, where.vdd - 0.2
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+    lines += spice.CONTROL + [
               f"dc vmid 0 {where.vdd:g} {MID_STEP:g}",
               "let half = v(vdd)[0] / 2",
               "meas dc flip when v(tx) = half cross=1",
@@ -348,9 +348,8 @@ def chain_sweep(design, where, pairs, guesses, folder, name="chains"):
         lines.append(f"X{index} in{index} out{index} vdd vss {design_module.comparator_name(mn, mp)}")
         lines += gain_lines(f"out{index}", str(index))
     outputs = " ".join(f"v(t{index})" for index in range(len(pairs)))
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"dc vsweep {-CHAIN_WINDOW:g} {CHAIN_WINDOW:g} {CHAIN_STEP:g}",
-              f"wrdata {name}.dat {outputs}", ".endc"]
+    lines += spice.CONTROL + [f"dc vsweep {-CHAIN_WINDOW:g} {CHAIN_WINDOW:g} {CHAIN_STEP:g}",
+                              f"wrdata {name}.dat {outputs}", ".endc"]
     spice.run(lines, folder, name)
     data = spice.table(Path(folder) / f"{name}.dat")
     sweep = data["v-sweep"]
@@ -372,7 +371,7 @@ def run_corners(function, corners, jobs):
 def size(design, folder, jobs=1, log=print):
     folder = Path(folder)
     count = 2 ** design.bits - 1
-    corners = [spice.corner(name) for name in design.corners]
+    corners = [design_module.corner(name) for name in design.corners]
     typical = next((c for c in corners if c.process == "tt" and abs(c.vdd - design.vdd) < 1e-9), None)
     if typical is None:
         raise DesignError(f"{design.path}: the corner list has no tt corner at {design.vdd} V")

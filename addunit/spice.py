@@ -3,37 +3,20 @@
 import os
 import re
 import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-from .design import CORNER_NAME, DesignError
+from .design import DesignError
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 DROPPED = re.compile(r"ignored!|no such command", re.IGNORECASE)
-MODEL = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+# control lines of every deck that writes its vectors with wrdata
+CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
 
 
 class SimulationError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-def corner(name):
-    match = CORNER_NAME.match(name)
-    if not match:
-        raise DesignError(f"corner name {name!r} is not like tt_1v80_27")
-    process, centivolts, temp = match.groups()
-    temp = -float(temp[1:]) if temp.startswith("m") else float(temp)
-    return Corner(name, process, 1 + int(centivolts) / 100, temp)
 
 
 def library(kit):
@@ -53,11 +36,6 @@ def header(kit, where, title, mismatch=False):
             f".lib {library(kit)} {section}",
             f".temp {where.temp:g}",
             f".param vdd={where.vdd:g}"]
-
-
-def device(name, kind, drain, gate, source, unit):
-    body = "vss" if kind == "nfet" else "vdd"
-    return f"X{name} {drain} {gate} {source} {body} {MODEL[kind]} L={unit.l:g} W={unit.w:g}"
 
 
 def run(lines, folder, name):

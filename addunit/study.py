@@ -66,8 +66,8 @@ def dc_thresholds(design, where, cells, netlists, folder):
         lines.append(f"X{index} vin out{index} vdd vss {cell}")
         lines += sizing.gain_lines(f"out{index}", str(index))
     vectors = " ".join(f"v(t{i}) v(x{i}.mid)" for i in range(len(cells)))
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"dc vin 0.3 {where.vdd - 0.3:g} {sizing.CHAIN_STEP:g}", f"wrdata dc.dat {vectors}", ".endc"]
+    lines += spice.CONTROL + [f"dc vin 0.3 {where.vdd - 0.3:g} {sizing.CHAIN_STEP:g}",
+                              f"wrdata dc.dat {vectors}", ".endc"]
     spice.run(lines, folder, "dc")
     data = spice.table(folder / "dc.dat")
     sweep = data["v-sweep"]
@@ -95,8 +95,8 @@ def lags(design, where, cells, netlists, thresholds, slope, folder):
             lines += sizing.gain_lines(f"out{name}", name)
             runs.append((cell, rising, name))
     vectors = " ".join(f"v(t{name})" for _, _, name in runs)
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"tran {LAG_STEP:g} {stop:.4e} 0 {LAG_STEP:g}", f"wrdata lag.dat {vectors}", ".endc"]
+    lines += spice.CONTROL + [f"tran {LAG_STEP:g} {stop:.4e} 0 {LAG_STEP:g}", f"wrdata lag.dat {vectors}",
+                              ".endc"]
     spice.run(lines, folder, "lag")
     data = spice.table(folder / "lag.dat")
     time = data["time"]
@@ -116,8 +116,8 @@ def bank_current(design, where, rows, low, high, folder):
     lines.append("Vin vin 0 0")
     for index, (mn, mp) in enumerate(rows):
         lines.append(f"X{index} vin out{index} vdd vss {design_module.comparator_name(mn, mp)}")
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"dc vin {low:.5f} {high:.5f} {CURRENT_STEP:g}", "wrdata current.dat -i(vdd)", ".endc"]
+    lines += spice.CONTROL + [f"dc vin {low:.5f} {high:.5f} {CURRENT_STEP:g}", "wrdata current.dat -i(vdd)",
+                              ".endc"]
     spice.run(lines, folder, "current")
     data = spice.table(folder / "current.dat")
     return float(numpy.mean(data["-i(vdd)"]))
@@ -142,7 +142,7 @@ def hand_lag(delta_v, capacitance, gm, slope):
 def study_one(design, unit, stage, bounding, folder, jobs, log):
     variant = design.with_units(unit, unit, stage)
     folder.mkdir(parents=True, exist_ok=True)
-    corners = {name: spice.corner(name) for name in design.corners}
+    corners = {name: design_module.corner(name) for name in design.corners}
     for needed in (LAG_CORNER, CURRENT_CORNER):
         if needed not in corners:
             raise DesignError(f"{design.path}: the study needs corner {needed}")

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy
 import pytest
 
-from addunit import sizing, spice
+from addunit import netlist, sizing, spice
 from addunit.design import DesignError, Unit
 from addunit.spice import SimulationError
 
@@ -255,7 +255,7 @@ def continuous():
 
 
 def coefficient_in(text, kind):
-    name = f"sw_mm_vth0_{spice.MODEL[kind]}"
+    name = f"sw_mm_vth0_{netlist.MODEL[kind]}"
     for line in text.splitlines():
         key, _, value = line.lstrip("+ ").partition("=")
         if key.strip() == name:
@@ -284,7 +284,7 @@ def terms(text):
 
 
 def subcircuit(text, kind):
-    match = re.search(rf"^\.subckt\s+{spice.MODEL[kind]}\s.*?^\.ends", text, re.M | re.S)
+    match = re.search(rf"^\.subckt\s+{netlist.MODEL[kind]}\s.*?^\.ends", text, re.M | re.S)
     assert match, kind
     return match.group(0)
 
@@ -299,9 +299,9 @@ def test_kit_applies_the_size_factor_to_the_nfet_only(continuous):
     text = (continuous / "models_fet.spice").read_text()
     term = "sw_mm_vth0_{}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
     nfet = subcircuit(text, "nfet")
-    assert term.format(spice.MODEL["nfet"]) in terms(expression(nfet, "swx_vth"))
+    assert term.format(netlist.MODEL["nfet"]) in terms(expression(nfet, "swx_vth"))
     assert expression(nfet, "delvto") == f"swx_vth*{sizing.NFET_SIZE_FACTOR}"
-    assert term.format(spice.MODEL["pfet"]) in terms(expression(subcircuit(text, "pfet"), "delvto"))
+    assert term.format(netlist.MODEL["pfet"]) in terms(expression(subcircuit(text, "pfet"), "delvto"))
     library = spice.library("sky130A").read_text()
     assert set(re.findall(r"^\.param mismatch_factor\s*=\s*(\S+)", library, re.M)) == {"1"}
 

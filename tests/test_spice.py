@@ -3,7 +3,7 @@ import re
 import numpy
 import pytest
 
-from addunit import spice
+from addunit import design, spice
 from addunit.design import DesignError
 from addunit.spice import SimulationError
 
@@ -18,14 +18,14 @@ CONTROL = [".control", "set num_threads=1", "op", 'echo "va = $&v(a)"', ".endc"]
     ("ss_1v71_m40", "ss", 1.71, -40),
 ])
 def test_corner_is_parsed(name, process, vdd, temp):
-    where = spice.corner(name)
+    where = design.corner(name)
     assert (where.name, where.process, where.temp) == (name, process, temp)
     assert where.vdd == pytest.approx(vdd)
 
 
 def test_corner_name_must_match():
     with pytest.raises(DesignError, match=re.escape("'slow' is not like tt_1v80_27")):
-        spice.corner("slow")
+        design.corner("slow")
 
 
 def test_missing_kit_is_refused():
