@@ -5,11 +5,12 @@ DESIGN := designs/tiq_flash4.toml
 CONFIG := signoff/tiq_flash4.toml
 SIZING := designs/tiq_flash4.sizing.csv
 SIZING_SOURCES := addunit/sizing.py addunit/spice.py addunit/netlist.py addunit/design.py addunit/layers.py $(DESIGN)
-LAYOUT_SOURCES := addunit/comparator.py addunit/primitives.py addunit/layers.py addunit/design.py $(DESIGN) $(SIZING)
+LAYOUT_SOURCES := addunit/cells/comparator.py addunit/cells/tiq_bank.py addunit/primitives.py addunit/layers.py addunit/design.py $(DESIGN) $(SIZING)
 NETLIST_SOURCES := addunit/netlist.py addunit/design.py addunit/layers.py $(DESIGN) $(SIZING)
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv sizing sizing-check study views gds spice signoff extract test clean
+.PHONY: all venv sizing sizing-check study views gds spice check picture vin-capacitance signoff extract \
+	test clean
 
 all: venv sizing views signoff
 
@@ -51,12 +52,31 @@ gds: build/gds/.stamp
 spice: build/spice/.stamp
 
 build/gds/.stamp: $(LAYOUT_SOURCES) | $(VENV)/.stamp
-	$(PYTHON) -m addunit.comparator $(DESIGN) build/gds
+	$(PYTHON) -m addunit.cells.comparator $(DESIGN) build/gds
+	$(PYTHON) -m addunit.cells.tiq_bank $(DESIGN) build/gds
 	touch $@
 
 build/spice/.stamp: $(NETLIST_SOURCES) | $(VENV)/.stamp
 	$(PYTHON) -m addunit.netlist $(DESIGN) build/spice
 	touch $@
+
+# OWN CHECKS
+# Both checks run on every built GDS, and the target fails if either fails.
+check: gds
+	status=0; \
+	$(PYTHON) -m addunit.checks.centroid build/gds/*.gds || status=1; \
+	$(PYTHON) -m addunit.checks.guard_ring build/gds/*.gds || status=1; \
+	exit $$status
+
+# NOTES
+# The bank's picture in doc/tiq_bank.md, drawn again from the built GDS
+picture: gds
+	$(PYTHON) doc/layout_png.py build/gds/tiq_bank.gds doc/tiq_bank.png --width 560 --height 1400
+
+# Wiring and input capacitance of the bank's vin, on its extracted netlist
+vin-capacitance: views
+	signoff extract $(CONFIG) tiq_bank
+	$(PYTHON) -m addunit.capacitance build/extracted/tiq_bank.spice vin build/capacitance
 
 # SIGNOFF
 signoff: views

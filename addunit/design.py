@@ -87,6 +87,9 @@ class Design:
         return replace(self, comparators=tuple(comparators))
 
 
+BANK = "tiq_bank"
+
+
 def comparator_name(mn, mp):
     return f"tiq_comp_n{mn}p{mp}"
 

@@ -55,6 +55,19 @@ def comparator_lines(design, mn, mp):
     return lines
 
 
+def bank_lines(design):
+    """The bank with every comparator's subcircuit before it, comparator k driving ck."""
+    outputs = " ".join(f"c{k}" for k in range(1, len(design.comparators) + 1))
+    lines = [f"* {design_module.BANK}: written by addunit/netlist.py from {design.path.as_posix()}"]
+    for mn, mp in dict.fromkeys(design.comparators):
+        lines += comparator_lines(design, mn, mp)[1:]
+    lines.append(f".subckt {design_module.BANK} vin {outputs} vdd vss")
+    for k, (mn, mp) in enumerate(design.comparators, start=1):
+        lines.append(f"Xk{k} vin c{k} vdd vss {design_module.comparator_name(mn, mp)}")
+    lines.append(".ends")
+    return lines
+
+
 def write_all(design, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -64,6 +77,9 @@ def write_all(design, folder):
         target = folder / f"{name}.spice"
         target.write_text("\n".join(comparator_lines(design, mn, mp)) + "\n")
         written.append(target)
+    target = folder / f"{design_module.BANK}.spice"
+    target.write_text("\n".join(bank_lines(design)) + "\n")
+    written.append(target)
     return written
 
 

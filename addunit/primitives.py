@@ -57,7 +57,8 @@ def contact_column(length, size=None, space=None):
     size = RULES["licon.1"] if size is None else size
     space = RULES["licon.2"] if space is None else space
     pitch = size + space
-    count = math.floor((length + space) / pitch)
+    # Lengths that are whole multiples of the pitch would lose a contact to rounding.
+    count = math.floor((length + space) / pitch + 1e-9)
     if count < 1:
         raise ValueError(f"no room for a contact in {length} um")
     span = count * pitch - space

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy
 
-from . import comparator, netlist, sizing, spice
+from . import netlist, sizing, spice
+from .cells import comparator
 from . import design as design_module
 from .design import DesignError, Unit
 from .spice import SimulationError

@@ -3,7 +3,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from addunit import comparator, netlist
+from addunit import netlist
+from addunit.cells import comparator
 from addunit import design as design_module
 from addunit import layers as lay
 
@@ -110,32 +111,3 @@ def test_every_row_has_its_own_size_and_hand_pitch(layouts):
                 assert steps == {hand}, (name, kind, steps)
                 assert lay.gate_pitch(gates[0][2]) == pytest.approx(hand)
             assert drawn == expected, (name, kind)
-
-
-def test_first_stage_centroids_within_one_pitch(layouts):
-    design, found = layouts
-    for mn, mp in design.comparators:
-        layout = found[design_module.comparator_name(mn, mp)]
-        centroids = {}
-        for kind, gates in rows(layout):
-            unit = design.units[kind]
-            if (gates[0][1], gates[0][2]) != (unit.w, unit.l):
-                continue
-            xs = [x for x, _, _ in gates[1:-1]]
-            if design.second_stage_size == "unit":
-                order = comparator.unit_order(mn if kind == "nfet" else mp)
-                xs = [x for index, x in enumerate(xs) if order[index // 2] == "a"]
-            centroids[kind] = sum(xs) / len(xs)
-        pitch = lay.gate_pitch(design.units["nfet"].l)
-        assert abs(centroids["nfet"] - centroids["pfet"]) <= pitch, (mn, mp, centroids)
-
-
-def test_every_row_inside_a_closed_ring(layouts):
-    _, found = layouts
-    for name, layout in found.items():
-        holes = kdb.Region()
-        for ring in region(layout, lay.TAP).merged().each():
-            for index in range(ring.holes()):
-                holes.insert(kdb.Polygon(list(ring.each_point_hole(index))))
-        for island in region(layout, lay.DIFF).merged().each():
-            assert holes.covering(kdb.Region(island)).count() == 1, name

@@ -10,9 +10,10 @@ def config(name):
     return tomllib.loads((ROOT / "signoff" / name).read_text())
 
 
-def test_signoff_lists_the_cells_of_the_sizing_table():
+def test_signoff_lists_the_cells_of_the_sizing_table_and_the_bank():
     design = design_module.load(ROOT / "designs" / "tiq_flash4.toml")
-    assert config("tiq_flash4.toml")["library"]["cells"] == design.comparator_cells()
+    cells = design.comparator_cells() + [design_module.BANK]
+    assert config("tiq_flash4.toml")["library"]["cells"] == cells
 
 
 def test_study_extracts_the_bounding_comparators():

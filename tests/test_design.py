@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from addunit import comparator, netlist
+from addunit import netlist
+from addunit.cells import comparator
 from addunit import design as design_module
 
 CASES = Path(__file__).parent / "cases"

@@ -7,10 +7,10 @@ from pathlib import Path
 
 import gdstk
 
-from . import design as design_module
-from . import layers as lay
-from .layers import RULES, snap
-from .primitives import (BAR_HEIGHT, RAIL_WIDTH, TAP_WIDTH, VIA_PAD, Canvas, Device, RowPlan,
+from .. import design as design_module
+from .. import layers as lay
+from ..layers import RULES, snap
+from ..primitives import (BAR_HEIGHT, RAIL_WIDTH, TAP_WIDTH, VIA_PAD, Canvas, Device, RowPlan,
                          draw_row, guard_ring, row_geometry, via1)
 
 RING_GAP = 0.6         # p-tap ring to n-tap ring, outer edges; holds difftap.11 + difftap.10
@@ -157,7 +157,7 @@ def write_all(design, folder):
 
 
 def main(argv=None):
-    return design_module.generator_main("python -m addunit.comparator", write_all, "NAME.gds", argv)
+    return design_module.generator_main("python -m addunit.cells.comparator", write_all, "NAME.gds", argv)
 
 
 if __name__ == "__main__":

@@ -26,7 +26,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 | `addunit/design.py` | loads the design inputs and refuses, before any file is written, a unit at or below the kit's minimum length or below its minimum width, a supply outside 0 to 1.95 V and a resolution other than 4 bits |
 | `addunit/layers.py` | sky130 layer map and every rule value the primitives use, by the kit's rule name |
 | `addunit/primitives.py` | unit row with end dummies, straps and bars, guard ring, via |
-| `addunit/comparator.py` | comparator layout generator (`python -m addunit.comparator DESIGN FOLDER`) |
+| `addunit/cells/comparator.py` | comparator layout generator (`python -m addunit.cells.comparator DESIGN FOLDER`) |
+| `addunit/cells/tiq_bank.py` | comparator bank layout generator (`python -m addunit.cells.tiq_bank DESIGN FOLDER`) |
+| `addunit/checks/` | layout checks on GDS files: common centroid and end dummies (`centroid.py`), closed and contacted guard rings (`guard_ring.py`) |
+| `addunit/capacitance.py` | wiring and input capacitance of one net of an extracted cell |
 | `addunit/netlist.py` | schematic netlister (`python -m addunit.netlist DESIGN FOLDER`) |
 | `addunit/sizing.py` | sizing from ngspice runs of the unit devices and of whole comparator chains (`python -m addunit.sizing DESIGN FOLDER`) |
 | `addunit/spice.py` | ngspice runs in their own folders, and readers of what they print and write |
@@ -46,8 +49,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 | `make sizing-check` | the sizing run again under `build/sizing/check/`, compared with the committed table and decks, which it marks current when they agree; `.ci/run` runs it |
 | `make study` | the unit study under `build/study/`, with its table in `build/study/table.md` (26 minutes on 8 cores; not run in CI) |
 | `make views` | `build/gds/{cell}.gds` and `build/spice/{cell}.spice` of every cell |
+| `make check` | the centroid and guard-ring checks on every GDS under `build/gds/`; `.ci/run` runs it |
+| `make picture` | `doc/tiq_bank.png` drawn again from the bank's GDS |
+| `make vin-capacitance` | the bank's extracted netlist, then the wiring and input capacitance of vin (run folder `build/capacitance/`) |
 | `make signoff` | `signoff run signoff/tiq_flash4.toml` |
 | `make extract` | `signoff extract` netlists under `build/extracted/` |
 | `make test` | `make venv`, then pytest |
 
-The comparator cells and their figures are described in `doc/comparator.md`, the sizing in `doc/sizing.md`, the unit study in `doc/unit_study.md`, and the design review with its coverage in `doc/design_review.rst`.
+The comparator cells and their figures are described in `doc/comparator.md`, the bank in `doc/tiq_bank.md`, the sizing in `doc/sizing.md`, the unit study in `doc/unit_study.md`, and the design review with its coverage in `doc/design_review.rst`.
