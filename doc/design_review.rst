@@ -29,7 +29,7 @@ Findings of the first review
      - The (16, 1) comparator drawn as dummy, P1, dummy with shared strips put a dummy on P1's drain strip. Tied to vdd it shorted the output, and left on the output it added an off pfet that the schematic lacks.
      - High, every comparator with a single-unit device
      - Every device is a whole number of two-gate units (source, gate, drain, gate, source), so each row starts and ends on a source strip at its rail, which the end dummies share.
-     - LVS of the 15 comparators in ``signoff run signoff/tiq_flash4.toml``, among them tiq_comp_n1p10 and tiq_comp_n1p14 with a single nfet unit (34 and 42 devices and 4 ports match), and tiq_comp_n13p2 and tiq_comp_n9p2 with two pfet units. ``tests/test_netlist.py`` holds the dummies on their rails and ``tests/test_comparator.py`` compares the drawn gate count with the netlist.
+     - LVS of the 15 comparators in ``signoff run signoff/tiq_flash4.toml``, among them tiq_comp_n1p10 and tiq_comp_n1p14 with a single nfet unit (34 and 42 devices and 4 ports match), and tiq_comp_n13p2 and tiq_comp_n9p2 with two pfet units. LVS of tiq_bank matches 668 devices and 18 ports at 9449c62. ``tests/test_netlist.py`` holds the dummies on their rails and ``tests/test_comparator.py`` compares the drawn gate count with the netlist. ``make check`` (``addunit/checks/centroid.py``) reads from every GDS that each of the 60 rows ends on a dummy at both ends, with its gate and both sides on the row's rail.
    * - R4
      - At ss_1v71_m40 the front end lags 64 ns to 167 ns, 0.2 LSB to 0.52 LSB at 1/32 LSB a cycle, and the lag differs between comparators, so a rising ramp alone misread DNL by up to 0.25 LSB and INL by up to 0.28 LSB.
      - High, binding rows at two corners
@@ -49,7 +49,7 @@ Findings of the first review
      - The gate pitch is L + 2 × licon.11 + licon.1, and licon.11, poly.8 and difftap.8 to difftap.11 are missing from the reduced deck ``sky130A_mr.drc``.
      - Medium, DRC rows
      - Every rule value a primitive uses is named in ``addunit/layers.py`` with the kit's rule name and taken from the full deck ``sky130A.lydrc``, and the one rule that Magic holds tighter (licon.5c) is named from Magic's tech file.
-     - ``tests/test_layers.py`` reads each value back from ``sky130A.lydrc`` and from ``sky130A.tech``, and ``tests/test_comparator.py`` checks the drawn pitch of every row against the hand figure at its own L. DRC in ``signoff run signoff/tiq_flash4.toml`` (KLayout and Magic's full rules) passes on all 15 comparator cells.
+     - ``tests/test_layers.py`` reads each value back from ``sky130A.lydrc`` and from ``sky130A.tech``, and ``tests/test_comparator.py`` checks the drawn pitch of every row against the hand figure at its own L. DRC in ``signoff run signoff/tiq_flash4.toml`` (KLayout and Magic's full rules) passes on all 15 comparator cells and on tiq_bank (at 9449c62).
    * - R8
      - With both ramp directions the simulation work was about 105 CPU minutes, over 52 minutes on two cores before build and tests.
      - Medium, every landing
