@@ -84,10 +84,7 @@ def _ac(lines, folder, name, source):
                      f"let farads = -imag(i({source})) / (2 * pi * {FREQUENCY:g})",
                      "print farads", ".endc"]
     log = spice.run(lines, folder, name)
-    match = re.search(r"^farads\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if not match:
-        raise SimulationError(f"{folder}/{name}.out: no capacitance printed")
-    return float(match.group(1))
+    return spice.figures(log, ["farads"], f"{folder}/{name}.out")["farads"]
 
 
 def wiring_by_ac(capacitors, node, folder):

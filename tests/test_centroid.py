@@ -1,4 +1,3 @@
-import random
 import subprocess
 import sys
 from pathlib import Path
@@ -7,27 +6,22 @@ import gdstk
 import klayout.db as kdb
 import pytest
 
+from drawn import first_stage, garbled, write
+
 from addunit import design as design_module
 from addunit import layers as lay
 from addunit.cells import comparator
 from addunit.checks import centroid
 from addunit.checks.gds import CheckError
-from addunit.primitives import (TAP_WIDTH, VIA_PAD, Canvas, Device, RowPlan, draw_row, guard_ring,
-                                row_geometry, via1)
+from addunit.primitives import TAP_WIDTH, VIA_PAD, Canvas, draw_row, guard_ring, row_geometry, via1
 
 ROOT = Path(__file__).parents[1]
 DESIGN = ROOT / "designs" / "tiq_flash4.toml"
 PITCH = 0.63                  # gate pitch at L = 0.35 um
 RING_GAP = 0.6
-RAILS = {"nfet": "vss", "pfet": "vdd"}
 
 
 # TEST LAYOUTS
-
-def first_stage(kind, units):
-    return RowPlan(kind=kind, units=["a"] * units, devices={"a": Device(gate="vin", drain="mid")},
-                   rail=RAILS[kind], near_bar="mid", gate_bar="vin", w=1.0, l=0.35)
-
 
 def draw_pair(cell, nfet_units, pfet_units, shift=0.0, labels=("vin", "vss", "vdd")):
     """An nfet row with a pfet row mirrored above it, the pfet centroid moved right by shift."""
@@ -62,13 +56,6 @@ def draw_pair(cell, nfet_units, pfet_units, shift=0.0, labels=("vin", "vss", "vd
     return n_geo
 
 
-def write(folder, name, *cells):
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    for cell in cells:
-        library.add(cell)
-    path = folder / f"{name}.gds"
-    library.write_gds(path)
-    return path
 
 
 def pair_file(folder, shift, name="pair"):
@@ -181,10 +168,6 @@ def without(label):
     return make
 
 
-def garbled(folder):
-    path = folder / "garbled.gds"
-    path.write_bytes(random.Random(7).randbytes(4096))
-    return path
 
 
 def truncated(folder):
@@ -215,8 +198,8 @@ def test_unreadable_layouts_fail(tmp_path, capsys, make, message):
 
 # DRAWN COMPARATORS
 
-def test_fifteen_comparators_pass(tmp_path):
-    paths = comparator.write_all(design_module.load(DESIGN), tmp_path)
+def test_fifteen_comparators_pass(comparator_files):
+    paths = comparator_files
     assert len(paths) == 15
     result = subprocess.run([sys.executable, "-m", "addunit.checks.centroid", *map(str, paths)],
                             capture_output=True, text=True, cwd=ROOT)

@@ -1,4 +1,3 @@
-import random
 import subprocess
 import sys
 from pathlib import Path
@@ -6,25 +5,22 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from addunit import design as design_module
+from drawn import first_stage, garbled, write
+
 from addunit import layers as lay
-from addunit.cells import comparator
 from addunit.checks import guard_ring
 from addunit.checks.gds import CheckError
-from addunit.primitives import TAP_WIDTH, Canvas, Device, RowPlan, draw_row, row_geometry
+from addunit.primitives import TAP_WIDTH, Canvas, draw_row, row_geometry
 from addunit.primitives import guard_ring as draw_ring
 
 ROOT = Path(__file__).parents[1]
-DESIGN = ROOT / "designs" / "tiq_flash4.toml"
-RAILS = {"nfet": "vss", "pfet": "vdd"}
 
 
 # TEST LAYOUTS
 
 def draw_rows(cell, kind="nfet", units=4, count=1, ring_kind=None):
     """count rows side by side in one ring; return the ring's inner box."""
-    plan = RowPlan(kind=kind, units=["a"] * units, devices={"a": Device(gate="vin", drain="mid")},
-                   rail=RAILS[kind], near_bar="mid", gate_bar="vin", w=1.0, l=0.35)
+    plan = first_stage(kind, units)
     geometry = row_geometry(plan)
     x0, y0, x1, y1 = geometry.ring_inner
     step = x1 - x0 + 0.5
@@ -55,13 +51,6 @@ def drop_bottom_contacts(cell, inner, start, length):
     return remove(cell, lay.LICON, keep)
 
 
-def write(folder, name, *cells):
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    for cell in cells:
-        library.add(cell)
-    path = folder / f"{name}.gds"
-    library.write_gds(path)
-    return path
 
 
 def run(capsys, *paths):
@@ -175,10 +164,6 @@ def no_fingers(folder):
     return write(folder, "ring", cell)
 
 
-def garbled(folder):
-    path = folder / "garbled.gds"
-    path.write_bytes(random.Random(7).randbytes(4096))
-    return path
 
 
 @pytest.mark.parametrize("make, message", [
@@ -198,8 +183,8 @@ def test_unreadable_layouts_fail(tmp_path, capsys, make, message):
 
 # DRAWN COMPARATORS
 
-def test_fifteen_comparators_pass(tmp_path):
-    paths = comparator.write_all(design_module.load(DESIGN), tmp_path)
+def test_fifteen_comparators_pass(comparator_files):
+    paths = comparator_files
     result = subprocess.run([sys.executable, "-m", "addunit.checks.guard_ring", *map(str, paths)],
                             capture_output=True, text=True, cwd=ROOT)
     lines = result.stdout.splitlines()
