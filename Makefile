@@ -5,12 +5,12 @@ DESIGN := designs/tiq_flash4.toml
 CONFIG := signoff/tiq_flash4.toml
 SIZING := designs/tiq_flash4.sizing.csv
 SIZING_SOURCES := addunit/sizing.py addunit/spice.py addunit/netlist.py addunit/design.py addunit/layers.py $(DESIGN)
-LAYOUT_SOURCES := addunit/cells/comparator.py addunit/cells/tiq_bank.py addunit/primitives.py addunit/layers.py addunit/design.py $(DESIGN) $(SIZING)
+LAYOUT_SOURCES := addunit/cells/comparator.py addunit/cells/tiq_bank.py addunit/cells/gain_stage.py addunit/primitives.py addunit/layers.py addunit/design.py $(DESIGN) $(SIZING)
 NETLIST_SOURCES := addunit/netlist.py addunit/design.py addunit/layers.py $(DESIGN) $(SIZING)
 JOBS ?= $(shell nproc)
 
 .PHONY: all venv sizing sizing-check study views gds spice check picture vin-capacitance signoff extract \
-	test clean
+	mc threshold-op test clean
 
 all: venv sizing views signoff
 
@@ -54,6 +54,7 @@ spice: build/spice/.stamp
 build/gds/.stamp: $(LAYOUT_SOURCES) | $(VENV)/.stamp
 	$(PYTHON) -m addunit.cells.comparator $(DESIGN) build/gds
 	$(PYTHON) -m addunit.cells.tiq_bank $(DESIGN) build/gds
+	$(PYTHON) -m addunit.cells.gain_stage $(DESIGN) build/gds
 	touch $@
 
 build/spice/.stamp: $(NETLIST_SOURCES) | $(VENV)/.stamp
@@ -84,6 +85,24 @@ signoff: views
 
 extract: views
 	signoff extract $(CONFIG)
+
+# One threshold of the thresholds bench again, by a bisection of .op points on the extracted cells
+threshold-op: views
+	signoff extract $(CONFIG) tiq_bank gain_stage
+	rm -rf build/op_search
+	$(PYTHON) -m addunit.op_search build/extracted/tiq_bank.spice build/extracted/gain_stage.spice \
+		--corner tt_1v80_27 --k 7 --low 0.7300 --high 0.7400 --folder build/op_search
+
+# MONTE CARLO
+# The thresholds bench with mismatch at tt_1v80_27, samples 1 to SAMPLES with the sample number
+# as seed, and a report of the share within 0.9 LSB
+SAMPLES ?= 300
+MC_CORNER := tt_1v80_27
+
+mc: views
+	signoff sim $(CONFIG) thresholds --corner $(MC_CORNER) --samples $(SAMPLES) -j $(JOBS) --out build/mc/runs
+	$(PYTHON) -m addunit.montecarlo build/mc/runs/spec/thresholds build/mc --samples $(SAMPLES) \
+		--corner $(MC_CORNER)
 
 test: venv
 	$(PYTHON) -m pytest -q

@@ -88,6 +88,7 @@ class Design:
 
 
 BANK = "tiq_bank"
+GAIN_STAGE = "gain_stage"
 
 
 def comparator_name(mn, mp):

@@ -68,6 +68,22 @@ def bank_lines(design):
     return lines
 
 
+def gain_stage_lines(design):
+    """Two minimum inverters for each comparator: ck to gk to tk, so tk is high when vin is above T(k)."""
+    count = len(design.comparators)
+    inputs = " ".join(f"c{k}" for k in range(1, count + 1))
+    outputs = " ".join(f"t{k}" for k in range(1, count + 1))
+    minimum = design_module.Unit(design_module.MIN_WIDTH, design_module.MIN_LENGTH)
+    lines = [f"* {design_module.GAIN_STAGE}: written by addunit/netlist.py from {design.path.as_posix()}",
+             f".subckt {design_module.GAIN_STAGE} {inputs} {outputs} vdd vss"]
+    for k in range(1, count + 1):
+        for stage, (gate, drain) in enumerate(((f"c{k}", f"g{k}"), (f"g{k}", f"t{k}")), start=1):
+            for kind in ("nfet", "pfet"):
+                lines.append(device_line(f"{kind[0]}{stage}_{k}", kind, drain, gate, RAIL[kind], minimum))
+    lines.append(".ends")
+    return lines
+
+
 def write_all(design, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -77,9 +93,11 @@ def write_all(design, folder):
         target = folder / f"{name}.spice"
         target.write_text("\n".join(comparator_lines(design, mn, mp)) + "\n")
         written.append(target)
-    target = folder / f"{design_module.BANK}.spice"
-    target.write_text("\n".join(bank_lines(design)) + "\n")
-    written.append(target)
+    for name, lines in ((design_module.BANK, bank_lines(design)),
+                        (design_module.GAIN_STAGE, gain_stage_lines(design))):
+        target = folder / f"{name}.spice"
+        target.write_text("\n".join(lines) + "\n")
+        written.append(target)
     return written
 
 

@@ -10,9 +10,9 @@ def config(name):
     return tomllib.loads((ROOT / "signoff" / name).read_text())
 
 
-def test_signoff_lists_the_cells_of_the_sizing_table_and_the_bank():
+def test_signoff_lists_the_cells_of_the_sizing_table_the_bank_and_the_gain_stage():
     design = design_module.load(ROOT / "designs" / "tiq_flash4.toml")
-    cells = design.comparator_cells() + [design_module.BANK]
+    cells = design.comparator_cells() + [design_module.BANK, design_module.GAIN_STAGE]
     assert config("tiq_flash4.toml")["library"]["cells"] == cells
 
 

@@ -100,9 +100,28 @@ def test_bodies_on_rails(design):
 
 def test_ports_and_first_line(design, tmp_path):
     paths = netlist.write_all(design, tmp_path / "spice")
-    assert [p.stem for p in paths] == design.comparator_cells() + ["tiq_bank"]
+    assert [p.stem for p in paths] == design.comparator_cells() + ["tiq_bank", "gain_stage"]
     assert paths[1].stem == "tiq_comp_n12p1"
     lines = paths[1].read_text().splitlines()
     assert lines[0].startswith("* tiq_comp_n12p1: written by addunit/netlist.py")
     assert lines[1] == ".subckt tiq_comp_n12p1 vin out vdd vss"
     assert lines[-1] == ".ends"
+
+
+# GAIN STAGE
+
+def test_gain_stage_is_two_minimum_inverters_per_comparator(design):
+    lines = netlist.gain_stage_lines(design)
+    count = len(design.comparators)
+    ports = [f"c{k}" for k in range(1, count + 1)] + [f"t{k}" for k in range(1, count + 1)]
+    assert lines[1] == ".subckt gain_stage " + " ".join(ports + ["vdd", "vss"])
+    devices = instances(lines)
+    assert len(devices) == 4 * count
+    assert {size(d) for d in devices} == {(0.42, 0.15)}
+    for k in range(1, count + 1):
+        chain = {(d[5].split("__")[1][0], d[2], d[1]) for d in devices if d[0].endswith(f"_{k}")}
+        assert chain == {("n", f"c{k}", f"g{k}"), ("p", f"c{k}", f"g{k}"),
+                         ("n", f"g{k}", f"t{k}"), ("p", f"g{k}", f"t{k}")}
+    for name, drain, gate, source, body, model, *_ in devices:
+        rail = "vss" if "nfet" in model else "vdd"
+        assert (source, body) == (rail, rail), name

@@ -1,0 +1,206 @@
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from .. import design as design_module
+from .. import layers as lay
+from ..layers import RULES, snap
+from ..primitives import (RAIL_WIDTH, STRIP_LICON_INSET, TAP_WIDTH, VIA_PAD, Canvas, contact_column,
+                          via1)
+from . import tiq_bank
+
+# The bank keeps only its EDGE_MARGIN between its widest n-well and the abutment edge, so the
+# n-wells here stand back by the rest of nwell.2a. On the right they keep half of nwell.2a, and
+# a neighbour that does the same abuts cleanly.
+WELL_LEFT = snap(RULES["nwell.2a"] - tiq_bank.EDGE_MARGIN)
+WELL_RIGHT = snap(RULES["nwell.2a"] / 2)
+WELL_ENCLOSURE = max(RULES["difftap.8"], RULES["difftap.10"])
+
+TAP_TO_DIFF = RULES["poly.6"]        # gate to tap, wider than difftap.3
+DIFF_END = snap(max(RULES["licon.11"] + RULES["licon.1"] + RULES["licon.5"], RULES["poly.7"]))
+LI_PAD = 0.37                        # li over one licon, clear of li.6 and li.5
+LINE_HEIGHT = tiq_bank.STUB_HEIGHT   # ck, gk and tk, as the bank's output stubs
+STRAP_WIDTH = RAIL_WIDTH
+
+HALF_LICON = RULES["licon.1"] / 2
+HALF_PAD = HALF_LICON + RULES["licon.8"]            # poly around a gate licon
+M1_COLUMN = RULES["ct.1"] + 2 * RULES["m1.4"]      # met1 drain columns over mcons
+
+
+@dataclass
+class Slot:
+    y_in: float       # ck and tk
+    vss: float        # rail centres
+    vdd: float
+
+
+@dataclass
+class Stage:
+    diff: tuple       # x0, x1
+    source: float
+    gate: float
+    drain: float
+
+
+def slots(design):
+    """Input and rail heights of each comparator, read from the bank as drawn."""
+    if not design.comparators:
+        raise design_module.DesignError(f"{design.sizing_path}: no sizing table; run make sizing")
+    bank = tiq_bank.draw_bank(design)
+    inputs = {label.text: snap(label.origin[1]) for label in bank.labels
+              if (label.layer, label.texttype) == lay.MET1_LABEL}
+    found = []
+    for k, reference in enumerate(sorted(bank.references, key=lambda r: r.origin[1]), start=1):
+        places = tiq_bank.pins(reference.cell)
+        y0 = reference.origin[1]
+        found.append(Slot(inputs[f"c{k}"], snap(y0 + places["vss"][1]), snap(y0 + places["vdd"][1])))
+    return found
+
+
+def stages(length):
+    """Both inverters side by side, each its own diffusion: source, gate, drain."""
+    left = WELL_LEFT + WELL_ENCLOSURE
+    span = snap(2 * DIFF_END + length)
+    found = []
+    for index in range(2):
+        x0 = snap(left + index * (span + RULES["difftap.3"]))
+        gate = snap(x0 + DIFF_END + length / 2)
+        found.append(Stage((x0, snap(x0 + span)),
+                           snap(x0 + RULES["licon.5"] + HALF_LICON), gate,
+                           snap(gate + length / 2 + RULES["licon.11"] + HALF_LICON)))
+    return found
+
+
+def tap_strip(canvas, y, x0, x1, width):
+    """Tap with its contacts under a supply rail that runs across the cell."""
+    t = TAP_WIDTH
+    canvas.rect(lay.TAP, x0, y - t / 2, x1, y + t / 2)
+    for x in contact_column(x1 - x0 - 2 * RULES["licon.7"]):
+        canvas.box(lay.LICON, x0 + RULES["licon.7"] + x, y, RULES["licon.1"], RULES["licon.1"])
+    inset = RULES["licon.5"]
+    canvas.rect(lay.LI, x0 + inset, y - HALF_LICON, x1 - inset, y + HALF_LICON)
+    for x in contact_column(x1 - x0 - 2 * inset, RULES["ct.1"], RULES["ct.2"]):
+        canvas.box(lay.MCON, x0 + inset + x, y, RULES["ct.1"], RULES["ct.1"])
+    canvas.rect(lay.MET1, 0, y - RAIL_WIDTH / 2, width, y + RAIL_WIDTH / 2)
+
+
+def draw_row(canvas, slot, columns, width, length):
+    """One comparator's two inverters, in row coordinates with the vss rail on y = 0."""
+    w = design_module.MIN_WIDTH
+    t = TAP_WIDTH
+    top = snap(slot.vdd - slot.vss)
+    y_in = snap(slot.y_in - slot.vss)
+    n_diff = (snap(t / 2 + TAP_TO_DIFF), snap(t / 2 + TAP_TO_DIFF + w))
+    p_diff = (snap(top - t / 2 - TAP_TO_DIFF - w), snap(top - t / 2 - TAP_TO_DIFF))
+    x0, x1 = columns[0].diff[0], columns[-1].diff[1]
+
+    # room between the rows of devices
+    reach = HALF_LICON + RULES["licon.14"]
+    if not n_diff[1] + reach <= y_in <= p_diff[0] - reach:
+        raise ValueError(f"input at {slot.y_in} um leaves no room for the gate contacts "
+                         f"between rails at {slot.vss} and {slot.vdd} um")
+    if p_diff[0] - WELL_ENCLOSURE - n_diff[1] < RULES["difftap.9"]:
+        raise ValueError(f"rails at {slot.vss} and {slot.vdd} um are too close for both devices")
+
+    # taps, rails and implants
+    # The tap and diffusion implants meet halfway between the two, where both enclosures hold.
+    enclosure = RULES["n/psdm.5a"]
+    bands = ((0.0, 1, n_diff, lay.PSDM, lay.NSDM), (top, -1, p_diff, lay.NSDM, lay.PSDM))
+    for rail, side, diff, tap_implant, diff_implant in bands:
+        tap_strip(canvas, rail, x0, x1, width)
+        near, far = (diff[0], diff[1]) if side > 0 else (diff[1], diff[0])
+        edge = snap((rail + side * t / 2 + near) / 2)
+        canvas.rect(tap_implant, x0 - enclosure, rail - side * (t / 2 + enclosure), x1 + enclosure, edge)
+        canvas.rect(diff_implant, x0 - enclosure, edge, x1 + enclosure, far + side * enclosure)
+    canvas.rect(lay.NWELL, x0 - WELL_ENCLOSURE, p_diff[0] - WELL_ENCLOSURE,
+                x1 + WELL_ENCLOSURE, top + t / 2 + WELL_ENCLOSURE)
+
+    # diffusions, contacts and source straps
+    for rail, diff in ((0.0, n_diff), (top, p_diff)):
+        licon_y = [diff[0] + STRIP_LICON_INSET + y for y in contact_column(w - 2 * STRIP_LICON_INSET)]
+        strip = (snap(licon_y[0] - HALF_LICON - RULES["li.5"]), snap(licon_y[-1] + HALF_LICON + RULES["li.5"]))
+        if strip[1] - strip[0] < LI_PAD:
+            middle = (diff[0] + diff[1]) / 2
+            strip = (middle - LI_PAD / 2, middle + LI_PAD / 2)
+        for stage in columns:
+            canvas.rect(lay.DIFF, stage.diff[0], diff[0], stage.diff[1], diff[1])
+            for x in (stage.source, stage.drain):
+                for y in licon_y:
+                    canvas.box(lay.LICON, x, y, RULES["licon.1"], RULES["licon.1"])
+            canvas.rect(lay.LI, stage.source - HALF_LICON, min(rail, strip[0]),
+                        stage.source + HALF_LICON, max(rail, strip[1]))
+            canvas.rect(lay.LI, stage.drain - HALF_LICON, strip[0], stage.drain + HALF_LICON, strip[1])
+            canvas.box(lay.MCON, stage.drain, (diff[0] + diff[1]) / 2, RULES["ct.1"], RULES["ct.1"])
+
+    # gates, each with its contact on the source column, in the channel
+    pad_height = RULES["licon.1"] + 2 * RULES["licon.8a"]
+    npc = RULES["licon.1"] + 2 * RULES["licon.15"]
+    for stage in columns:
+        canvas.rect(lay.POLY, stage.gate - length / 2, n_diff[0] - RULES["poly.8"],
+                    stage.gate + length / 2, p_diff[1] + RULES["poly.8"])
+        canvas.rect(lay.POLY, stage.source - HALF_PAD, y_in - pad_height / 2,
+                    stage.gate + length / 2, y_in + pad_height / 2)
+        canvas.box(lay.LICON, stage.source, y_in, RULES["licon.1"], RULES["licon.1"])
+        canvas.box(lay.NPC, stage.source, y_in, npc, npc)
+        canvas.box(lay.LI, stage.source, y_in, RULES["licon.1"], LI_PAD)
+        canvas.box(lay.MCON, stage.source, y_in, RULES["ct.1"], RULES["ct.1"])
+
+    # drain columns, and ck to gk to tk along the channel
+    contact_reach = RULES["ct.1"] / 2 + RULES["m1.5"]
+    n_mid, p_mid = (n_diff[0] + n_diff[1]) / 2, (p_diff[0] + p_diff[1]) / 2
+    for stage in columns:
+        canvas.rect(lay.MET1, stage.drain - M1_COLUMN / 2, n_mid - contact_reach,
+                    stage.drain + M1_COLUMN / 2, p_mid + contact_reach)
+    half = LINE_HEIGHT / 2
+    first, second = columns
+    canvas.rect(lay.MET1, 0, y_in - half, first.source + contact_reach, y_in + half)
+    canvas.rect(lay.MET1, first.drain - M1_COLUMN / 2, y_in - half, second.source + contact_reach, y_in + half)
+    canvas.rect(lay.MET1, second.drain - M1_COLUMN / 2, y_in - half, width, y_in + half)
+
+
+def draw_gain_stage(design):
+    cell = gdstk.Cell(design_module.GAIN_STAGE)
+    canvas = Canvas(cell)
+    length = design_module.MIN_LENGTH
+    columns = stages(length)
+    width = snap(columns[-1].diff[1] + WELL_ENCLOSURE + WELL_RIGHT)
+    rows = slots(design)
+    straps = {"vss": snap(columns[0].diff[0] + STRAP_WIDTH / 2),
+              "vdd": snap(columns[-1].diff[1] - STRAP_WIDTH / 2)}
+
+    # rows, k = 1 at the bottom
+    for k, slot in enumerate(rows, start=1):
+        draw_row(canvas.placed(dy=slot.vss), slot, columns, width, length)
+        for net in straps:
+            via1(canvas, straps[net], getattr(slot, net))
+        canvas.label(lay.MET1, f"c{k}", VIA_PAD / 2, slot.y_in)
+        canvas.label(lay.MET1, f"t{k}", width - VIA_PAD / 2, slot.y_in)
+
+    # supply straps
+    bottom = rows[0].vss - RAIL_WIDTH / 2
+    top = rows[-1].vdd + RAIL_WIDTH / 2
+    for net, x in straps.items():
+        canvas.rect(lay.MET2, x - STRAP_WIDTH / 2, bottom, x + STRAP_WIDTH / 2, top)
+        canvas.label(lay.MET2, net, x, getattr(rows[0], net))
+    return cell
+
+
+def write_all(design, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(draw_gain_stage(design))
+    target = folder / f"{design_module.GAIN_STAGE}.gds"
+    library.write_gds(target)
+    return [target]
+
+
+def main(argv=None):
+    return design_module.generator_main("python -m addunit.cells.gain_stage", write_all,
+                                        f"{design_module.GAIN_STAGE}.gds", argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,7 +11,7 @@ make        # Python environment, sizing table, every cell's GDS and SPICE under
 make test   # Python environment, then pytest
 ```
 
-Both commands start by making a virtual environment in `build/venv`, with the system site packages visible so that the machine's `klayout` module serves it, and installing this package into it in editable mode with its test extra. Of gdstk, numpy, klayout and pytest, pip fetches from PyPI whatever the system site packages lack. This happens once and again only when `pyproject.toml` changes. Every Python step of the Makefile runs with `build/venv/bin/python`, and nothing is installed outside `build/`. `make clean` removes it all.
+Both commands start by making a virtual environment in `build/venv`, with the system site packages visible so that the machine's `klayout` module serves it, and installing this package into it in editable mode with its test extra. Of gdstk, numpy, klayout, matplotlib and pytest, pip fetches from PyPI whatever the system site packages lack. This happens once and again only when `pyproject.toml` changes. Every Python step of the Makefile runs with `build/venv/bin/python`, and nothing is installed outside `build/`. `make clean` removes it all.
 
 The project needs these tools on PATH: `signoff` (the sign-off command, which runs KLayout, Magic, Netgen and ngspice), `ngspice`, `magic`, `netgen`, `klayout`, `make` and `python3` (3.11 or later, with `venv`), and the sky130A PDK under `$PDK_ROOT`.
 
@@ -28,7 +28,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 | `addunit/primitives.py` | unit row with end dummies, straps and bars, guard ring, via |
 | `addunit/cells/comparator.py` | comparator layout generator (`python -m addunit.cells.comparator DESIGN FOLDER`) |
 | `addunit/cells/tiq_bank.py` | comparator bank layout generator (`python -m addunit.cells.tiq_bank DESIGN FOLDER`) |
-| `addunit/checks/` | layout checks on GDS files: common centroid and end dummies (`centroid.py`), closed and contacted guard rings (`guard_ring.py`) |
+| `addunit/cells/gain_stage.py` | gain stage layout generator, two minimum inverters behind each comparator (`python -m addunit.cells.gain_stage DESIGN FOLDER`) |
+| `addunit/checks/` | layout checks on GDS files: common centroid and end dummies (`centroid.py`), closed and contacted guard rings (`guard_ring.py`); the thresholds bench's post script with the DNL and INL definitions (`linearity.py`) |
+| `addunit/montecarlo.py` | report and histogram of a Monte Carlo run of the thresholds bench (`make mc`) |
+| `addunit/op_search.py` | one transition level by a bisection of `.op` points on the extracted cells (`make threshold-op`) |
 | `addunit/capacitance.py` | wiring and input capacitance of one net of an extracted cell |
 | `addunit/netlist.py` | schematic netlister (`python -m addunit.netlist DESIGN FOLDER`) |
 | `addunit/sizing.py` | sizing from ngspice runs of the unit devices and of whole comparator chains (`python -m addunit.sizing DESIGN FOLDER`) |
@@ -54,6 +57,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 | `make vin-capacitance` | the bank's extracted netlist, then the wiring and input capacitance of vin (run folder `build/capacitance/`) |
 | `make signoff` | `signoff run signoff/tiq_flash4.toml` |
 | `make extract` | `signoff extract` netlists under `build/extracted/` |
+| `make mc SAMPLES=300` | the thresholds bench at tt_1v80_27 with mismatch, samples 1 to SAMPLES (seed = sample number), then `build/mc/mc_report.md` and `build/mc/dnl_histogram.png` (about 40 minutes on 6 cores for 300; not run in CI) |
+| `make threshold-op` | T7 at tt_1v80_27 by a bisection of `.op` points on the extracted bank and gain stage (run folders under `build/op_search/`) |
 | `make test` | `make venv`, then pytest |
 
-The comparator cells and their figures are described in `doc/comparator.md`, the bank in `doc/tiq_bank.md`, the sizing in `doc/sizing.md`, the unit study in `doc/unit_study.md`, and the design review with its coverage in `doc/design_review.rst`.
+The comparator cells and their figures are described in `doc/comparator.md`, the bank in `doc/tiq_bank.md`, the gain stage and the front end's thresholds in `doc/front_end.md`, the sizing in `doc/sizing.md`, the unit study in `doc/unit_study.md`, and the design review with its coverage in `doc/design_review.rst`.
