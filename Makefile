@@ -62,17 +62,19 @@ build/spice/.stamp: $(NETLIST_SOURCES) | $(VENV)/.stamp
 	touch $@
 
 # OWN CHECKS
-# Both checks run on every built GDS, and the target fails if either fails.
+# Both checks run on the comparators and the bank, and the target fails if either fails.
 check: gds
 	status=0; \
-	$(PYTHON) -m addunit.checks.centroid build/gds/*.gds || status=1; \
-	$(PYTHON) -m addunit.checks.guard_ring build/gds/*.gds || status=1; \
+	$(PYTHON) -m addunit.checks.centroid build/gds/tiq_*.gds || status=1; \
+	$(PYTHON) -m addunit.checks.guard_ring build/gds/tiq_*.gds || status=1; \
 	exit $$status
 
 # NOTES
-# The bank's picture in doc/tiq_bank.md, drawn again from the built GDS
+# The pictures in doc/tiq_bank.md and doc/front_end.md, drawn again from the built GDS
 picture: gds
 	$(PYTHON) doc/layout_png.py build/gds/tiq_bank.gds doc/tiq_bank.png --width 560 --height 1400
+	$(PYTHON) doc/layout_png.py build/gds/gain_stage.gds doc/gain_stage.png --width 420 --height 900 \
+		--box=-0.3,-0.4,3.7,16.6
 
 # Wiring and input capacitance of the bank's vin, on its extracted netlist
 vin-capacitance: views

@@ -24,6 +24,7 @@ def main(argv=None):
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=900)
     parser.add_argument("--height", type=int, default=1400)
+    parser.add_argument("--box", help="x0,y0,x1,y1 in um to show instead of the whole cell")
     args = parser.parse_args(argv)
 
     view = klay.LayoutView()
@@ -45,7 +46,11 @@ def main(argv=None):
     labels.source = "68/5@1"
     labels.frame_color = 0x000000
     view.insert_layer(view.end_layers(), labels)
-    view.zoom_fit()
+    if args.box:
+        x0, y0, x1, y1 = (float(value) for value in args.box.split(","))
+        view.zoom_box(kdb.DBox(x0, y0, x1, y1))
+    else:
+        view.zoom_fit()
     view.save_image(args.png, args.width, args.height)
     return 0
 
