@@ -34,7 +34,7 @@ Findings of the first review
      - At ss_1v71_m40 the front end lags 64 ns to 167 ns, 0.2 LSB to 0.52 LSB at 1/32 LSB a cycle, and the lag differs between comparators, so a rising ramp alone misread DNL by up to 0.25 LSB and INL by up to 0.28 LSB.
      - High, binding rows at two corners
      - A rising and a falling ramp from T1 − 2 LSB to T15 + 2 LSB, with T(k) the mean of the two transitions, and a cross-check against the DC thresholds at tt_1v80_27 and ss_1v71_m40.
-     - Not built yet: ``addunit:bench:ramp``, ``addunit:bench:thresholds``.
+     - The DC thresholds that the cross-check reads come from ``benches/thresholds.sp`` on the extracted bank and gain stage, at every locked corner (``doc/front_end.md``). The ramp bench and the cross-check are not built yet: ``addunit:bench:ramp``.
    * - R5
      - At ff_1v89_85 precharge began on the capturing edge and d fell 0.21 ns later, so a capture flop clocked one buffer late read 0000, a valid code.
      - High, silent failure in use
