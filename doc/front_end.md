@@ -141,6 +141,7 @@ T7 falls between T4 and T5 at every corner. So T6 to T7 is a negative step of mo
 |---|---|
 | one nominal run at tt_1v80_27 (`ngspice -b` of the sign-off's deck, alone on the machine) | 33 s, of which 31 s of analysis over 1,176 steps |
 | one mismatch sample (the same for sample 1) | 48 s |
+| `.ci/run` on a clean clone at 7491e70, eight cores | signoff run 398 s wall and 32.2 CPU minutes (spec 218 s, faults 180 s), CI 471 s, SIGNOFF OPEN with every failure on the pending list |
 | `.ci/run` on a clean clone at 9c9b020, two cores (`taskset -c 0,1`) | signoff run 1,258 s wall and 35.3 CPU minutes (spec 901 s, faults 356 s), CI 1,442 s; the run ended SIGNOFF FAIL only on two pending rows with nothing left under them, which were then removed, and every simulation ran |
 
 The sign-off runs the bench 39 times (9 corners and 30 samples), and the fault 9 more times. The architecture's budget of 45 s for the thresholds bench holds for the nominal runs and is missed by about 3 s for a mismatch sample, whose models cost more to evaluate. The whole signoff run stays under its 90 CPU minutes.
