@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from .checks.linearity import ROUNDING_LSB, WITHIN_LSB
+from .checks.linearity import WITHIN_LSB, within_0p9
 from .spice import SimulationError, figures
 
 CORNER = "tt_1v80_27"
@@ -42,10 +42,6 @@ def folder_name(corner, seed):
     return f"{corner}_sample_{seed}"
 
 
-def within(dnl_max):
-    return 1 if dnl_max <= WITHIN_LSB + ROUNDING_LSB else 0
-
-
 def read_sample(folder, seed):
     """The figures of one sample from its post.log."""
     what = f"sample {seed}"
@@ -69,7 +65,7 @@ def read_sample(folder, seed):
         raise SimulationError(f"{what} ({log}): dnl_within_0p9 = {flag:g} is neither 0 nor 1")
     # The flag is set from the unrounded DNL, so a printed value on the bound may disagree.
     on_bound = abs(found["dnl_max_lsb"] - WITHIN_LSB) <= PRINTED_LSB
-    if int(flag) != within(found["dnl_max_lsb"]) and not on_bound:
+    if int(flag) != within_0p9(found["dnl_max_lsb"]) and not on_bound:
         raise SimulationError(f"{what} ({log}): dnl_within_0p9 = {flag:g} disagrees with "
                               f"dnl_max_lsb = {found['dnl_max_lsb']:g} against {WITHIN_LSB} LSB")
 

@@ -148,14 +148,8 @@ class OperatingPoints:
 
 # COMMAND LINE
 
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        self.exit(2, f"error: {message}\n")
-
-
 def main(argv=None):
-    parser = Parser(prog="python -m addunit.op_search")
+    parser = argparse.ArgumentParser(prog="python -m addunit.op_search")
     parser.add_argument("netlists", nargs="+", metavar="NETLIST",
                         help=f"extracted netlists holding {BANK} and {GAIN_STAGE}")
     parser.add_argument("--corner", required=True, help="corner name, e.g. tt_1v80_27")

@@ -308,3 +308,11 @@ def guard_ring(canvas, inner, kind, rail_side=None):
 
 def via1(canvas, x, y):
     canvas.box(lay.VIA1, x, y, RULES["via.1a"], RULES["via.1a"])
+
+
+def write_gds(cell, path):
+    """A cell and every cell under it, in um with a 1 nm grid."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    library.write_gds(path)
+    return path

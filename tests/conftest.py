@@ -5,6 +5,7 @@ import pytest
 from addunit import design as design_module
 from addunit.cells import comparator
 
+CASES = Path(__file__).parent / "cases"
 DESIGN = Path(__file__).parents[1] / "designs" / "tiq_flash4.toml"
 
 
@@ -12,3 +13,12 @@ DESIGN = Path(__file__).parents[1] / "designs" / "tiq_flash4.toml"
 def comparator_files(tmp_path_factory):
     """The 15 comparators of the project's sizing table, one GDS each."""
     return comparator.write_all(design_module.load(DESIGN), tmp_path_factory.mktemp("comparators"))
+
+
+@pytest.fixture(scope="module", params=("project", "unit", "minimum"))
+def design(request):
+    """The project's design, and the test design with either second stage, for the drawn cells."""
+    if request.param == "project":
+        return design_module.load(DESIGN)
+    loaded = design_module.load(CASES / "design_ok.toml")
+    return loaded.with_units(loaded.units["nfet"], loaded.units["pfet"], request.param)

@@ -1,23 +1,9 @@
-from pathlib import Path
-
 import gdstk
 import pytest
 
-from addunit import design as design_module
 from addunit import layers as lay
 from addunit import netlist
 from addunit.cells import tiq_bank
-
-CASES = Path(__file__).parent / "cases"
-DESIGN = Path(__file__).parent.parent / "designs" / "tiq_flash4.toml"
-
-
-@pytest.fixture(scope="module", params=("project", "unit", "minimum"))
-def design(request):
-    if request.param == "project":
-        return design_module.load(DESIGN)
-    loaded = design_module.load(CASES / "design_ok.toml")
-    return loaded.with_units(loaded.units["nfet"], loaded.units["pfet"], request.param)
 
 
 @pytest.fixture(scope="module")

@@ -2,7 +2,6 @@ import numpy
 import pytest
 
 from addunit.checks import linearity
-from addunit.spice import SimulationError
 
 VDD = 1.8
 LSB = 0.01

@@ -11,7 +11,7 @@ from .. import design as design_module
 from .. import layers as lay
 from ..layers import RULES, snap
 from ..primitives import (BAR_HEIGHT, RAIL_WIDTH, TAP_WIDTH, VIA_PAD, Canvas, Device, RowPlan,
-                         draw_row, guard_ring, row_geometry, via1)
+                         draw_row, guard_ring, row_geometry, via1, write_gds)
 
 RING_GAP = 0.6         # p-tap ring to n-tap ring, outer edges; holds difftap.11 + difftap.10
 STAGE_TWO_OFFSET = 0.5  # met2 lines for mid and out, either side of the centroid
@@ -148,11 +148,7 @@ def write_all(design, folder):
     written = []
     for mn, mp in design.comparators:
         cell = draw_comparator(design, mn, mp)
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(cell)
-        target = folder / f"{cell.name}.gds"
-        library.write_gds(target)
-        written.append(target)
+        written.append(write_gds(cell, folder / f"{cell.name}.gds"))
     return written
 
 

@@ -8,7 +8,7 @@ from .. import design as design_module
 from .. import layers as lay
 from ..layers import RULES, snap
 from ..primitives import (RAIL_WIDTH, STRIP_LICON_INSET, TAP_WIDTH, VIA_PAD, Canvas, contact_column,
-                          via1)
+                          via1, write_gds)
 from . import tiq_bank
 
 # The bank keeps only its EDGE_MARGIN between its widest n-well and the abutment edge, so the
@@ -190,11 +190,7 @@ def draw_gain_stage(design):
 def write_all(design, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(draw_gain_stage(design))
-    target = folder / f"{design_module.GAIN_STAGE}.gds"
-    library.write_gds(target)
-    return [target]
+    return [write_gds(draw_gain_stage(design), folder / f"{design_module.GAIN_STAGE}.gds")]
 
 
 def main(argv=None):

@@ -10,7 +10,7 @@ import gdstk
 from .. import design as design_module
 from .. import layers as lay
 from ..layers import RULES, snap
-from ..primitives import RAIL_WIDTH, TAP_WIDTH, VIA_PAD, Canvas, via1
+from ..primitives import RAIL_WIDTH, TAP_WIDTH, VIA_PAD, Canvas, via1, write_gds
 from .comparator import RING_GAP, draw_comparator
 
 # Comparators stand as far apart as the two rings inside one, so the n-well of one clears the
@@ -107,12 +107,7 @@ def draw_bank(design):
 def write_all(design, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    bank = draw_bank(design)
-    library.add(bank, *bank.dependencies(True))
-    target = folder / f"{design_module.BANK}.gds"
-    library.write_gds(target)
-    return [target]
+    return [write_gds(draw_bank(design), folder / f"{design_module.BANK}.gds")]
 
 
 def main(argv=None):

@@ -19,6 +19,10 @@ WITHIN_LSB = 0.9
 ROUNDING_LSB = 1e-9
 
 
+def within_0p9(dnl_max):
+    return 1 if dnl_max <= WITHIN_LSB + ROUNDING_LSB else 0
+
+
 @dataclass
 class Linearity:
     thresholds: list
@@ -36,7 +40,7 @@ class Linearity:
 
     @property
     def dnl_within(self):
-        return 1 if self.dnl_max <= WITHIN_LSB + ROUNDING_LSB else 0
+        return within_0p9(self.dnl_max)
 
 
 def linearity(thresholds):
