@@ -5,7 +5,9 @@ DESIGN := designs/tiq_flash4.toml
 CONFIG := signoff/tiq_flash4.toml
 SIZING := designs/tiq_flash4.sizing.csv
 SIZING_SOURCES := addunit/sizing.py addunit/spice.py addunit/netlist.py addunit/design.py addunit/layers.py $(DESIGN)
-LAYOUT_SOURCES := addunit/cells/comparator.py addunit/cells/tiq_bank.py addunit/cells/gain_stage.py addunit/primitives.py addunit/layers.py addunit/design.py $(DESIGN) $(SIZING)
+LAYOUT_SOURCES := addunit/cells/comparator.py addunit/cells/tiq_bank.py addunit/cells/gain_stage.py \
+	addunit/cells/thermo_latch.py addunit/cells/onehot_gen.py addunit/logic.py addunit/primitives.py \
+	addunit/layers.py addunit/design.py $(DESIGN) $(SIZING)
 NETLIST_SOURCES := addunit/netlist.py addunit/design.py addunit/layers.py $(DESIGN) $(SIZING)
 JOBS ?= $(shell nproc)
 
@@ -55,6 +57,8 @@ build/gds/.stamp: $(LAYOUT_SOURCES) | $(VENV)/.stamp
 	$(PYTHON) -m addunit.cells.comparator $(DESIGN) build/gds
 	$(PYTHON) -m addunit.cells.tiq_bank $(DESIGN) build/gds
 	$(PYTHON) -m addunit.cells.gain_stage $(DESIGN) build/gds
+	$(PYTHON) -m addunit.cells.thermo_latch $(DESIGN) build/gds
+	$(PYTHON) -m addunit.cells.onehot_gen $(DESIGN) build/gds
 	touch $@
 
 build/spice/.stamp: $(NETLIST_SOURCES) | $(VENV)/.stamp
@@ -70,11 +74,16 @@ check: gds
 	exit $$status
 
 # NOTES
-# The pictures in doc/tiq_bank.md and doc/front_end.md, drawn again from the built GDS
+# The pictures in doc/tiq_bank.md, doc/front_end.md and doc/thermo_latch.md, drawn again from the
+# built GDS
 picture: gds
 	$(PYTHON) doc/layout_png.py build/gds/tiq_bank.gds doc/tiq_bank.png --width 560 --height 1400
 	$(PYTHON) doc/layout_png.py build/gds/gain_stage.gds doc/gain_stage.png --width 420 --height 900 \
 		--box=-0.3,-0.4,3.7,16.6
+	$(PYTHON) doc/layout_png.py build/gds/thermo_latch.gds doc/thermo_latch.png --width 620 --height 1000 \
+		--box=-0.3,-8.7,7.1,8.5
+	$(PYTHON) doc/layout_png.py build/gds/onehot_gen.gds doc/onehot_gen.png --width 1000 --height 780 \
+		--box=-0.3,-8.7,13.3,8.5
 
 # Wiring and input capacitance of the bank's vin, on its extracted netlist
 vin-capacitance: views

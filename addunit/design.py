@@ -89,6 +89,28 @@ class Design:
 
 BANK = "tiq_bank"
 GAIN_STAGE = "gain_stage"
+LATCH = "thermo_latch"
+ONEHOT = "onehot_gen"
+
+
+@dataclass(frozen=True)
+class Gate:
+    """Device sizes of an inverter-like gate, in um; every input has one device of each kind."""
+    wn: float
+    wp: float
+    ln: float = MIN_LENGTH
+    lp: float = MIN_LENGTH
+
+
+# LOGIC GATES
+# The loop's pfets are twice as wide to lift the latch's balance point, and the reader's weak
+# pfet pulls its threshold down, so a latch at balance reads as 1 with room at every corner.
+CLOCK_BUFFER = Gate(0.84, 1.68)      # four gates of each kind, both stages
+LATCH_LOOP = Gate(0.63, 1.2)         # pass gate, forward and clocked inverters
+LATCH_READER = Gate(1.68, MIN_WIDTH, lp=0.35)
+COMPLEMENT = Gate(MIN_WIDTH, MIN_WIDTH)
+WORD_NAND = Gate(0.84, MIN_WIDTH)
+WORD_DRIVER = Gate(0.84, 0.84)
 
 
 def comparator_name(mn, mp):

@@ -84,6 +84,76 @@ def gain_stage_lines(design):
     return lines
 
 
+def _pair(name, drain, gate, size, sources=("vss", "vdd")):
+    """One nfet and one pfet on the same gate, each from its own source."""
+    return [device_line(f"n{name}", "nfet", drain, gate, sources[0], design_module.Unit(size.wn, size.ln)),
+            device_line(f"p{name}", "pfet", drain, gate, sources[1], design_module.Unit(size.wp, size.lp))]
+
+
+def _latch(tag, data, node, bar, loop):
+    """A pass gate from data into node while clk is low, and node held through its inverter bar
+    and a clocked inverter back while clk is high. ck and ckb are the cell's buffered phases."""
+    n_loop = design_module.Unit(loop.wn, loop.ln)
+    p_loop = design_module.Unit(loop.wp, loop.lp)
+    return ([device_line(f"nt{tag}", "nfet", node, "ckb", data, n_loop),
+             device_line(f"pt{tag}", "pfet", node, "ck", data, p_loop),
+             device_line(f"nf{tag}", "nfet", node, bar, f"x{tag}", n_loop),
+             device_line(f"nc{tag}", "nfet", f"x{tag}", "ck", "vss", n_loop),
+             device_line(f"pf{tag}", "pfet", node, bar, f"y{tag}", p_loop),
+             device_line(f"pc{tag}", "pfet", f"y{tag}", "ckb", "vdd", p_loop)]
+            + _pair(f"i{tag}", bar, node, loop))
+
+
+def _clock_buffer(stages):
+    """Inverters of four gates each from clk, the last two giving ckb and ck."""
+    nets = ["clk"] + [f"c{index}" for index in range(1, stages - 1)] + ["ckb", "ck"]
+    lines = ["* clock buffer"]
+    for stage, (gate, drain) in enumerate(zip(nets, nets[1:]), start=1):
+        for finger in "abcd":
+            lines += _pair(f"c{stage}{finger}", drain, gate, design_module.CLOCK_BUFFER)
+    return lines
+
+
+def thermo_latch_lines(design):
+    """A latch for each bit, transparent while clk is low, from tk into lk."""
+    count = len(design.comparators)
+    inputs = " ".join(f"t{k}" for k in range(1, count + 1))
+    outputs = " ".join(f"l{k}" for k in range(1, count + 1))
+    lines = [f"* {design_module.LATCH}: written by addunit/netlist.py from {design.path.as_posix()}",
+             f".subckt {design_module.LATCH} clk {inputs} {outputs} vdd vss"]
+    lines += _clock_buffer(2)
+    for k in range(1, count + 1):
+        lines.append(f"* bit {k}")
+        lines += _latch(k, f"t{k}", f"l{k}", f"lb{k}", design_module.LATCH_LOOP)
+    lines.append(".ends")
+    return lines
+
+
+def onehot_gen_lines(design):
+    """Word line wk = rk AND s(k+1), with s(16) high. sk comes from the only reader of lk, an
+    inverter skewed low, and rk is its complement, so no word line reads a latch node."""
+    count = len(design.comparators)
+    inputs = " ".join(f"l{k}" for k in range(1, count + 1))
+    outputs = " ".join(f"w{k}" for k in range(1, count + 1))
+    nand = design_module.WORD_NAND
+    n_nand = design_module.Unit(nand.wn, nand.ln)
+    p_nand = design_module.Unit(nand.wp, nand.lp)
+    lines = [f"* {design_module.ONEHOT}: written by addunit/netlist.py from {design.path.as_posix()}",
+             f".subckt {design_module.ONEHOT} {inputs} {outputs} vdd vss"]
+    for k in range(1, count + 1):
+        above = f"s{k + 1}" if k < count else "vdd"
+        lines.append(f"* word {k}")
+        lines += _pair(f"s{k}", f"s{k}", f"l{k}", design_module.LATCH_READER)
+        lines += _pair(f"r{k}", f"r{k}", f"s{k}", design_module.COMPLEMENT)
+        lines += [device_line(f"na{k}", "nfet", f"m{k}", above, "vss", n_nand),
+                  device_line(f"nb{k}", "nfet", f"wb{k}", f"r{k}", f"m{k}", n_nand),
+                  device_line(f"pa{k}", "pfet", f"wb{k}", above, "vdd", p_nand),
+                  device_line(f"pb{k}", "pfet", f"wb{k}", f"r{k}", "vdd", p_nand)]
+        lines += _pair(f"o{k}", f"w{k}", f"wb{k}", design_module.WORD_DRIVER)
+    lines.append(".ends")
+    return lines
+
+
 def write_all(design, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -94,7 +164,9 @@ def write_all(design, folder):
         target.write_text("\n".join(comparator_lines(design, mn, mp)) + "\n")
         written.append(target)
     for name, lines in ((design_module.BANK, bank_lines(design)),
-                        (design_module.GAIN_STAGE, gain_stage_lines(design))):
+                        (design_module.GAIN_STAGE, gain_stage_lines(design)),
+                        (design_module.LATCH, thermo_latch_lines(design)),
+                        (design_module.ONEHOT, onehot_gen_lines(design))):
         target = folder / f"{name}.spice"
         target.write_text("\n".join(lines) + "\n")
         written.append(target)

@@ -10,9 +10,10 @@ def config(name):
     return tomllib.loads((ROOT / "signoff" / name).read_text())
 
 
-def test_signoff_lists_the_cells_of_the_sizing_table_the_bank_and_the_gain_stage():
+def test_signoff_lists_the_cells_of_the_sizing_table_and_the_blocks_behind_them():
     design = design_module.load(ROOT / "designs" / "tiq_flash4.toml")
-    cells = design.comparator_cells() + [design_module.BANK, design_module.GAIN_STAGE]
+    cells = design.comparator_cells() + [design_module.BANK, design_module.GAIN_STAGE, design_module.LATCH,
+                                         design_module.ONEHOT]
     assert config("tiq_flash4.toml")["library"]["cells"] == cells
 
 

@@ -6,6 +6,7 @@ import gdstk
 
 from .. import design as design_module
 from .. import layers as lay
+from .. import logic
 from ..layers import RULES, snap
 from ..primitives import (RAIL_WIDTH, STRIP_LICON_INSET, TAP_WIDTH, VIA_PAD, Canvas, contact_column,
                           via1, write_gds)
@@ -16,15 +17,15 @@ from . import tiq_bank
 # a neighbour that does the same abuts cleanly.
 WELL_LEFT = snap(RULES["nwell.2a"] - tiq_bank.EDGE_MARGIN)
 WELL_RIGHT = snap(RULES["nwell.2a"] / 2)
-WELL_ENCLOSURE = max(RULES["difftap.8"], RULES["difftap.10"])
+WELL_ENCLOSURE = logic.WELL_ENCLOSURE
 
-TAP_TO_DIFF = RULES["poly.6"]        # gate to tap, wider than difftap.3
+TAP_TO_DIFF = logic.TAP_TO_DIFF
 DIFF_END = snap(max(RULES["licon.11"] + RULES["licon.1"] + RULES["licon.5"], RULES["poly.7"]))
-LI_PAD = 0.37                        # li over one licon, clear of li.6 and li.5
+LI_PAD = logic.LI_PAD
 LINE_HEIGHT = tiq_bank.STUB_HEIGHT   # ck, gk and tk, as the bank's output stubs
 STRAP_WIDTH = RAIL_WIDTH
 
-HALF_LICON = RULES["licon.1"] / 2
+HALF_LICON = logic.HALF_LICON
 HALF_PAD = HALF_LICON + RULES["licon.8"]            # poly around a gate licon
 M1_COLUMN = RULES["ct.1"] + 2 * RULES["m1.4"]      # met1 drain columns over mcons
 
@@ -73,19 +74,6 @@ def stages(length):
     return found
 
 
-def tap_strip(canvas, y, x0, x1, width):
-    """Tap with its contacts under a supply rail that runs across the cell."""
-    t = TAP_WIDTH
-    canvas.rect(lay.TAP, x0, y - t / 2, x1, y + t / 2)
-    for x in contact_column(x1 - x0 - 2 * RULES["licon.7"]):
-        canvas.box(lay.LICON, x0 + RULES["licon.7"] + x, y, RULES["licon.1"], RULES["licon.1"])
-    inset = RULES["licon.5"]
-    canvas.rect(lay.LI, x0 + inset, y - HALF_LICON, x1 - inset, y + HALF_LICON)
-    for x in contact_column(x1 - x0 - 2 * inset, RULES["ct.1"], RULES["ct.2"]):
-        canvas.box(lay.MCON, x0 + inset + x, y, RULES["ct.1"], RULES["ct.1"])
-    canvas.rect(lay.MET1, 0, y - RAIL_WIDTH / 2, width, y + RAIL_WIDTH / 2)
-
-
 def draw_row(canvas, slot, columns, width, length):
     """One comparator's two inverters, in row coordinates with the vss rail on y = 0."""
     w = design_module.MIN_WIDTH
@@ -104,18 +92,8 @@ def draw_row(canvas, slot, columns, width, length):
     if p_diff[0] - WELL_ENCLOSURE - n_diff[1] < RULES["difftap.9"]:
         raise ValueError(f"rails at {slot.vss} and {slot.vdd} um are too close for both devices")
 
-    # taps, rails and implants
-    # The tap and diffusion implants meet halfway between the two, where both enclosures hold.
-    enclosure = RULES["n/psdm.5a"]
-    bands = ((0.0, 1, n_diff, lay.PSDM, lay.NSDM), (top, -1, p_diff, lay.NSDM, lay.PSDM))
-    for rail, side, diff, tap_implant, diff_implant in bands:
-        tap_strip(canvas, rail, x0, x1, width)
-        near, far = (diff[0], diff[1]) if side > 0 else (diff[1], diff[0])
-        edge = snap((rail + side * t / 2 + near) / 2)
-        canvas.rect(tap_implant, x0 - enclosure, rail - side * (t / 2 + enclosure), x1 + enclosure, edge)
-        canvas.rect(diff_implant, x0 - enclosure, edge, x1 + enclosure, far + side * enclosure)
-    canvas.rect(lay.NWELL, x0 - WELL_ENCLOSURE, p_diff[0] - WELL_ENCLOSURE,
-                x1 + WELL_ENCLOSURE, top + t / 2 + WELL_ENCLOSURE)
+    # taps, rails, implants and well
+    logic.frame(canvas, top, x0, x1, width, n_diff, p_diff)
 
     # diffusions, contacts and source straps
     for rail, diff in ((0.0, n_diff), (top, p_diff)):
