@@ -80,10 +80,10 @@ picture: gds
 	$(PYTHON) doc/layout_png.py build/gds/tiq_bank.gds doc/tiq_bank.png --width 560 --height 1400
 	$(PYTHON) doc/layout_png.py build/gds/gain_stage.gds doc/gain_stage.png --width 420 --height 900 \
 		--box=-0.3,-0.4,3.7,16.6
-	$(PYTHON) doc/layout_png.py build/gds/thermo_latch.gds doc/thermo_latch.png --width 620 --height 1000 \
-		--box=-0.3,-8.7,7.1,8.5
-	$(PYTHON) doc/layout_png.py build/gds/onehot_gen.gds doc/onehot_gen.png --width 1000 --height 780 \
-		--box=-0.3,-8.7,13.3,8.5
+	$(PYTHON) doc/layout_png.py build/gds/thermo_latch.gds doc/thermo_latch.png --width 760 --height 1000 \
+		--box=-0.3,-8.7,10.1,8.5
+	$(PYTHON) doc/layout_png.py build/gds/onehot_gen.gds doc/onehot_gen.png --width 660 --height 1000 \
+		--box=-0.3,-0.4,8.7,16.6
 
 # Wiring and input capacitance of the bank's vin, on its extracted netlist
 vin-capacitance: views

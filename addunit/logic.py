@@ -54,7 +54,7 @@ class Row:
     islands: list
     tracks: dict                     # name -> height above the vss rail
     ports: dict = field(default_factory=dict)      # track -> "left" or "right"
-    vias: dict = field(default_factory=dict)       # track -> met2 column x, or a gap's name
+    vias: dict = field(default_factory=dict)       # track -> met2 column x
 
 
 @dataclass
@@ -107,23 +107,11 @@ def frame(canvas, top, x0, x1, width, n_diff, p_diff):
 
 # PLACEMENT
 
-@dataclass
-class Gap:
-    """Room between islands for a met2 column, found again by its name."""
-    name: str
-
-
 def place(islands, x_start, top):
-    """Terminal and gate centres of each island, left to right from the diffusion edge x_start,
-    and the centre of each gap's column."""
-    placed, gaps = [], {}
+    """Terminal and gate centres of each island, left to right from the diffusion edge x_start."""
+    placed = []
     edge = x_start                   # where the next diffusion may start
     for island in islands:
-        if isinstance(island, Gap):
-            centre = snap(edge - ISLAND_GAP + COLUMN_TO_DIFF + VIA_PAD / 2)
-            gaps[island.name] = centre
-            edge = snap(centre + VIA_PAD / 2 + COLUMN_TO_DIFF)
-            continue
         if not island.gates or not len(island.n) == len(island.p) == len(island.gates) + 1:
             raise ValueError(f"island {island}: {len(island.gates)} gates need "
                              f"{len(island.gates) + 1} terminals on each side")
@@ -139,11 +127,11 @@ def place(islands, x_start, top):
         p_diff = (snap(top - DIFF_BOTTOM - island.size.wp), snap(top - DIFF_BOTTOM))
         placed.append(Placed(island, terminals, gates, n_diff, p_diff))
         edge = snap(x + TERMINAL_END + ISLAND_GAP)
-    return placed, gaps
+    return placed
 
 
 def row_span(islands, x_start, top):
-    placed, _ = place(islands, x_start, top)
+    placed = place(islands, x_start, top)
     return placed[0].span[0], placed[-1].span[1]
 
 
@@ -179,7 +167,7 @@ def _gate_contact(canvas, x, y):
 
 def draw_row(canvas, row, x_start, width, top):
     """One row of islands in row coordinates, vss rail on y = 0 and vdd rail on y = top."""
-    placed, gaps = place(row.islands, x_start, top)
+    placed = place(row.islands, x_start, top)
     tracks = row.tracks
     reach = {}                                     # track -> x of each connection
 
@@ -243,9 +231,8 @@ def draw_row(canvas, row, x_start, width, top):
     p_far = min(island.p_diff[0] for island in placed)
     frame(canvas, top, x0, x1, width, (DIFF_BOTTOM, n_far), (p_far, snap(top - DIFF_BOTTOM)))
 
-    # vias to met2 columns, at a given x or in a gap
+    # vias to met2 columns
     for track, x in row.vias.items():
-        x = gaps[x] if isinstance(x, str) else x
         connect(track, x)
         via1(canvas, x, tracks[track])
 

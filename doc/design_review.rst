@@ -86,6 +86,6 @@ Cases of the second review
    * - S2
      - With vin held near T(8), l8 can sit near the latch's balance point when clk rises. A NAND2 with its other input high switches above an inverter of like devices, so both NAND2 outputs can stay high and neither w(7) nor w(8) fires. No bit line discharges and the flip-flops capture 0000, an error of 7 or 8 counts, most likely at ss_1v71_m40, where regeneration is slowest. The ramps cross each threshold once each way and can miss it.
      - Each latch output drives an inverter whose threshold is skewed clear of the latch's balance point, and both neighbouring word lines are derived from that inverter, so an undecided latch still selects one of them. A bench holds vin at each threshold across the sampling edge.
-     - Not built yet, listed as ``addunit:miss:undecided_latch`` beside ``addunit:cell:thermo_latch`` and ``addunit:cell:onehot_gen``.
+     - Built at 154f01a (``doc/thermo_latch.md``). Each latch node's one reader is an inverter skewed low, 136 mV to 277 mV below the latch's balance point over the nine corners, and both word lines beside a latch take its output. ``benches/undecided.sp`` puts t(k) at the set-up boundary of latches 1, 8 and 15 and at offsets down to 1 fs, and the own row undecided_wordlines asks for clean word lines of count k − 1 or k at the evaluate instant and the falling clk edge. The failure of the plan, no word line with an undecided latch, does not occur, and every set at the falling edge is right. A latch that resolves on the evaluate instant still leaves a line between 0.2 and 0.8 VDD there, 49 of 1,188 instants, so the row stays open as ``tiq_flash4:spec:undecided_wordlines`` with ``addunit:miss:undecided_latch``. The planted plain inverter ``wordline_from_latch_node`` raises the count to 82 and is listed as ``addunit:miss:wordline_from_latch_node``.
 
-Neither case was simulated, because neither the clocked bench nor the latch and '01' generator exist yet. Both were worked through on the plan's definitions and hold for the plan.
+Both cases were first worked through on the plan's definitions and hold for the plan. S2 has since been simulated on the extracted cells; S1 waits for the clocked bench.

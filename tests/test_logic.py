@@ -4,8 +4,8 @@ import pytest
 from addunit import design as design_module
 from addunit import layers as lay
 from addunit import logic
-from addunit.logic import Gap, Island, Row
-from addunit.primitives import VIA_PAD, Canvas
+from addunit.logic import Island, Row
+from addunit.primitives import Canvas
 
 SIZE = design_module.COMPLEMENT
 START = 1.0
@@ -33,19 +33,18 @@ def chain(**tracks):
 # PLACEMENT
 
 def test_place_puts_terminals_and_gates_on_the_pitch():
-    (placed,), gaps = logic.place([inverter("a", "b")], START, TOP)
+    (placed,) = logic.place([inverter("a", "b")], START, TOP)
     # terminal end 0.085 + 0.06, and half a gate pitch of 0.37 for a minimum length
     assert placed.terminals == [1.145, 1.885]
     assert placed.gates == [1.515]
     assert placed.span == (1.0, 2.03)
     assert placed.n_diff == (0.47, 0.89)
     assert placed.p_diff == (4.11, 4.53)
-    assert gaps == {}
 
 
 def test_long_gate_widens_the_pitch():
     long_pfet = design_module.Gate(1.68, 0.42, lp=0.5)
-    (placed,), _ = logic.place([inverter("a", "b", long_pfet)], START, TOP)
+    (placed,) = logic.place([inverter("a", "b", long_pfet)], START, TOP)
     # 0.5 / 2 + licon.11 + half a licon beats the 0.37 floor
     assert placed.gates == [1.535]
     assert placed.terminals == [1.145, 1.925]
@@ -53,17 +52,9 @@ def test_long_gate_widens_the_pitch():
 
 
 def test_islands_keep_the_island_gap():
-    first, second = logic.place([inverter("a", "b"), inverter("b", "c")], START, TOP)[0]
+    first, second = logic.place([inverter("a", "b"), inverter("b", "c")], START, TOP)
     assert second.span[0] - first.span[1] == pytest.approx(logic.ISLAND_GAP)
     assert second.terminals == [2.515, 3.255]
-
-
-def test_gap_reserves_a_column_between_islands():
-    (first, second), gaps = logic.place([inverter("a", "b"), Gap("link"), inverter("b", "c")], START, TOP)
-    assert gaps == {"link": 2.49}
-    assert gaps["link"] - VIA_PAD / 2 - first.span[1] == pytest.approx(logic.COLUMN_TO_DIFF)
-    assert second.span[0] - gaps["link"] - VIA_PAD / 2 == pytest.approx(logic.COLUMN_TO_DIFF)
-    assert second.terminals == [3.095, 3.835]
 
 
 def test_wrong_terminal_count_fails():
