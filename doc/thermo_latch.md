@@ -63,7 +63,7 @@ The pictures show the two lowest rows of `build/gds/thermo_latch.gds` and of `bu
 
 Both cells are built from rows of small gates by `addunit/logic.py`. A row lies between a vss rail (y = 0) and a vdd rail 7.3 um above it, at the heights of the comparator rows, with a p-tap under the vss rail and an n-tap in the row's n-well under the vdd rail. Devices sit on islands of shared diffusion, nfets above the vss rail and pfets below the vdd rail, and a gate is one vertical poly line for both devices or is cut between them when they take different nets (the pass gate and the clocked inverter). Each net of a row runs on its own met1 track, on a 0.55 um pitch around the input height, which is the bank's output height (3.65 um above the rail). Terminals reach their track on li, and gates through a poly contact at the track's height. Vertical met2 columns at the left edge carry vdd, vss, ck and ckb through the latch, and vdd, vss and the sk links through the '01' generator. Terminal contacts stand 0.37 um from the gate centres, so no li column comes within li.3 of a neighbouring gate contact whatever heights the two take, and the row drawer refuses a plan in which two tracks meet, a cut gate's two contacts are too close, or a contact is too near its diffusion. The n-wells keep 0.635 um, half of nwell.2a, from both edges, as the gain stage does.
 
-From `.ci/run` on a clean clone at CI_COMMIT, DRC (KLayout and Magic), LVS and extraction pass on both cells.
+From `.ci/run` on a clean clone at 169273c, restricted to two cores, DRC (KLayout and Magic), LVS and extraction pass on both cells.
 
 | figure | thermo_latch | onehot_gen |
 |---|---|---|
@@ -193,3 +193,5 @@ The supply_current row allows 2 mA at the tt corners. The front end drew 0.93 mA
 ## Run cost
 
 Wall times of one run on one thread, from the runs above with several runs side by side: latch_timing about 45 s a corner (84 transients of 6.5 ns), undecided about 110 s a corner (204 transients), frontend_lag about 95 s a corner (55 s of DC pre-pass, 36 s of transient), latch_balance about 60 s. latch_timing and undecided run at every corner in `signoff run`. frontend_lag, lag_alone, latch_balance, latch_sweep and latch_current are run by `signoff sim` only.
+
+`.ci/run` on a clean clone at 169273c, restricted to two cores (`taskset -c 0,1`) with an empty HOME, took 2,000 s. Its signoff run took 1,879 s and 53.8 CPU minutes (spec 1,497 s, faults 382 s), below the 90 CPU minutes a run may take.
