@@ -91,6 +91,7 @@ BANK = "tiq_bank"
 GAIN_STAGE = "gain_stage"
 LATCH = "thermo_latch"
 ONEHOT = "onehot_gen"
+ROM = "gray_rom"
 
 
 @dataclass(frozen=True)
@@ -111,6 +112,23 @@ LATCH_READER = Gate(1.68, MIN_WIDTH, lp=0.35)
 COMPLEMENT = Gate(MIN_WIDTH, MIN_WIDTH)
 WORD_NAND = Gate(0.84, MIN_WIDTH)
 WORD_DRIVER = Gate(0.84, 0.84)
+
+# ROM
+# A pull-down and its bit line's foot in series discharge the bit line well within the evaluate
+# phase, and the keeper only has to hold it against leakage. The delay inverters set the
+# precharge and foot timing.
+PULL_DOWN = Gate(0.84, MIN_WIDTH)    # nfet only
+FOOT = Gate(1.68, MIN_WIDTH)         # nfet only
+PRECHARGE = Gate(MIN_WIDTH, 0.84)    # pfet only
+KEEPER = Gate(MIN_WIDTH, MIN_WIDTH, lp=1.0)   # pfet only
+SENSE = Gate(MIN_WIDTH, 0.84)
+DELAY = Gate(MIN_WIDTH, MIN_WIDTH, ln=0.5, lp=0.5)
+ROM_GATE = Gate(MIN_WIDTH, 0.84)     # the NOR2 and NAND2 of the precharge and foot
+DELAY_STAGES = (2, 6)                # taps of the delay line for the precharge and the foot
+
+
+def gray(count):
+    return count ^ (count >> 1)
 
 
 def comparator_name(mn, mp):

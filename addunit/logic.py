@@ -40,8 +40,8 @@ class Island:
     """Devices on one pair of diffusions, nfets below and pfets above.
 
     n and p name the track of each terminal left to right, "vss" or "vdd" for the rails, or None
-    for an inner node without contact. gates name the track of each gate, or (n track, p track)
-    for a gate cut between its two devices.
+    for an inner node without contact; an island of one kind has None for the other side. gates
+    name the track of each gate, or (n track, p track) for a gate cut between its two devices.
     """
     n: list
     p: list
@@ -97,12 +97,19 @@ def frame(canvas, top, x0, x1, width, n_diff, p_diff):
     bands = ((0.0, 1, n_diff, lay.PSDM, lay.NSDM), (top, -1, p_diff, lay.NSDM, lay.PSDM))
     for rail, side, diff, tap_implant, diff_implant in bands:
         tap_strip(canvas, rail, x0, x1, width)
+        if diff is None:
+            canvas.rect(tap_implant, x0 - enclosure, rail - (t / 2 + enclosure), x1 + enclosure,
+                        rail + t / 2 + enclosure)
+            continue
         near, far = (diff[0], diff[1]) if side > 0 else (diff[1], diff[0])
         edge = snap((rail + side * t / 2 + near) / 2)
         canvas.rect(tap_implant, x0 - enclosure, rail - side * (t / 2 + enclosure), x1 + enclosure, edge)
         canvas.rect(diff_implant, x0 - enclosure, edge, x1 + enclosure, far + side * enclosure)
-    canvas.rect(lay.NWELL, x0 - WELL_ENCLOSURE, p_diff[0] - WELL_ENCLOSURE,
-                x1 + WELL_ENCLOSURE, top + t / 2 + WELL_ENCLOSURE)
+    # A row without pfets keeps a well around its n-tap alone, as wide as nwell.1 asks.
+    well_top = top + t / 2 + WELL_ENCLOSURE
+    well_bottom = p_diff[0] - WELL_ENCLOSURE if p_diff else min(top - t / 2 - WELL_ENCLOSURE,
+                                                                well_top - RULES["nwell.1"])
+    canvas.rect(lay.NWELL, x0 - WELL_ENCLOSURE, well_bottom, x1 + WELL_ENCLOSURE, well_top)
 
 
 # PLACEMENT
@@ -112,9 +119,12 @@ def place(islands, x_start, top):
     placed = []
     edge = x_start                   # where the next diffusion may start
     for island in islands:
-        if not island.gates or not len(island.n) == len(island.p) == len(island.gates) + 1:
+        sides = [side for side in (island.n, island.p) if side is not None]
+        if not island.gates or not sides or any(len(side) != len(island.gates) + 1 for side in sides):
             raise ValueError(f"island {island}: {len(island.gates)} gates need "
                              f"{len(island.gates) + 1} terminals on each side")
+        if len(sides) == 1 and any(isinstance(gate, tuple) for gate in island.gates):
+            raise ValueError(f"island {island}: a gate of an island of one kind cannot be cut")
         length = max(island.size.ln, island.size.lp)
         half = snap(max(TERMINAL_TO_GATE, length / 2 + RULES["licon.11"] + HALF_LICON))
         x = snap(edge + TERMINAL_END)
@@ -123,8 +133,8 @@ def place(islands, x_start, top):
             gates.append(snap(x + half))
             x = snap(x + 2 * half)
             terminals.append(x)
-        n_diff = (DIFF_BOTTOM, snap(DIFF_BOTTOM + island.size.wn))
-        p_diff = (snap(top - DIFF_BOTTOM - island.size.wp), snap(top - DIFF_BOTTOM))
+        n_diff = (DIFF_BOTTOM, snap(DIFF_BOTTOM + island.size.wn)) if island.n is not None else None
+        p_diff = (snap(top - DIFF_BOTTOM - island.size.wp), snap(top - DIFF_BOTTOM)) if island.p is not None else None
         placed.append(Placed(island, terminals, gates, n_diff, p_diff))
         edge = snap(x + TERMINAL_END + ISLAND_GAP)
     return placed
@@ -180,10 +190,14 @@ def draw_row(canvas, row, x_start, width, top):
         size = island.island.size
         x0, x1 = island.span
         for diff in (island.n_diff, island.p_diff):
-            canvas.rect(lay.DIFF, x0, diff[0], x1, diff[1])
+            if diff is not None:
+                canvas.rect(lay.DIFF, x0, diff[0], x1, diff[1])
 
         # terminals
-        for x, n_track, p_track in zip(island.terminals, island.island.n, island.island.p):
+        count = len(island.terminals)
+        n_tracks = island.island.n or [None] * count
+        p_tracks = island.island.p or [None] * count
+        for x, n_track, p_track in zip(island.terminals, n_tracks, p_tracks):
             heights = {}
             for side, track, diff in (("n", n_track, island.n_diff), ("p", p_track, island.p_diff)):
                 if track is None:
@@ -206,19 +220,23 @@ def draw_row(canvas, row, x_start, width, top):
                 connect(track, x)
             y_n, y_p = tracks[n_track], tracks[p_track]
             for y in (y_n, y_p):
-                if y - PAD_TO_DIFF < island.n_diff[1] or y + PAD_TO_DIFF > island.p_diff[0]:
+                if (island.n_diff and y - PAD_TO_DIFF < island.n_diff[1]) or \
+                        (island.p_diff and y + PAD_TO_DIFF > island.p_diff[0]):
                     raise ValueError(f"gate at x = {x}: contact at {y} um is too close to the diffusion")
                 _gate_contact(canvas, x, y)
-            bottom, end = island.n_diff[0] - RULES["poly.8"], island.p_diff[1] + RULES["poly.8"]
             if n_track == p_track:
-                canvas.rect(lay.POLY, x - size.ln / 2, bottom, x + size.ln / 2, y_n)
-                canvas.rect(lay.POLY, x - size.lp / 2, y_n, x + size.lp / 2, end)
+                if island.n_diff:
+                    canvas.rect(lay.POLY, x - size.ln / 2, island.n_diff[0] - RULES["poly.8"],
+                                x + size.ln / 2, y_n)
+                if island.p_diff:
+                    canvas.rect(lay.POLY, x - size.lp / 2, y_n, x + size.lp / 2,
+                                island.p_diff[1] + RULES["poly.8"])
             else:
                 if y_p - y_n - PAD_HEIGHT < RULES["poly.2"]:
                     raise ValueError(f"gate at x = {x}: tracks {n_track} and {p_track} are too close "
                                      "to cut the gate between them")
-                canvas.rect(lay.POLY, x - size.ln / 2, bottom, x + size.ln / 2, y_n)
-                canvas.rect(lay.POLY, x - size.lp / 2, y_p, x + size.lp / 2, end)
+                canvas.rect(lay.POLY, x - size.ln / 2, island.n_diff[0] - RULES["poly.8"], x + size.ln / 2, y_n)
+                canvas.rect(lay.POLY, x - size.lp / 2, y_p, x + size.lp / 2, island.p_diff[1] + RULES["poly.8"])
             low, high = min(y_n, y_p), max(y_n, y_p)
             lowest = low if lowest is None else min(lowest, low)
             highest = high if highest is None else max(highest, high)
@@ -227,9 +245,10 @@ def draw_row(canvas, row, x_start, width, top):
 
     # rails, taps, implants and well
     x0, x1 = placed[0].span[0], placed[-1].span[1]
-    n_far = max(island.n_diff[1] for island in placed)
-    p_far = min(island.p_diff[0] for island in placed)
-    frame(canvas, top, x0, x1, width, (DIFF_BOTTOM, n_far), (p_far, snap(top - DIFF_BOTTOM)))
+    n_far = [island.n_diff[1] for island in placed if island.n_diff]
+    p_far = [island.p_diff[0] for island in placed if island.p_diff]
+    frame(canvas, top, x0, x1, width, (DIFF_BOTTOM, max(n_far)) if n_far else None,
+          (min(p_far), snap(top - DIFF_BOTTOM)) if p_far else None)
 
     # vias to met2 columns
     for track, x in row.vias.items():

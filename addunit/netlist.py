@@ -90,26 +90,29 @@ def _pair(name, drain, gate, size, sources=("vss", "vdd")):
             device_line(f"p{name}", "pfet", drain, gate, sources[1], design_module.Unit(size.wp, size.lp))]
 
 
-def _latch(tag, data, node, bar, loop):
-    """A pass gate from data into node while clk is low, and node held through its inverter bar
-    and a clocked inverter back while clk is high. ck and ckb are the cell's buffered phases."""
+def _latch(tag, data, node, bar, loop, open_on=("ckb", "ck")):
+    """A pass gate from data into node, and node held through its inverter bar and a clocked
+    inverter back. open_on gives the pass gate's nfet and pfet phases, ckb and ck (the cell's
+    buffered clocks) for a latch transparent while clk is low; the clocked inverter takes the
+    other two."""
     n_loop = design_module.Unit(loop.wn, loop.ln)
     p_loop = design_module.Unit(loop.wp, loop.lp)
-    return ([device_line(f"nt{tag}", "nfet", node, "ckb", data, n_loop),
-             device_line(f"pt{tag}", "pfet", node, "ck", data, p_loop),
+    pass_n, pass_p = open_on
+    return ([device_line(f"nt{tag}", "nfet", node, pass_n, data, n_loop),
+             device_line(f"pt{tag}", "pfet", node, pass_p, data, p_loop),
              device_line(f"nf{tag}", "nfet", node, bar, f"x{tag}", n_loop),
-             device_line(f"nc{tag}", "nfet", f"x{tag}", "ck", "vss", n_loop),
+             device_line(f"nc{tag}", "nfet", f"x{tag}", pass_p, "vss", n_loop),
              device_line(f"pf{tag}", "pfet", node, bar, f"y{tag}", p_loop),
-             device_line(f"pc{tag}", "pfet", f"y{tag}", "ckb", "vdd", p_loop)]
+             device_line(f"pc{tag}", "pfet", f"y{tag}", pass_n, "vdd", p_loop)]
             + _pair(f"i{tag}", bar, node, loop))
 
 
-def _clock_buffer(stages):
-    """Inverters of four gates each from clk, the last two giving ckb and ck."""
+def _clock_buffer(stages, fingers="abcd"):
+    """Inverters of a gate for each finger from clk, the last two giving ckb and ck."""
     nets = ["clk"] + [f"c{index}" for index in range(1, stages - 1)] + ["ckb", "ck"]
     lines = ["* clock buffer"]
     for stage, (gate, drain) in enumerate(zip(nets, nets[1:]), start=1):
-        for finger in "abcd":
+        for finger in fingers:
             lines += _pair(f"c{stage}{finger}", drain, gate, design_module.CLOCK_BUFFER)
     return lines
 
@@ -154,6 +157,62 @@ def onehot_gen_lines(design):
     return lines
 
 
+def unit(size, kind):
+    """The device of one kind of a gate's sizes."""
+    if kind == "nfet":
+        return design_module.Unit(size.wn, size.ln)
+    return design_module.Unit(size.wp, size.lp)
+
+
+def gray_rom_lines(design):
+    """Four precharged bit lines with a pull-down at (k, j) wherever bit j of Gray(k) is 1, each
+    with its foot, keeper and sense inverter, and a flip-flop that takes the sensed bit at the
+    falling clk edge. The precharge starts a delay after the falling edge and the foot turns on a
+    longer delay after the rising edge, both from one delay line."""
+    count = len(design.comparators)
+    words = " ".join(f"w{k}" for k in range(1, count + 1))
+    outputs = " ".join(f"d{j}" for j in range(design.bits))
+    gate = design_module.ROM_GATE
+    early, late = (f"e{stage}" for stage in design_module.DELAY_STAGES)
+    lines = [f"* {design_module.ROM}: written by addunit/netlist.py from {design.path.as_posix()}",
+             f".subckt {design_module.ROM} clk {words} {outputs} vdd vss"]
+    lines += _clock_buffer(2, fingers="ab")
+
+    lines.append("* delay line, precharge and foot")
+    taps = ["clk"] + [f"e{stage}" for stage in range(1, max(design_module.DELAY_STAGES) + 1)]
+    for stage, (source, drain) in enumerate(zip(taps, taps[1:]), start=1):
+        lines += _pair(f"e{stage}", drain, source, design_module.DELAY)
+    lines += [device_line("nr1", "nfet", "prn", "clk", "vss", unit(gate, "nfet")),
+              device_line("nr2", "nfet", "prn", early, "vss", unit(gate, "nfet")),
+              device_line("pr1", "pfet", "g1", "clk", "vdd", unit(gate, "pfet")),
+              device_line("pr2", "pfet", "prn", early, "g1", unit(gate, "pfet"))]
+    lines += _pair("pr", "pre", "prn", gate)
+    lines += [device_line("nn1", "nfet", "h1", "clk", "vss", unit(gate, "nfet")),
+              device_line("nn2", "nfet", "ftn", late, "h1", unit(gate, "nfet")),
+              device_line("pn1", "pfet", "ftn", "clk", "vdd", unit(gate, "pfet")),
+              device_line("pn2", "pfet", "ftn", late, "vdd", unit(gate, "pfet"))]
+    lines += _pair("ft", "foot", "ftn", gate)
+
+    for j in range(design.bits):
+        lines += [f"* bit {j}",
+                  device_line(f"pc{j}", "pfet", f"bl{j}", "pre", "vdd", unit(design_module.PRECHARGE, "pfet")),
+                  device_line(f"pk{j}", "pfet", f"bl{j}", f"ob{j}", "vdd", unit(design_module.KEEPER, "pfet")),
+                  device_line(f"nf{j}", "nfet", f"f{j}", "foot", "vss", unit(design_module.FOOT, "nfet"))]
+        lines += _pair(f"b{j}", f"ob{j}", f"bl{j}", design_module.SENSE)
+        lines += _latch(f"m{j}", f"ob{j}", f"m{j}", f"mb{j}", design_module.LATCH_LOOP, open_on=("ck", "ckb"))
+        lines += _latch(f"s{j}", f"mb{j}", f"s{j}", f"sb{j}", design_module.LATCH_LOOP)
+        lines += _pair(f"q{j}", f"d{j}", f"s{j}", design_module.WORD_DRIVER)
+
+    lines.append("* pull-downs")
+    for k in range(1, count + 1):
+        for j in range(design.bits):
+            if design_module.gray(k) >> j & 1:
+                lines.append(device_line(f"pd{k}_{j}", "nfet", f"bl{j}", f"w{k}", f"f{j}",
+                                         unit(design_module.PULL_DOWN, "nfet")))
+    lines.append(".ends")
+    return lines
+
+
 def write_all(design, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -166,7 +225,8 @@ def write_all(design, folder):
     for name, lines in ((design_module.BANK, bank_lines(design)),
                         (design_module.GAIN_STAGE, gain_stage_lines(design)),
                         (design_module.LATCH, thermo_latch_lines(design)),
-                        (design_module.ONEHOT, onehot_gen_lines(design))):
+                        (design_module.ONEHOT, onehot_gen_lines(design)),
+                        (design_module.ROM, gray_rom_lines(design))):
         target = folder / f"{name}.spice"
         target.write_text("\n".join(lines) + "\n")
         written.append(target)

@@ -1,7 +1,8 @@
-* latch_current: mean supply current of the extracted thermo_latch and onehot_gen at 100 MHz
+* latch_current: mean supply current of the extracted thermo_latch, onehot_gen and gray_rom at 100 MHz
 
 Vlatch vdd_latch 0 {vdd}
 Vonehot vdd_onehot 0 {vdd}
+Vrom vdd_rom 0 {vdd}
 Vss vss 0 0
 Vclk clk 0 PULSE(0 {vdd} 4.975n 50p 50p 4.95n 10n)
 Vt1 t1 0 PWL(0 0 1n 0)
@@ -23,29 +24,18 @@ Vt15 t15 0 PWL(0 0 1n 0)
 Xlatch clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd_latch vss thermo_latch
 Xonehot l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 vdd_onehot vss onehot_gen
 
-* ROM LOAD
-.subckt rom_load w vss
-X1 vss w vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-X2 vss w vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-X3 vss w vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-X4 vss w vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-Cwire w vss 5f
+Xrom clk w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 d0 d1 d2 d3 vdd_rom vss gray_rom
+
+* a minimum inverter on each output, as the user's register, fed from the vss and vdd of the bench
+Vload vdd_load 0 {vdd}
+.subckt register_input d vdd vss
+Xn q d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+Xp q d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 .ends
-Xload1 w1 vss rom_load
-Xload2 w2 vss rom_load
-Xload3 w3 vss rom_load
-Xload4 w4 vss rom_load
-Xload5 w5 vss rom_load
-Xload6 w6 vss rom_load
-Xload7 w7 vss rom_load
-Xload8 w8 vss rom_load
-Xload9 w9 vss rom_load
-Xload10 w10 vss rom_load
-Xload11 w11 vss rom_load
-Xload12 w12 vss rom_load
-Xload13 w13 vss rom_load
-Xload14 w14 vss rom_load
-Xload15 w15 vss rom_load
+Xload0 d0 vdd_load vss register_input
+Xload1 d1 vdd_load vss register_input
+Xload2 d2 vdd_load vss register_input
+Xload3 d3 vdd_load vss register_input
 
 .control
 set num_threads=1
@@ -82,15 +72,18 @@ end
 
 * SUPPLY CURRENTS
 * A source's branch current is negative while it delivers, hence the turned sign.
-save i(vlatch) i(vonehot)
+save i(vlatch) i(vonehot) i(vrom)
 tran 50p 650n 0 50p
 meas tran latch_amps avg i(vlatch) from=50n to=650n
 meas tran onehot_amps avg i(vonehot) from=50n to=650n
+meas tran rom_amps avg i(vrom) from=50n to=650n
 let idd_latch_ua = -latch_amps * 1e6
 let idd_onehot_ua = -onehot_amps * 1e6
-let idd_cells_ma = (idd_latch_ua + idd_onehot_ua) * 1e-3
+let idd_rom_ua = -rom_amps * 1e6
+let idd_cells_ma = (idd_latch_ua + idd_onehot_ua + idd_rom_ua) * 1e-3
 echo "idd_latch_ua = $&idd_latch_ua"
 echo "idd_onehot_ua = $&idd_onehot_ua"
+echo "idd_rom_ua = $&idd_rom_ua"
 echo "idd_cells_ma = $&idd_cells_ma"
 .endc
 .end

@@ -1,4 +1,4 @@
-* latch_timing: set-up, hold and clk-to-w of the extracted thermo_latch and onehot_gen
+* latch_timing: set-up, hold and clk-to-w of the extracted thermo_latch and onehot_gen, loaded by gray_rom
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -22,29 +22,8 @@ Vt15 t15 0 PWL(0 0 1n 0)
 Xlatch clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss thermo_latch
 Xonehot l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 vdd vss onehot_gen
 
-* ROM load on each word line until the ROM exists: four pull-down gates and the wiring
-.subckt rom_load w vss
-X1 vss w vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-X2 vss w vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-X3 vss w vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-X4 vss w vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-Cwire w vss 5f
-.ends
-Xload1 w1 vss rom_load
-Xload2 w2 vss rom_load
-Xload3 w3 vss rom_load
-Xload4 w4 vss rom_load
-Xload5 w5 vss rom_load
-Xload6 w6 vss rom_load
-Xload7 w7 vss rom_load
-Xload8 w8 vss rom_load
-Xload9 w9 vss rom_load
-Xload10 w10 vss rom_load
-Xload11 w11 vss rom_load
-Xload12 w12 vss rom_load
-Xload13 w13 vss rom_load
-Xload14 w14 vss rom_load
-Xload15 w15 vss rom_load
+* the ROM on the word lines
+Xrom clk w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 d0 d1 d2 d3 vdd vss gray_rom
 
 .control
 set num_threads=1

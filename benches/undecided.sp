@@ -1,4 +1,4 @@
-* undecided: word lines with t(k) at the latch's set-up boundary, extracted thermo_latch and onehot_gen
+* undecided: word lines with t(k) at the latch's set-up boundary, extracted thermo_latch, onehot_gen and gray_rom
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -22,29 +22,8 @@ Vt15 t15 0 PWL(0 0 1n 0)
 Xlatch clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss thermo_latch
 Xonehot l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 vdd vss onehot_gen
 
-* ROM load on each word line until the ROM exists: four pull-down gates and the wiring
-.subckt rom_load w vss
-X1 vss w vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-X2 vss w vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-X3 vss w vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-X4 vss w vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-Cwire w vss 5f
-.ends
-Xload1 w1 vss rom_load
-Xload2 w2 vss rom_load
-Xload3 w3 vss rom_load
-Xload4 w4 vss rom_load
-Xload5 w5 vss rom_load
-Xload6 w6 vss rom_load
-Xload7 w7 vss rom_load
-Xload8 w8 vss rom_load
-Xload9 w9 vss rom_load
-Xload10 w10 vss rom_load
-Xload11 w11 vss rom_load
-Xload12 w12 vss rom_load
-Xload13 w13 vss rom_load
-Xload14 w14 vss rom_load
-Xload15 w15 vss rom_load
+* the ROM on the word lines, whose foot sets the evaluate instant
+Xrom clk w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 d0 d1 d2 d3 vdd vss gray_rom
 
 .control
 set num_threads=1
@@ -53,12 +32,12 @@ option numdgt=12
 * TIMELINE
 * As in latch_timing: clk rises through half the supply at 1.55 ns and falls through it at
 * 6.55 ns, and the latch's decision is read 100 ps before the falling edge. The ROM evaluates
-* once its foot turns on, taken as 1 ns after the rising edge.
+* from the instant its foot passes half the supply, read in each run.
 setplot const
 let supply = @vdd[dc]
 let clock_rise = 1.55e-9
 let clock_fall = 6.55e-9
-let evaluate = clock_rise + 1e-9
+let half_supply = supply / 2
 let ramp = 100e-12
 let judge = 6.45e-9
 let bracket = 1.5e-15
@@ -138,8 +117,9 @@ foreach k 1 8 15
       let start = clock_rise + early + $offset * 1e-15 - ramp / 2
       let stop = start + ramp
       alter @vt{$k}[pwl] = [ 0 $&before $&start $&before $&stop $&after ]
-      save w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
+      save w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 xrom.foot
       tran 5p 6.6n 0 50p
+      meas tran evaluate when v(xrom.foot) = $&half_supply rise=1
       foreach instant 1 2
         if $instant = 1
           let when = evaluate

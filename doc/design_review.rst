@@ -39,7 +39,7 @@ Findings of the first review
      - At ff_1v89_85 precharge began on the capturing edge and d fell 0.21 ns later, so a capture flop clocked one buffer late read 0000, a valid code.
      - High, silent failure in use
      - Four flip-flops capture the ROM at the falling edge and precharge follows a delayed copy of that edge. Benches read d mid-period, and the datasheet gives t_cq.
-     - Not built yet: ``addunit:cell:gray_rom``, ``addunit:bench:codes``, ``addunit:view:datasheet``.
+     - Built (``doc/gray_rom.md``): the flip-flops close 0.27 ns to 0.41 ns after the falling edge, and the codes bench's own rows hold t_cq (at most 3.0 ns, 0.70 ns at ss_1v71_m40) and precharge_gap (at least 0.2 ns from the flip-flops' own clock edge to a bit line rising past 0.1 VDD, 0.56 ns at ff_1v89_85) at every corner, with d read at the user's rising edge. The datasheet is not written yet: ``addunit:view:datasheet``.
    * - R6
      - At tt, AR = 0.225 V and LSB = 15.0 mV. The pairs nearest Vref(14) within 16 units miss it by 0.13 LSB, so no table met "within 0.1 LSB", and the square-law seed cannot go below Vtn.
      - Medium, first step of the flow
@@ -86,6 +86,6 @@ Cases of the second review
    * - S2
      - With vin held near T(8), l8 can sit near the latch's balance point when clk rises. A NAND2 with its other input high switches above an inverter of like devices, so both NAND2 outputs can stay high and neither w(7) nor w(8) fires. No bit line discharges and the flip-flops capture 0000, an error of 7 or 8 counts, most likely at ss_1v71_m40, where regeneration is slowest. The ramps cross each threshold once each way and can miss it.
      - Each latch output drives an inverter whose threshold is skewed clear of the latch's balance point, and both neighbouring word lines are derived from that inverter, so an undecided latch still selects one of them. A bench holds vin at each threshold across the sampling edge.
-     - Built at 154f01a (``doc/thermo_latch.md``). Each latch node's one reader is an inverter skewed low, 136 mV to 277 mV below the latch's balance point over the nine corners, and both word lines beside a latch take its output. ``benches/undecided.sp`` puts t(k) at the set-up boundary of latches 1, 8 and 15 and at offsets down to 1 fs, and the own row undecided_wordlines asks for clean word lines of count k − 1 or k at the evaluate instant and the falling clk edge. The failure of the plan, no word line with an undecided latch, does not occur, and every set at the falling edge is right. A latch that resolves on the evaluate instant still leaves a line between 0.2 and 0.8 VDD there, 49 of 1,188 instants, so the row stays open as ``tiq_flash4:spec:undecided_wordlines`` with ``addunit:miss:undecided_latch``. The planted plain inverter ``wordline_from_latch_node`` raises the count to 82 and is listed as ``addunit:miss:wordline_from_latch_node``.
+     - Built (``doc/thermo_latch.md``). Each latch node's one reader is an inverter skewed low, 136 mV to 277 mV below the latch's balance point over the nine corners, and both word lines beside a latch take its output. ``benches/undecided.sp`` puts t(k) at the set-up boundary of latches 1, 8 and 15 and at offsets down to 1 fs, and reads the word lines when the extracted ROM's foot turns on and at the falling clk edge. The own row undecided_wordlines, clean lines of count k − 1 or k at both instants, is met at every corner. With the evaluate instant first taken at 1 ns, before the ROM existed, 49 of 1,188 instants failed, from latches resolving on that instant. The planted plain inverter ``wordline_from_latch_node`` is caught by the netlist test of the single reader, not by the bench (``addunit:miss:wordline_from_latch_node``).
 
 Both cases were first worked through on the plan's definitions and hold for the plan. S2 has since been simulated on the extracted cells; S1 waits for the clocked bench.

@@ -101,7 +101,7 @@ def test_bodies_on_rails(design):
 def test_ports_and_first_line(design, tmp_path):
     paths = netlist.write_all(design, tmp_path / "spice")
     assert [p.stem for p in paths] == design.comparator_cells() + ["tiq_bank", "gain_stage", "thermo_latch",
-                                                                   "onehot_gen"]
+                                                                   "onehot_gen", "gray_rom"]
     assert paths[1].stem == "tiq_comp_n12p1"
     lines = paths[1].read_text().splitlines()
     assert lines[0].startswith("* tiq_comp_n12p1: written by addunit/netlist.py")

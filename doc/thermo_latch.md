@@ -73,7 +73,7 @@ From `.ci/run` on a clean clone at 169273c, restricted to two cores, DRC (KLayou
 
 ## Set-up, hold and clk-to-w
 
-`benches/latch_timing.sp` drives the extracted thermo_latch and onehot_gen from ideal sources, with every word line loaded by four minimum nfet gates and 5 fF until the ROM exists. clk is a 100 MHz square wave whose rising edge crosses half the supply at 1.55 ns. For latches 1, 8 and 15 and for a rising and a falling tk, the bits below k are high and those above low, so the word lines go between counts k − 1 and k. tk moves as a 100 ps ramp, timed by its midpoint from the rising clk edge. A trial has taken the edge when lk is on the new side of half the supply 100 ps before the falling clk edge. The deck bisects the edge time from a 2,048 ps bracket to 1 ps, on whole picoseconds. The post script `python -m addunit.checks.latch_timing` takes the set-up time of a group as minus the latest edge taken and the hold time as the earliest edge missed, and prints the largest of each over the six groups. It refuses a group whose ends are not on both sides of the boundary, whose trials are not monotonic in the edge time, or whose bracket is wider than 1 ps. clk_to_w is measured with the edge applied 2 ns into the holding phase: the delay from the falling clk edge, when the latch opens, to the word lines of the new count crossing half the supply.
+`benches/latch_timing.sp` drives the extracted thermo_latch and onehot_gen from ideal sources, with the extracted gray_rom on the word lines. Until the ROM existed, every word line was loaded by four minimum nfet gates and 5 fF instead, and the table below comes from that run. clk is a 100 MHz square wave whose rising edge crosses half the supply at 1.55 ns. For latches 1, 8 and 15 and for a rising and a falling tk, the bits below k are high and those above low, so the word lines go between counts k − 1 and k. tk moves as a 100 ps ramp, timed by its midpoint from the rising clk edge. A trial has taken the edge when lk is on the new side of half the supply 100 ps before the falling clk edge. The deck bisects the edge time from a 2,048 ps bracket to 1 ps, on whole picoseconds. The post script `python -m addunit.checks.latch_timing` takes the set-up time of a group as minus the latest edge taken and the hold time as the earliest edge missed, and prints the largest of each over the six groups. It refuses a group whose ends are not on both sides of the boundary, whose trials are not monotonic in the edge time, or whose bracket is wider than 1 ps. clk_to_w is measured with the edge applied 2 ns into the holding phase: the delay from the falling clk edge, when the latch opens, to the word lines of the new count crossing half the supply.
 
 From `signoff sim signoff/tiq_flash4.toml latch_timing undecided latch_balance -j 5` at 154f01a (the same cells and benches as 6f10b66):
 
@@ -89,7 +89,7 @@ From `signoff sim signoff/tiq_flash4.toml latch_timing undecided latch_balance -
 | sf_1v71_m40 | 0.015 | 0.076 | 1.136 |
 | fs_1v89_85 | −0.012 | 0.096 | 0.771 |
 
-The own row latch_setup (latch_timing.setup_ns at most 1.0 ns at every locked corner) is met with 0.98 ns to spare. The set-up time is set by the falling edges. A rising tk is passed by the pass gate's pfet, which ck turns off one stage after ckb turns off the nfet, so rising edges are taken up to 0.16 ns to 0.21 ns after the clk edge. The signoff configuration lists setup_ns under `as_printed`, because a negative set-up time is a real figure here and not a missing unit.
+With the ROM on the word lines (`.ci/run` at ROMCOMMIT), the set-up and hold times are the same to the picosecond and clk to w is 1% to 2% shorter (0.849 ns at tt_1v80_27, 1.230 ns at ss_1v71_m40). The own row latch_setup (latch_timing.setup_ns at most 1.0 ns at every locked corner) is met with 0.98 ns to spare. The set-up time is set by the falling edges. A rising tk is passed by the pass gate's pfet, which ck turns off one stage after ckb turns off the nfet, so rising edges are taken up to 0.16 ns to 0.21 ns after the clk edge. The signoff configuration lists setup_ns under `as_printed`, because a negative set-up time is a real figure here and not a missing unit.
 
 ### Checks of the figures
 
@@ -120,9 +120,9 @@ The clocked budget at ss_1v71_85, the corner of the clocked_ramp row, is the lar
 
 ## The undecided latch (second review, case S2)
 
-`benches/undecided.sp` runs the same cells and loads as latch_timing. For latches 1, 8 and 15 and both edges of tk, it bisects the edge time to 1 fs, from a bracket of 2^20 fs so that every trial lies on a whole femtosecond, with the same criterion as latch_timing. It then puts the edge at the latest time taken and at offsets of ±1, ±10, ±100, ±1,000 and ±10,000 fs from it, and reads all 15 word lines at the ROM's evaluate instant (the rising clk edge plus 1 ns, the foot delay taken until the ROM exists) and at the falling clk edge. The post script `python -m addunit.checks.wordlines` counts an instant as an error when a word line lies in the closed band from 0.2 VDD to 0.8 VDD, or when the set of lines above 0.8 VDD is neither count k − 1's (w(k − 1), or none for k = 1) nor count k's (wk). It refuses a grid with a missing or repeated run and a bisection that did not close to 1 fs. The own row undecided_wordlines asks for no error at every locked corner.
+`benches/undecided.sp` runs the same cells and loads as latch_timing. For latches 1, 8 and 15 and both edges of tk, it bisects the edge time to 1 fs, from a bracket of 2^20 fs so that every trial lies on a whole femtosecond, with the same criterion as latch_timing. It then puts the edge at the latest time taken and at offsets of ±1, ±10, ±100, ±1,000 and ±10,000 fs from it, and reads all 15 word lines at the ROM's evaluate instant and at the falling clk edge. The evaluate instant was first taken as the rising clk edge plus 1 ns, before the ROM existed. The bench now runs the extracted gray_rom on the word lines and takes the instant at which its foot passes half the supply, read in each run (see below). The post script `python -m addunit.checks.wordlines` counts an instant as an error when a word line lies in the closed band from 0.2 VDD to 0.8 VDD, or when the set of lines above 0.8 VDD is neither count k − 1's (w(k − 1), or none for k = 1) nor count k's (wk). It refuses a grid with a missing or repeated run and a bisection that did not close to 1 fs. The own row undecided_wordlines asks for no error at every locked corner.
 
-From the run at 154f01a given above (132 instants a corner):
+With the evaluate instant at the rising edge plus 1 ns, from the run at 154f01a given above (132 instants a corner):
 
 | corner | errors | at the evaluate instant | at the falling clk edge |
 |---|---|---|---|
@@ -136,11 +136,11 @@ From the run at 154f01a given above (132 instants a corner):
 | sf_1v71_m40 | 4 | 4 | 0 |
 | fs_1v89_85 | 13 | 13 | 0 |
 
-The row is not met. Every word-line set at the falling clk edge, where the ROM's result is captured, is count k − 1 or count k, and so is every set at the evaluate instant once the lines have settled. The S2 failure of the plan, both NAND2 outputs high with an undecided latch so that no word line fires, did not occur: an undecided latch reads as 1 through the skewed reader and selects word k. The errors are of another kind. A latch that resolves toward 0 switches the reader when lk passes 0.67 V, and the word lines then move from count k to count k − 1. When that falls on the evaluate instant, one or both lines are caught between 0.2 VDD and 0.8 VDD, and in 5 of the 49 errors both lines are above 0.8 VDD at once. The time at which a latch resolves grows with the logarithm of the inverse of the edge's offset from the boundary, with no upper bound, so some offset always puts the reader's switching on the evaluate instant. Whether one of the eleven offsets lands there is a matter of where the grid falls at each corner. The results for ±1 fs and ±10 fs are equal, which shows the simulator's own resolution.
+The row was not met. Every word-line set at the falling clk edge, where the ROM's result is captured, is count k − 1 or count k, and so is every set at the evaluate instant once the lines have settled. The S2 failure of the plan, both NAND2 outputs high with an undecided latch so that no word line fires, did not occur: an undecided latch reads as 1 through the skewed reader and selects word k. The errors are of another kind. A latch that resolves toward 0 switches the reader when lk passes 0.67 V, and the word lines then move from count k to count k − 1. When that falls on the evaluate instant, one or both lines are caught between 0.2 VDD and 0.8 VDD, and in 5 of the 49 errors both lines are above 0.8 VDD at once. The time at which a latch resolves grows with the logarithm of the inverse of the edge's offset from the boundary, with no upper bound, so some offset always puts the reader's switching on the evaluate instant. Whether one of the eleven offsets lands there is a matter of where the grid falls at each corner. The results for ±1 fs and ±10 fs are equal, which shows the simulator's own resolution.
 
-For the converter such an error is mild. Gray codes of neighbouring counts differ in one bit, so a ROM that sees w(k − 1) and wk partly or both at once discharges the bit lines of one of the two codes or of their union, which is the code of one of them. The result is count k − 1 or k, as it should be for an input at T(k), unless the one bit line that differs is captured halfway, which the flip-flops must then resolve. The ROM and the codes bench will show this.
+For the converter such an error is mild. Gray codes of neighbouring counts differ in one bit, so a ROM that sees w(k − 1) and wk partly or both at once discharges the bit lines of one of the two codes or of their union, which is the code of one of them. The result is count k − 1 or k, as it should be for an input at T(k), unless the one bit line that differs is captured halfway, which the flip-flops must then resolve. The codes bench does not probe this case.
 
-Three attempts, each with all nine corners of the bench (132 instants each):
+Three attempts with the 1 ns instant, each with all nine corners of the bench (132 instants each):
 
 | attempt | latch loop (nfet / pfet, um) | reader pfet | clock buffer | time step | errors | corners without error |
 |---|---|---|---|---|---|---|
@@ -156,11 +156,15 @@ Attempts 0 to 2 were run with `signoff sim signoff/tiq_flash4.toml undecided lat
 - Attempt 1 added a second latch behind each reader, closing two buffer stages after the first, so that the word lines could not move while the ROM evaluates. The bench then found no error, but every one of its runs gave the old count at the falling clk edge, even 10 ps before the first latch's boundary: the code was decided by the second latch, whose boundary lies earlier and which the bench does not probe. At that boundary the second latch's node is read by the complement and the NAND directly, which by reasoning is the plan's S2 failure moved one stage on (not simulated), and a skewed reader there would bring back errors of the kind above. The attempt was withdrawn.
 - Attempt 2 made the latch loop 1.5 times stronger, the clock buffer twice as strong and the reader's pfet shorter. Its errors moved to the smallest offsets (30 of the 49 at 10 fs or less, against 2 of 27 in attempt 0, whose other errors lay at 100 fs to 10 ps), because its deepest cases now resolve near the evaluate instant instead of after it. The count does not favour it. We keep it for its shorter timing (clk to w 0.859 ns at tt_1v80_27 against 1.115 ns), which leaves the ROM's evaluation more room, and because the count on a logarithmic grid of offsets says little about the share of input timings that give an error, which we have not measured.
 
-The row therefore stays open, in `signoff/pending` as `tiq_flash4:spec:undecided_wordlines` with the count above, and `addunit:miss:undecided_latch` stays with it.
+### With the ROM's own evaluate instant
+
+The drawn ROM turns its foot on six delay stages after the rising edge, 1.65 ns (ff_1v89_85) to 2.84 ns (ss_1v71_m40) later (`doc/gray_rom.md`), not 1 ns. With the extracted gray_rom on the word lines and the word lines read when its foot passes half the supply, the bench finds no error at any corner (`.ci/run` at ROMCOMMIT, 132 instants a corner). At the foot's rise every set of high word lines is count k − 1's or count k's, with every line outside the band from 0.2 VDD to 0.8 VDD. The row undecided_wordlines is met, and `tiq_flash4:spec:undecided_wordlines` and `addunit:miss:undecided_latch` have left `signoff/pending`.
+
+The margin is the foot delay itself. A latch whose resolution lands on the foot's rise still leaves a line between 0.2 VDD and 0.8 VDD, as it did at 1 ns; the grid of offsets no longer reaches that late at any corner, which the runs above at 1 ns show is not guaranteed for a shorter foot delay.
 
 ### Planted case wordline_from_latch_node
 
-`tests/faults/wordline_from_latch_node.patch` gives word 7's NAND a plain inverter on l8, sized as the latch's forward inverter, in place of the reader's s8, in the netlist and the layout alike (LVS passes on the patched copy, 152 devices). On a patched copy of 6f10b66, `signoff sim signoff/tiq_flash4.toml undecided -j 2` gives the counts below against the clean design's. The bench sees the fault, but the row already fails on the clean design, so the case cannot be a `[[fault]]` that turns a passing row into a failing one. It is listed as `addunit:miss:wordline_from_latch_node` with these figures.
+`tests/faults/wordline_from_latch_node.patch` gives word 7's NAND a plain inverter on l8, sized as the latch's forward inverter, in place of the reader's s8, in the netlist and the layout alike (LVS passes on the patched copy, 152 devices). With the evaluate instant at 1 ns, on a patched copy of 6f10b66, `signoff sim signoff/tiq_flash4.toml undecided -j 2` gives the counts below against the clean design's. The bench saw the fault, but the row already failed on the clean design, and signoff refuses a fault of a row that fails without it.
 
 | corner | errors, clean | errors, patched |
 |---|---|---|
@@ -175,6 +179,8 @@ The row therefore stays open, in `signoff/pending` as `tiq_flash4:spec:undecided
 | fs_1v89_85 | 13 | 9 |
 
 The plain inverter switches at the latch's own balance point. At the cold corners, where an undecided l8 hangs past the evaluate instant, it reads the latch as 0 and selects word 7 while the reader still reads 1 and selects word 8, so both lines are high at once (10 of the 11 errors at ss_1v71_m40). ss_1v71_m40 passes clean and fails patched. At the fast corners the latches resolve before the evaluate instant and the counts are alike or lower.
+
+With the ROM's own evaluate instant, on a patched copy of the sources committed at ROMCOMMIT, the same command gives no error at any corner, as the clean design does: every latch of the grid has settled before the foot turns on, so the plain inverter's middle level never reaches the evaluate instant. The bench no longer sees the case, and it stays listed as `addunit:miss:wordline_from_latch_node`. The netlist test of the single reader (`tests/test_onehot_gen.py`) does see it, and it is a `[[fault]]` entry, wordline_from_latch_node, with that test as its command.
 
 ## Current at 100 MHz
 
