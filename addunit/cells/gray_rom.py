@@ -16,6 +16,8 @@ COLUMNS = ("vss", "vdd", "ck", "ckb", "pre", "foot") + tuple(f"bl{j}" for j in r
     tuple(f"f{j}" for j in range(BITS))
 # The bit rows sit under word 1, bit 0 nearest, and the clock row under them.
 CONTROL_ROWS = BITS + 1
+# track steps of each bit line and foot in a word row, clear of w at the input height
+LINE_STEPS = {"bl": (-3, -1, 2, 4), "f": (-2, 1, 3, 5)}
 
 
 def heights(io, steps):
@@ -28,14 +30,10 @@ def word_row(k, io):
     for j in range(BITS):
         if design_module.gray(k) >> j & 1:
             islands.append(Island([f"f{j}", f"bl{j}"], None, [f"w{k}"], design_module.PULL_DOWN))
-        # bit line and foot of bit j on heights of their own, clear of w at io
-        steps[f"bl{j}"] = (-3, -1, 2, 4)[j]
-        steps[f"f{j}"] = (-2, 1, 3, 5)[j]
-        vias[f"bl{j}"] = f"bl{j}"
-        vias[f"f{j}"] = f"f{j}"
-    used = {track for island in islands for track in island.n}
-    return Row(islands, heights(io, {name: step for name, step in steps.items() if name in used or name == f"w{k}"}),
-               ports={f"w{k}": "left"}, vias={track: column for track, column in vias.items() if track in used})
+            for net, places in LINE_STEPS.items():
+                steps[f"{net}{j}"] = places[j]
+                vias[f"{net}{j}"] = f"{net}{j}"
+    return Row(islands, heights(io, steps), ports={f"w{k}": "left"}, vias=vias)
 
 
 def bit_row(j, io):

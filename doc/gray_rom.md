@@ -1,6 +1,6 @@
 # Gray ROM and output register
 
-The ROM turns the word line of the sampled count into its Gray code, and four flip-flops hold that code on d[3:0] for a whole clock period. The code of count n is the TIQ document's (Table 2), with count 0 giving 0000 and count 15 giving 1000. The generator takes it from `gray(n) = n xor (n >> 1)` in `addunit/design.py`, and the Gray-code check holds the ROM against the document's table and the QV document's encoder equations.
+The ROM turns the word line of the sampled count into its Gray code, and four flip-flops hold that code on d[3:0] for a whole clock period. The code of count n is the TIQ document's (Table 2), with count 0 giving 0000 and count 15 giving 1000. The netlister and the layout generator take it from `gray(n) = n xor (n >> 1)` in `addunit/design.py`, and the Gray-code check holds the ROM against the document's table and the QV document's encoder equations.
 
 ## Circuit
 
@@ -44,7 +44,7 @@ bl0 to bl3 and ck carry met2 labels as well, so that the codes bench can probe t
 
 ### Timing in one period
 
-From `signoff sim signoff/tiq_flash4.toml codes rom_timing -j 4` at COMMIT, `benches/rom_timing.sp` at tt_1v80_27, times from the clk edge through half the supply:
+From `signoff sim signoff/tiq_flash4.toml rom_timing -j 6` at 5b60b3f, at tt_1v80_27, times from the clk edge through half the supply:
 
 ```
 clk      ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________
@@ -63,7 +63,7 @@ The word lines must have settled by the foot's rise, 1.65 ns (ff_1v89_85) to 2.8
 
 The picture shows the three lowest rows of `build/gds/gray_rom.gds` (`make picture`). The cell is drawn with `addunit/logic.py` like the latch. The word rows 1 to 15 stand at the bank's pitch, each with w(k) entering at the left at the height of the '01' generator's output and its pull-downs as islands of nfets alone, whose drain and source reach the bit line's and the foot node's met2 columns through tracks of their own. Below word 1 lie four bit rows, bit 0 nearest, with the precharge and keeper pfets, the sense inverter, the foot nfet and the flip-flop, and under them the clock row with the flip-flops' buffer, the delay line and the two gates. Fourteen met2 columns at the left carry vss, vdd, ck, ckb, pre, foot, the four bit lines and the four foot nodes.
 
-From `.ci/run` on a clean clone at CI_COMMIT, DRC (KLayout and Magic), LVS and extraction pass on gray_rom.
+From `.ci/run` on a clean clone at 5b60b3f, restricted to two cores, DRC (KLayout and Magic), LVS and extraction pass on gray_rom.
 
 | figure | gray_rom |
 |---|---|
@@ -79,7 +79,7 @@ From `.ci/run` on a clean clone at CI_COMMIT, DRC (KLayout and Magic), LVS and e
 
 `benches/codes.sp` wires the extracted thermo_latch, onehot_gen and gray_rom by net name and clocks them at 100 MHz. Count n is applied while clk is low before rising edge n, for n = 0 to 15, and a minimum inverter loads each d. The post script `python -m addunit.checks.codes` reads d at rising edge n + 1, in the middle of its output period and where a user captures it, and counts the n whose code is not Table 2's, or whose bits are within 10% of VDD of the midpoint or cross it in the last nanosecond before that edge. It prints code_errors for the locked row code_table, t_cq_ns, the largest delay from the falling clk edge to a changing d within 10% of VDD of its final level, and precharge_gap_ns, the smallest time from the flip-flops' own clock edge (ck falling) to the first discharged bit line rising past 0.1 VDD. Two own rows hold t_cq (at most 3.0 ns) and precharge_gap (at least 0.2 ns) at every locked corner, for review finding R5: d holds for the user's rising edge, and the capture stays ahead of the precharge.
 
-From `signoff sim signoff/tiq_flash4.toml codes rom_timing -j 4` at COMMIT:
+Code errors, t_cq and the gap from the codes runs of `.ci/run` at 5b60b3f, and the foot's delay from `signoff sim signoff/tiq_flash4.toml rom_timing -j 6` at 5b60b3f:
 
 | corner | code errors | t_cq (ns) | precharge gap (ns) | foot after the rising edge (ns) |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ From `signoff sim signoff/tiq_flash4.toml codes rom_timing -j 4` at COMMIT:
 | sf_1v71_m40 | 0 | 0.631 | 0.939 | 2.66 |
 | fs_1v89_85 | 0 | 0.477 | 0.662 | 1.87 |
 
-Every count gives its Table 2 code at every corner, and both own rows are met with a wide margin. The bench takes 14 s to 15 s a corner on one thread.
+Every count gives its Table 2 code at every corner, and both own rows are met with a wide margin. The bench took 14 s to 15 s a corner on one thread, four runs side by side, in `signoff sim signoff/tiq_flash4.toml codes rom_timing -j 4` on the sources committed at 5b60b3f.
 
 ### Checks of the figures
 
@@ -106,7 +106,7 @@ Every count gives its Table 2 code at every corner, and both own rows are met wi
 
 ## Current at 100 MHz
 
-`benches/latch_current.sp` now feeds the latch, the '01' generator and the ROM from their own supplies, with the ROM's outputs loaded by minimum inverters, and steps the thermometer through every count each period (0 up to 15 and back down to 1, 60 periods). From `signoff sim signoff/tiq_flash4.toml latch_current --corner tt_1v89_85 -j 1` at COMMIT:
+`benches/latch_current.sp` now feeds the latch, the '01' generator and the ROM from their own supplies, with the ROM's outputs loaded by minimum inverters, and steps the thermometer through every count each period (0 up to 15 and back down to 1, 60 periods). From `signoff sim signoff/tiq_flash4.toml latch_current --corner tt_1v89_85 -j 1` at 5b60b3f:
 
 | cell | mean current at tt_1v89_85 (uA) |
 |---|---|
@@ -116,3 +116,7 @@ Every count gives its Table 2 code at every corner, and both own rows are met wi
 | all three | 139.1 |
 
 The front end drew 0.93 mA at tt_1v89_85 in the second review's run, so the blocks behind it leave about 0.93 mA of the supply_current row's 2 mA unused. The ROM's current is mostly the precharge of the discharged bit lines (about 50 fF each, up to four a period), the delay line and the flip-flops' clock.
+
+## Run cost
+
+`.ci/run` on a clean clone at 5b60b3f, restricted to two cores (`taskset -c 0,1`) with an empty HOME, took 2,365 s. Its signoff run took 2,238 s and 68.8 CPU minutes (spec 1,872 s, faults 365 s, 7 of 7 faults caught), below the 90 CPU minutes a run may take. The ROM adds the codes bench and its fault (about 15 s a corner each), and running the extracted ROM in latch_timing and undecided made those two benches about a third slower.

@@ -89,7 +89,7 @@ From `signoff sim signoff/tiq_flash4.toml latch_timing undecided latch_balance -
 | sf_1v71_m40 | 0.015 | 0.076 | 1.136 |
 | fs_1v89_85 | −0.012 | 0.096 | 0.771 |
 
-With the ROM on the word lines (`.ci/run` at ROMCOMMIT), the set-up and hold times are the same to the picosecond and clk to w is 1% to 2% shorter (0.849 ns at tt_1v80_27, 1.230 ns at ss_1v71_m40). The own row latch_setup (latch_timing.setup_ns at most 1.0 ns at every locked corner) is met with 0.98 ns to spare. The set-up time is set by the falling edges. A rising tk is passed by the pass gate's pfet, which ck turns off one stage after ckb turns off the nfet, so rising edges are taken up to 0.16 ns to 0.21 ns after the clk edge. The signoff configuration lists setup_ns under `as_printed`, because a negative set-up time is a real figure here and not a missing unit.
+With the ROM on the word lines (`.ci/run` at 5b60b3f), the set-up and hold times are the same to the picosecond and clk to w is 1% to 2% shorter (0.849 ns at tt_1v80_27, 1.230 ns at ss_1v71_m40). The own row latch_setup (latch_timing.setup_ns at most 1.0 ns at every locked corner) is met with 0.98 ns to spare. The set-up time is set by the falling edges. A rising tk is passed by the pass gate's pfet, which ck turns off one stage after ckb turns off the nfet, so rising edges are taken up to 0.16 ns to 0.21 ns after the clk edge. The signoff configuration lists setup_ns under `as_printed`, because a negative set-up time is a real figure here and not a missing unit.
 
 ### Checks of the figures
 
@@ -158,7 +158,7 @@ Attempts 0 to 2 were run with `signoff sim signoff/tiq_flash4.toml undecided lat
 
 ### With the ROM's own evaluate instant
 
-The drawn ROM turns its foot on six delay stages after the rising edge, 1.65 ns (ff_1v89_85) to 2.84 ns (ss_1v71_m40) later (`doc/gray_rom.md`), not 1 ns. With the extracted gray_rom on the word lines and the word lines read when its foot passes half the supply, the bench finds no error at any corner (`.ci/run` at ROMCOMMIT, 132 instants a corner). At the foot's rise every set of high word lines is count k − 1's or count k's, with every line outside the band from 0.2 VDD to 0.8 VDD. The row undecided_wordlines is met, and `tiq_flash4:spec:undecided_wordlines` and `addunit:miss:undecided_latch` have left `signoff/pending`.
+The drawn ROM turns its foot on six delay stages after the rising edge, 1.65 ns (ff_1v89_85) to 2.84 ns (ss_1v71_m40) later (`doc/gray_rom.md`), not 1 ns. With the extracted gray_rom on the word lines and the word lines read when its foot passes half the supply, the bench finds no error at any corner (`.ci/run` at 5b60b3f, 132 instants a corner). At the foot's rise every set of high word lines is count k − 1's or count k's, with every line outside the band from 0.2 VDD to 0.8 VDD. The row undecided_wordlines is met, and `tiq_flash4:spec:undecided_wordlines` and `addunit:miss:undecided_latch` have left `signoff/pending`.
 
 The margin is the foot delay itself. A latch whose resolution lands on the foot's rise still leaves a line between 0.2 VDD and 0.8 VDD, as it did at 1 ns; the grid of offsets no longer reaches that late at any corner, which the runs above at 1 ns show is not guaranteed for a shorter foot delay.
 
@@ -180,7 +180,7 @@ The margin is the foot delay itself. A latch whose resolution lands on the foot'
 
 The plain inverter switches at the latch's own balance point. At the cold corners, where an undecided l8 hangs past the evaluate instant, it reads the latch as 0 and selects word 7 while the reader still reads 1 and selects word 8, so both lines are high at once (10 of the 11 errors at ss_1v71_m40). ss_1v71_m40 passes clean and fails patched. At the fast corners the latches resolve before the evaluate instant and the counts are alike or lower.
 
-With the ROM's own evaluate instant, on a patched copy of the sources committed at ROMCOMMIT, the same command gives no error at any corner, as the clean design does: every latch of the grid has settled before the foot turns on, so the plain inverter's middle level never reaches the evaluate instant. The bench no longer sees the case, and it stays listed as `addunit:miss:wordline_from_latch_node`. The netlist test of the single reader (`tests/test_onehot_gen.py`) does see it, and it is a `[[fault]]` entry, wordline_from_latch_node, with that test as its command.
+With the ROM's own evaluate instant, on a patched copy of the sources committed at 5b60b3f, the same command gives no error at any corner, as the clean design does: every latch of the grid has settled before the foot turns on, so the plain inverter's middle level never reaches the evaluate instant. The bench no longer sees the case, and it stays listed as `addunit:miss:wordline_from_latch_node`. The netlist test of the single reader (`tests/test_onehot_gen.py`) does see it, and it is a `[[fault]]` entry, wordline_from_latch_node, with that test as its command.
 
 ## Current at 100 MHz
 
