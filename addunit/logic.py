@@ -29,6 +29,11 @@ TRACK_HEIGHT = 0.32                  # holds a via1 in via1.5a
 TRACK_REACH = 0.16                   # past the last mcon or via1
 TRACK_SPACE = 0.3
 
+# EDGES
+# The n-wells keep half of nwell.2a from the cell's left and right edges, so that cells which do
+# the same abut cleanly.
+WELL_EDGE = snap(RULES["nwell.2a"] / 2)
+
 # COLUMNS
 COLUMN_PITCH = snap(VIA_PAD + RULES["m2.2"])
 FIRST_COLUMN = snap(VIA_PAD / 2 + RULES["m2.2"])
@@ -143,6 +148,12 @@ def place(islands, x_start, top):
 def row_span(islands, x_start, top):
     placed = place(islands, x_start, top)
     return placed[0].span[0], placed[-1].span[1]
+
+
+def cell_width(rows, x_start, top):
+    """Width of a cell of rows, with the n-wells WELL_EDGE from its right edge."""
+    right = max(row_span(row.islands, x_start, top)[1] for row in rows)
+    return snap(right + WELL_ENCLOSURE + WELL_EDGE)
 
 
 # DRAWING
@@ -290,13 +301,38 @@ def draw_row(canvas, row, x_start, width, top):
 
 
 def columns(names):
-    """x of each met2 column at the cell's left edge, and where the first diffusion may start."""
+    """x of each met2 column at the cell's left edge, and where the first diffusion may start:
+    past the columns, and far enough in for the n-wells to keep WELL_EDGE from the edge."""
     found = {name: snap(FIRST_COLUMN + index * COLUMN_PITCH) for index, name in enumerate(names)}
     last = max(found.values())
-    return found, snap(last + VIA_PAD / 2 + COLUMN_TO_DIFF)
+    return found, max(snap(last + VIA_PAD / 2 + COLUMN_TO_DIFF), snap(WELL_EDGE + WELL_ENCLOSURE))
 
 
 def column(canvas, x, y0, y1):
     """A met2 line between two via1 sites."""
     low, high = min(y0, y1), max(y0, y1)
     canvas.rect(lay.MET2, x - VIA_PAD / 2, low - TRACK_REACH, x + VIA_PAD / 2, high + TRACK_REACH)
+
+
+def draw_cell(canvas, slots, rows, places, start, width, label_at, joined=()):
+    """Each row at its slot, with its ports labelled on met1 at the cell's edges and via1s from
+    its rails to the vss and vdd columns; the vss and vdd straps, labelled at the slot label_at;
+    and the columns named in joined, each from its lowest via to its highest. Returns the via
+    heights on each column's x."""
+    reach = {}
+    for slot, row in zip(slots, rows):
+        draw_row(canvas.placed(dy=slot.vss), row, start, width, snap(slot.vdd - slot.vss))
+        for net in ("vss", "vdd"):
+            via1(canvas, places[net], getattr(slot, net))
+        for port, side in row.ports.items():
+            x = VIA_PAD / 2 if side == "left" else width - VIA_PAD / 2
+            canvas.label(lay.MET1, port, x, slot.vss + row.tracks[port])
+        for track, x in row.vias.items():
+            reach.setdefault(x, []).append(slot.vss + row.tracks[track])
+    for name in joined:
+        heights = reach[places[name]]
+        column(canvas, places[name], min(heights), max(heights))
+    for net in ("vss", "vdd"):
+        column(canvas, places[net], getattr(slots[0], net), getattr(slots[-1], net))
+        canvas.label(lay.MET2, net, places[net], getattr(label_at, net))
+    return reach

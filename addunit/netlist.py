@@ -84,10 +84,17 @@ def gain_stage_lines(design):
     return lines
 
 
-def _pair(name, drain, gate, size, sources=("vss", "vdd")):
-    """One nfet and one pfet on the same gate, each from its own source."""
-    return [device_line(f"n{name}", "nfet", drain, gate, sources[0], design_module.Unit(size.wn, size.ln)),
-            device_line(f"p{name}", "pfet", drain, gate, sources[1], design_module.Unit(size.wp, size.lp))]
+def _unit(size, kind):
+    """The device of one kind of a gate's sizes."""
+    if kind == "nfet":
+        return design_module.Unit(size.wn, size.ln)
+    return design_module.Unit(size.wp, size.lp)
+
+
+def _pair(name, drain, gate, size):
+    """An inverter: one nfet and one pfet on the same gate, each from its own rail."""
+    return [device_line(f"{kind[0]}{name}", kind, drain, gate, RAIL[kind], _unit(size, kind))
+            for kind in ("nfet", "pfet")]
 
 
 def _latch(tag, data, node, bar, loop, open_on=("ckb", "ck")):
@@ -95,8 +102,7 @@ def _latch(tag, data, node, bar, loop, open_on=("ckb", "ck")):
     inverter back. open_on gives the pass gate's nfet and pfet phases, ckb and ck (the cell's
     buffered clocks) for a latch transparent while clk is low; the clocked inverter takes the
     other two."""
-    n_loop = design_module.Unit(loop.wn, loop.ln)
-    p_loop = design_module.Unit(loop.wp, loop.lp)
+    n_loop, p_loop = _unit(loop, "nfet"), _unit(loop, "pfet")
     pass_n, pass_p = open_on
     return ([device_line(f"nt{tag}", "nfet", node, pass_n, data, n_loop),
              device_line(f"pt{tag}", "pfet", node, pass_p, data, p_loop),
@@ -138,9 +144,7 @@ def onehot_gen_lines(design):
     count = len(design.comparators)
     inputs = " ".join(f"l{k}" for k in range(1, count + 1))
     outputs = " ".join(f"w{k}" for k in range(1, count + 1))
-    nand = design_module.WORD_NAND
-    n_nand = design_module.Unit(nand.wn, nand.ln)
-    p_nand = design_module.Unit(nand.wp, nand.lp)
+    n_nand, p_nand = _unit(design_module.WORD_NAND, "nfet"), _unit(design_module.WORD_NAND, "pfet")
     lines = [f"* {design_module.ONEHOT}: written by addunit/netlist.py from {design.path.as_posix()}",
              f".subckt {design_module.ONEHOT} {inputs} {outputs} vdd vss"]
     for k in range(1, count + 1):
@@ -155,13 +159,6 @@ def onehot_gen_lines(design):
         lines += _pair(f"o{k}", f"w{k}", f"wb{k}", design_module.WORD_DRIVER)
     lines.append(".ends")
     return lines
-
-
-def unit(size, kind):
-    """The device of one kind of a gate's sizes."""
-    if kind == "nfet":
-        return design_module.Unit(size.wn, size.ln)
-    return design_module.Unit(size.wp, size.lp)
 
 
 def gray_rom_lines(design):
@@ -182,22 +179,22 @@ def gray_rom_lines(design):
     taps = ["clk"] + [f"e{stage}" for stage in range(1, max(design_module.DELAY_STAGES) + 1)]
     for stage, (source, drain) in enumerate(zip(taps, taps[1:]), start=1):
         lines += _pair(f"e{stage}", drain, source, design_module.DELAY)
-    lines += [device_line("nr1", "nfet", "prn", "clk", "vss", unit(gate, "nfet")),
-              device_line("nr2", "nfet", "prn", early, "vss", unit(gate, "nfet")),
-              device_line("pr1", "pfet", "g1", "clk", "vdd", unit(gate, "pfet")),
-              device_line("pr2", "pfet", "prn", early, "g1", unit(gate, "pfet"))]
+    lines += [device_line("nr1", "nfet", "prn", "clk", "vss", _unit(gate, "nfet")),
+              device_line("nr2", "nfet", "prn", early, "vss", _unit(gate, "nfet")),
+              device_line("pr1", "pfet", "g1", "clk", "vdd", _unit(gate, "pfet")),
+              device_line("pr2", "pfet", "prn", early, "g1", _unit(gate, "pfet"))]
     lines += _pair("pr", "pre", "prn", gate)
-    lines += [device_line("nn1", "nfet", "h1", "clk", "vss", unit(gate, "nfet")),
-              device_line("nn2", "nfet", "ftn", late, "h1", unit(gate, "nfet")),
-              device_line("pn1", "pfet", "ftn", "clk", "vdd", unit(gate, "pfet")),
-              device_line("pn2", "pfet", "ftn", late, "vdd", unit(gate, "pfet"))]
+    lines += [device_line("nn1", "nfet", "h1", "clk", "vss", _unit(gate, "nfet")),
+              device_line("nn2", "nfet", "ftn", late, "h1", _unit(gate, "nfet")),
+              device_line("pn1", "pfet", "ftn", "clk", "vdd", _unit(gate, "pfet")),
+              device_line("pn2", "pfet", "ftn", late, "vdd", _unit(gate, "pfet"))]
     lines += _pair("ft", "foot", "ftn", gate)
 
     for j in range(design.bits):
         lines += [f"* bit {j}",
-                  device_line(f"pc{j}", "pfet", f"bl{j}", "pre", "vdd", unit(design_module.PRECHARGE, "pfet")),
-                  device_line(f"pk{j}", "pfet", f"bl{j}", f"ob{j}", "vdd", unit(design_module.KEEPER, "pfet")),
-                  device_line(f"nf{j}", "nfet", f"f{j}", "foot", "vss", unit(design_module.FOOT, "nfet"))]
+                  device_line(f"pc{j}", "pfet", f"bl{j}", "pre", "vdd", _unit(design_module.PRECHARGE, "pfet")),
+                  device_line(f"pk{j}", "pfet", f"bl{j}", f"ob{j}", "vdd", _unit(design_module.KEEPER, "pfet")),
+                  device_line(f"nf{j}", "nfet", f"f{j}", "foot", "vss", _unit(design_module.FOOT, "nfet"))]
         lines += _pair(f"b{j}", f"ob{j}", f"bl{j}", design_module.SENSE)
         lines += _latch(f"m{j}", f"ob{j}", f"m{j}", f"mb{j}", design_module.LATCH_LOOP, open_on=("ck", "ckb"))
         lines += _latch(f"s{j}", f"mb{j}", f"s{j}", f"sb{j}", design_module.LATCH_LOOP)
@@ -208,7 +205,7 @@ def gray_rom_lines(design):
         for j in range(design.bits):
             if design_module.gray(k) >> j & 1:
                 lines.append(device_line(f"pd{k}_{j}", "nfet", f"bl{j}", f"w{k}", f"f{j}",
-                                         unit(design_module.PULL_DOWN, "nfet")))
+                                         _unit(design_module.PULL_DOWN, "nfet")))
     lines.append(".ends")
     return lines
 

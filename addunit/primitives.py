@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import gdstk
 
@@ -316,3 +317,10 @@ def write_gds(cell, path):
     library.add(cell, *cell.dependencies(True))
     library.write_gds(path)
     return path
+
+
+def write_cells(folder, cells):
+    """Each cell in a GDS file of its own name under folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return [write_gds(cell, folder / f"{cell.name}.gds") for cell in cells]

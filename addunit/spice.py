@@ -1,8 +1,11 @@
-"""ngspice runs for the sizing and the unit study: one thread and one folder for every run."""
+"""ngspice runs for the sizing and the unit study, one thread and one folder for every run, and the
+command line of the benches' post scripts."""
 
+import argparse
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy
@@ -115,3 +118,24 @@ def crossing(x, y, level, rising, what):
                               f"{x[0]:.4f} to {x[-1]:.4f}")
     i = steps[0]
     return float(x[i] + (level - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+
+
+def post_main(prog, what, figures, argv=None, options=None):
+    """Command line of a bench's post script. figures(folder, args) reads the run folder (default
+    $SIGNOFF_DIR) and returns the lines to print; options(parser) may add arguments."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("folder", nargs="?", help=f"run folder holding {what} (default $SIGNOFF_DIR)")
+    if options:
+        options(parser)
+    args = parser.parse_args(argv)
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        lines = figures(Path(folder), args)
+    except (SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

@@ -1,9 +1,11 @@
-"""Small GDS files for the layout-check tests."""
+"""Small GDS files for the layout-check tests, and readers of the cells' GDS for the cell tests."""
 
 import random
 
 import gdstk
+import klayout.db as kdb
 
+from addunit import layers as lay
 from addunit.primitives import Device, RowPlan
 
 RAILS = {"nfet": "vss", "pfet": "vdd"}
@@ -28,3 +30,20 @@ def first_stage(kind, units):
     """A first-stage row of unit 1/0.35 um: gates on vin, drains on mid."""
     return RowPlan(kind=kind, units=["a"] * units, devices={"a": Device(gate="vin", drain="mid")},
                    rail=RAILS[kind], near_bar="mid", gate_bar="vin", w=1.0, l=0.35)
+
+
+def read_layout(write_all, design, folder):
+    """The single cell that a generator's write_all writes, read back by KLayout."""
+    (path,) = write_all(design, folder)
+    loaded = kdb.Layout()
+    loaded.read(str(path))
+    return loaded
+
+
+def region(layout, layer):
+    return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def labels(layout, layer):
+    shapes = layout.top_cell().shapes(layout.layer(*lay.LABEL_OF[layer]))
+    return {shape.text.string: (shape.text.x, shape.text.y) for shape in shapes.each()}

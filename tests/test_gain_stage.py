@@ -8,24 +8,14 @@ from addunit import layers as lay
 from addunit import netlist
 from addunit.cells import gain_stage, tiq_bank
 
+from drawn import labels, read_layout, region
+
 CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
 def layout(design, tmp_path_factory):
-    (path,) = gain_stage.write_all(design, tmp_path_factory.mktemp("gain_stage"))
-    loaded = kdb.Layout()
-    loaded.read(str(path))
-    return loaded
-
-
-def region(layout, layer):
-    return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer))).merged()
-
-
-def labels(layout, layer):
-    shapes = layout.top_cell().shapes(layout.layer(*lay.LABEL_OF[layer]))
-    return {shape.text.string: (shape.text.x, shape.text.y) for shape in shapes.each()}
+    return read_layout(gain_stage.write_all, design, tmp_path_factory.mktemp("gain_stage"))
 
 
 def bank_inputs(design):

@@ -11,7 +11,8 @@ from addunit import netlist
 from addunit.cells import gain_stage, gray_rom
 from addunit.primitives import VIA_PAD
 
-from test_thermo_latch import gate_sizes, labels, parse, region, settle, sizes, wells_clear_the_edges
+from drawn import labels, read_layout, region
+from test_thermo_latch import gate_sizes, parse, settle, sizes, wells_clear_the_edges
 
 BITS = 4
 CODES = "0000 0001 0011 0010 0110 0111 0101 0100 1100 1101 1111 1110 1010 1011 1001 1000".split()
@@ -172,10 +173,7 @@ def test_gray_words():
 
 @pytest.fixture(scope="module")
 def layout(design, tmp_path_factory):
-    (path,) = gray_rom.write_all(design, tmp_path_factory.mktemp("gray_rom"))
-    loaded = kdb.Layout()
-    loaded.read(str(path))
-    return loaded
+    return read_layout(gray_rom.write_all, design, tmp_path_factory.mktemp("gray_rom"))
 
 
 def port(layout, name, side):

@@ -1,4 +1,3 @@
-import klayout.db as kdb
 import pytest
 
 from addunit import design as design_module
@@ -6,8 +5,8 @@ from addunit import layers as lay
 from addunit import netlist
 from addunit.cells import onehot_gen, thermo_latch
 
-from test_thermo_latch import (edge_ports, gate_sizes, join, labels, parse, region, settle, sizes,
-                               wells_clear_the_edges)
+from drawn import labels, read_layout, region
+from test_thermo_latch import edge_ports, gate_sizes, join, parse, settle, sizes, wells_clear_the_edges
 
 NAND = ("na", "nb", "pa", "pb")
 
@@ -104,10 +103,7 @@ def test_word_lines_hold_while_clock_high(design):
 
 @pytest.fixture(scope="module")
 def layout(design, tmp_path_factory):
-    (path,) = onehot_gen.write_all(design, tmp_path_factory.mktemp("onehot_gen"))
-    loaded = kdb.Layout()
-    loaded.read(str(path))
-    return loaded
+    return read_layout(onehot_gen.write_all, design, tmp_path_factory.mktemp("onehot_gen"))
 
 
 def test_ports_labelled_on_metal(design, layout):
@@ -122,9 +118,7 @@ def test_words_at_the_gain_stage_heights_on_the_edges(design, layout):
 
 
 def test_inputs_meet_the_latch_outputs(design, layout, tmp_path):
-    (path,) = thermo_latch.write_all(design, tmp_path)
-    latch = kdb.Layout()
-    latch.read(str(path))
+    latch = read_layout(thermo_latch.write_all, design, tmp_path)
     ours, theirs = labels(layout, lay.MET1), labels(latch, lay.MET1)
     for name in [f"l{k}" for k in range(1, len(design.comparators) + 1)]:
         assert ours[name][1] == theirs[name][1], name

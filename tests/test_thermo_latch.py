@@ -9,6 +9,8 @@ from addunit import netlist
 from addunit.cells import gain_stage, thermo_latch
 from addunit.primitives import VIA_PAD
 
+from drawn import labels, read_layout, region
+
 Device = namedtuple("Device", "kind drain gate source body l w")
 SUPPLIES = {"vdd": 1, "vss": 0}
 
@@ -153,19 +155,7 @@ def test_transparent_while_clock_low_and_holds_while_high(design):
 
 @pytest.fixture(scope="module")
 def layout(design, tmp_path_factory):
-    (path,) = thermo_latch.write_all(design, tmp_path_factory.mktemp("thermo_latch"))
-    loaded = kdb.Layout()
-    loaded.read(str(path))
-    return loaded
-
-
-def region(layout, layer):
-    return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer))).merged()
-
-
-def labels(layout, layer):
-    shapes = layout.top_cell().shapes(layout.layer(*lay.LABEL_OF[layer]))
-    return {shape.text.string: (shape.text.x, shape.text.y) for shape in shapes.each()}
+    return read_layout(thermo_latch.write_all, design, tmp_path_factory.mktemp("thermo_latch"))
 
 
 def edge_ports(design, layout, left, right):

@@ -3,7 +3,6 @@ common-centroid nfet row and pfet row, and a second stage that shares those rows
 size, has rows of its own beside them. Every row sits in its own ring."""
 
 import sys
-from pathlib import Path
 
 import gdstk
 
@@ -11,7 +10,7 @@ from .. import design as design_module
 from .. import layers as lay
 from ..layers import RULES, snap
 from ..primitives import (BAR_HEIGHT, RAIL_WIDTH, TAP_WIDTH, VIA_PAD, Canvas, Device, RowPlan,
-                         draw_row, guard_ring, row_geometry, via1, write_gds)
+                         draw_row, guard_ring, row_geometry, via1, write_cells)
 
 RING_GAP = 0.6         # p-tap ring to n-tap ring, outer edges; holds difftap.11 + difftap.10
 STAGE_TWO_OFFSET = 0.5  # met2 lines for mid and out, either side of the centroid
@@ -143,13 +142,7 @@ def _join_second_stage(bands, shapes, offsets, column, rails):
 
 
 def write_all(design, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for mn, mp in design.comparators:
-        cell = draw_comparator(design, mn, mp)
-        written.append(write_gds(cell, folder / f"{cell.name}.gds"))
-    return written
+    return write_cells(folder, [draw_comparator(design, mn, mp) for mn, mp in design.comparators])
 
 
 def main(argv=None):

@@ -1,6 +1,5 @@
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import gdstk
 
@@ -9,14 +8,14 @@ from .. import layers as lay
 from .. import logic
 from ..layers import RULES, snap
 from ..primitives import (RAIL_WIDTH, STRIP_LICON_INSET, TAP_WIDTH, VIA_PAD, Canvas, contact_column,
-                          via1, write_gds)
+                          via1, write_cells)
 from . import tiq_bank
 
 # The bank keeps only its EDGE_MARGIN between its widest n-well and the abutment edge, so the
 # n-wells here stand back by the rest of nwell.2a. On the right they keep half of nwell.2a, and
 # a neighbour that does the same abuts cleanly.
 WELL_LEFT = snap(RULES["nwell.2a"] - tiq_bank.EDGE_MARGIN)
-WELL_RIGHT = snap(RULES["nwell.2a"] / 2)
+WELL_RIGHT = logic.WELL_EDGE
 WELL_ENCLOSURE = logic.WELL_ENCLOSURE
 
 TAP_TO_DIFF = logic.TAP_TO_DIFF
@@ -58,6 +57,14 @@ def slots(design):
         y0 = reference.origin[1]
         found.append(Slot(inputs[f"c{k}"], snap(y0 + places["vss"][1]), snap(y0 + places["vdd"][1])))
     return found
+
+
+def slots_below(slots, count):
+    """count more rows at the same pitch under the lowest of slots, lowest first."""
+    first = slots[0]
+    pitch = snap(slots[1].vss - first.vss)
+    return [Slot(snap(first.y_in - n * pitch), snap(first.vss - n * pitch), snap(first.vdd - n * pitch))
+            for n in range(count, 0, -1)]
 
 
 def stages(length):
@@ -166,9 +173,7 @@ def draw_gain_stage(design):
 
 
 def write_all(design, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    return [write_gds(draw_gain_stage(design), folder / f"{design_module.GAIN_STAGE}.gds")]
+    return write_cells(folder, [draw_gain_stage(design)])
 
 
 def main(argv=None):

@@ -1,5 +1,4 @@
 import sys
-from pathlib import Path
 
 import gdstk
 
@@ -8,7 +7,7 @@ from .. import layers as lay
 from .. import logic
 from ..layers import snap
 from ..logic import TRACK_PITCH, Island, Row
-from ..primitives import VIA_PAD, Canvas, via1, write_gds
+from ..primitives import Canvas, write_cells
 from . import gain_stage
 
 BITS = 4
@@ -90,54 +89,30 @@ def draw_gray_rom(design):
     cell = gdstk.Cell(design_module.ROM)
     canvas = Canvas(cell)
     words = gain_stage.slots(design)
-    pitch = snap(words[1].vss - words[0].vss)
-    first = words[0]
-    below = [gain_stage.Slot(snap(first.y_in - n * pitch), snap(first.vss - n * pitch),
-                             snap(first.vdd - n * pitch)) for n in range(CONTROL_ROWS, 0, -1)]
+    below = gain_stage.slots_below(words, CONTROL_ROWS)
     slots = below + words
     places, start = logic.columns(COLUMNS)
-    start = max(start, snap(gain_stage.WELL_RIGHT + logic.WELL_ENCLOSURE))
 
     rows = [clock_row(snap(below[0].y_in - below[0].vss))]
     rows += [bit_row(j, snap(slot.y_in - slot.vss)) for j, slot in zip(range(BITS - 1, -1, -1), below[1:])]
     rows += [word_row(k, snap(slot.y_in - slot.vss)) for k, slot in enumerate(words, start=1)]
     for row in rows:
         row.vias = {track: places[column] for track, column in row.vias.items()}
-    top = snap(first.vdd - first.vss)
-    right = max(logic.row_span(row.islands, start, top)[1] for row in rows)
-    width = snap(right + logic.WELL_ENCLOSURE + gain_stage.WELL_RIGHT)
+    top = snap(words[0].vdd - words[0].vss)
+    width = logic.cell_width(rows, start, top)
 
-    # rows, the clock row at the bottom
-    for slot, row in zip(slots, rows):
-        logic.draw_row(canvas.placed(dy=slot.vss), row, start, width, snap(slot.vdd - slot.vss))
-        for net in ("vss", "vdd"):
-            via1(canvas, places[net], getattr(slot, net))
-        for port, side in row.ports.items():
-            x = VIA_PAD / 2 if side == "left" else width - VIA_PAD / 2
-            canvas.label(lay.MET1, port, x, slot.vss + row.tracks[port])
-
-    # met2 columns from the lowest to the highest via on each
-    reach = {}
-    for slot, row in zip(slots, rows):
-        for track, x in row.vias.items():
-            reach.setdefault(x, []).append(slot.vss + row.tracks[track])
+    # rows, the clock row at the bottom, with the supply straps and the other columns
+    reach = logic.draw_cell(canvas, slots, rows, places, start, width, words[0], joined=COLUMNS[2:])
+    # The bit lines and the flip-flops' clock are probed by the codes bench, also under a layout
+    # fault, so they carry labels.
     for name in COLUMNS[2:]:
-        ys = reach[places[name]]
-        logic.column(canvas, places[name], min(ys), max(ys))
-        # The bit lines and the flip-flops' clock are probed by the codes bench, also under a
-        # layout fault, so they carry labels.
         if name.startswith("bl") or name == "ck":
-            canvas.label(lay.MET2, name, places[name], min(ys))
-    for net in ("vss", "vdd"):
-        logic.column(canvas, places[net], getattr(slots[0], net), getattr(slots[-1], net))
-        canvas.label(lay.MET2, net, places[net], getattr(words[0], net))
+            canvas.label(lay.MET2, name, places[name], min(reach[places[name]]))
     return cell
 
 
 def write_all(design, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    return [write_gds(draw_gray_rom(design), folder / f"{design_module.ROM}.gds")]
+    return write_cells(folder, [draw_gray_rom(design)])
 
 
 def main(argv=None):

@@ -1,14 +1,12 @@
 import sys
-from pathlib import Path
 
 import gdstk
 
 from .. import design as design_module
-from .. import layers as lay
 from .. import logic
 from ..layers import snap
 from ..logic import TRACK_PITCH, Island, Row
-from ..primitives import VIA_PAD, Canvas, via1, write_gds
+from ..primitives import Canvas, via1, write_cells
 from . import gain_stage
 
 # The link column carries sk down to the NAND of word k - 1, and vdd into the NAND of word 15.
@@ -35,22 +33,15 @@ def draw_onehot_gen(design):
     slots = gain_stage.slots(design)
     count = len(slots)
     places, start = logic.columns(COLUMNS)
-    start = max(start, snap(gain_stage.WELL_RIGHT + logic.WELL_ENCLOSURE))
 
     rows = [word_row(k, snap(slot.y_in - slot.vss)) for k, slot in enumerate(slots, start=1)]
     for row in rows:
         row.vias = {track: places[name] for track, name in row.vias.items()}
     top = snap(slots[0].vdd - slots[0].vss)
-    right = max(logic.row_span(row.islands, start, top)[1] for row in rows)
-    width = snap(right + logic.WELL_ENCLOSURE + gain_stage.WELL_RIGHT)
+    width = logic.cell_width(rows, start, top)
 
-    # rows, k = 1 at the bottom
-    for k, (slot, row) in enumerate(zip(slots, rows), start=1):
-        logic.draw_row(canvas.placed(dy=slot.vss), row, start, width, snap(slot.vdd - slot.vss))
-        for net in ("vss", "vdd"):
-            via1(canvas, places[net], getattr(slot, net))
-        canvas.label(lay.MET1, f"l{k}", VIA_PAD / 2, slot.y_in)
-        canvas.label(lay.MET1, f"w{k}", width - VIA_PAD / 2, slot.y_in)
+    # rows, k = 1 at the bottom, with the supply straps
+    logic.draw_cell(canvas, slots, rows, places, start, width, slots[0])
 
     # links: sk down to the row below, and the top row's own vdd rail
     x = places["link"]
@@ -62,18 +53,11 @@ def draw_onehot_gen(design):
             source = slots[k - 1].vdd
             via1(canvas, x, source)
         logic.column(canvas, x, below, source)
-
-    # supply straps
-    for net in ("vss", "vdd"):
-        logic.column(canvas, places[net], getattr(slots[0], net), getattr(slots[-1], net))
-        canvas.label(lay.MET2, net, places[net], getattr(slots[0], net))
     return cell
 
 
 def write_all(design, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    return [write_gds(draw_onehot_gen(design), folder / f"{design_module.ONEHOT}.gds")]
+    return write_cells(folder, [draw_onehot_gen(design)])
 
 
 def main(argv=None):

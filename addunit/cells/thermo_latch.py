@@ -1,14 +1,12 @@
 import sys
-from pathlib import Path
 
 import gdstk
 
 from .. import design as design_module
-from .. import layers as lay
 from .. import logic
 from ..layers import snap
 from ..logic import TRACK_PITCH, Island, Row
-from ..primitives import VIA_PAD, Canvas, via1, write_gds
+from ..primitives import Canvas, write_cells
 from . import gain_stage
 
 COLUMNS = ("vss", "vdd", "ckb", "ck")
@@ -42,47 +40,24 @@ def draw_thermo_latch(design):
     cell = gdstk.Cell(design_module.LATCH)
     canvas = Canvas(cell)
     slots = gain_stage.slots(design)
-    pitch = snap(slots[1].vss - slots[0].vss)
-    first = slots[0]
     # The clock buffer takes a row of its own below bit 1.
-    slots = [gain_stage.Slot(snap(first.y_in - pitch), snap(first.vss - pitch), snap(first.vdd - pitch))] + slots
+    slots = gain_stage.slots_below(slots, 1) + slots
     places, start = logic.columns(COLUMNS)
-    start = max(start, snap(gain_stage.WELL_RIGHT + logic.WELL_ENCLOSURE))
 
     rows = []
     for index, slot in enumerate(slots):
         io = snap(slot.y_in - slot.vss)
         rows.append(clock_row(io, places) if index == 0 else latch_row(index, io, places))
     top = snap(slots[0].vdd - slots[0].vss)
-    right = max(logic.row_span(row.islands, start, top)[1] for row in rows)
-    width = snap(right + logic.WELL_ENCLOSURE + gain_stage.WELL_RIGHT)
+    width = logic.cell_width(rows, start, top)
 
-    # rows, the clock buffer at the bottom
-    for index, (slot, row) in enumerate(zip(slots, rows)):
-        logic.draw_row(canvas.placed(dy=slot.vss), row, start, width, snap(slot.vdd - slot.vss))
-        for net in ("vss", "vdd"):
-            via1(canvas, places[net], getattr(slot, net))
-        if index == 0:
-            canvas.label(lay.MET1, "clk", VIA_PAD / 2, slot.y_in)
-        else:
-            canvas.label(lay.MET1, f"t{index}", VIA_PAD / 2, slot.y_in)
-            canvas.label(lay.MET1, f"l{index}", width - VIA_PAD / 2, slot.y_in)
-
-    # supply straps and clock lines
-    for net in ("vss", "vdd"):
-        logic.column(canvas, places[net], getattr(slots[0], net), getattr(slots[-1], net))
-        canvas.label(lay.MET2, net, places[net], getattr(slots[1], net))
-    for net in ("ckb", "ck"):
-        heights = [slot.vss + y for slot, row in zip(slots, rows)
-                   for track, y in row.tracks.items() if logic.net(track) == net and track in row.vias]
-        logic.column(canvas, places[net], min(heights), max(heights))
+    # rows, the clock buffer at the bottom, with the supply straps and clock lines
+    logic.draw_cell(canvas, slots, rows, places, start, width, slots[1], joined=("ckb", "ck"))
     return cell
 
 
 def write_all(design, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    return [write_gds(draw_thermo_latch(design), folder / f"{design_module.LATCH}.gds")]
+    return write_cells(folder, [draw_thermo_latch(design)])
 
 
 def main(argv=None):

@@ -3,14 +3,13 @@ each its own cell placed by reference. Supplies and vin come in on met2 straps o
 the outputs c1 to c15 leave on met1 at the right edge, one in each comparator's channel."""
 
 import sys
-from pathlib import Path
 
 import gdstk
 
 from .. import design as design_module
 from .. import layers as lay
 from ..layers import RULES, snap
-from ..primitives import RAIL_WIDTH, TAP_WIDTH, VIA_PAD, Canvas, via1, write_gds
+from ..primitives import RAIL_WIDTH, TAP_WIDTH, VIA_PAD, Canvas, via1, write_cells
 from .comparator import RING_GAP, draw_comparator
 
 # Comparators stand as far apart as the two rings inside one, so the n-well of one clears the
@@ -105,9 +104,7 @@ def draw_bank(design):
 
 
 def write_all(design, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    return [write_gds(draw_bank(design), folder / f"{design_module.BANK}.gds")]
+    return write_cells(folder, [draw_bank(design)])
 
 
 def main(argv=None):

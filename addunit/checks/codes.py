@@ -1,12 +1,10 @@
-import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-from ..spice import SimulationError, crossing, table
+from ..spice import SimulationError, crossing, post_main, table
 from .gray_code import BITS, COUNTS, TABLE_2
 
 DATA_FILE = "codes.txt"
@@ -204,25 +202,13 @@ def report(misses, delays, gaps):
     return lines
 
 
+def figures(folder, args):
+    run = load(folder / DATA_FILE)
+    return report(code_errors(run), clock_to_q(run), precharge_gaps(run))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m addunit.checks.codes")
-    parser.add_argument("folder", nargs="?", help="run folder holding codes.txt (default "
-                        "$SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        run = load(Path(folder) / DATA_FILE)
-        misses = code_errors(run)
-        delays = clock_to_q(run)
-        gaps = precharge_gaps(run)
-    except (SimulationError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(report(misses, delays, gaps)))
-    return 0
+    return post_main("python -m addunit.checks.codes", "codes.txt", figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,8 @@
-import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..spice import SimulationError
+from ..spice import SimulationError, post_main
 from .latch_timing import EDGES, real, rows, whole, word
 
 CROSSINGS_FILE = "lag_crossings.txt"
@@ -62,23 +60,15 @@ def report(found):
     return lines
 
 
+def figures(folder, args):
+    return report(lags(folder / CROSSINGS_FILE, args.bits))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m addunit.checks.lag")
-    parser.add_argument("folder", nargs="?", help="run folder holding the crossings (default "
-                        "$SIGNOFF_DIR)")
-    parser.add_argument("--bits", type=int, default=BITS, help="thermometer bits t1 to t(bits)")
-    args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        found = lags(Path(folder) / CROSSINGS_FILE, args.bits)
-    except (SimulationError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(report(found)))
-    return 0
+    def bits(parser):
+        parser.add_argument("--bits", type=int, default=BITS, help="thermometer bits t1 to t(bits)")
+
+    return post_main("python -m addunit.checks.lag", "the crossings", figures, argv, bits)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,10 @@
-import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..spice import SimulationError
+from ..spice import SimulationError, post_main
 
 TRIALS_FILE = "latch_trials.txt"
 DELAY_FILE = "clk_to_w.txt"
@@ -209,22 +207,12 @@ def report(result):
     return lines
 
 
+def figures(folder, args):
+    return report(timing(folder))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m addunit.checks.latch_timing")
-    parser.add_argument("folder", nargs="?", help="run folder holding the trials (default "
-                        "$SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        result = timing(folder)
-    except (SimulationError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(report(result)))
-    return 0
+    return post_main("python -m addunit.checks.latch_timing", "the trials", figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,15 +1,13 @@
 """Static linearity of the converter from its transition levels T1 to T15, and the thresholds
 bench's post script, which reads those levels off the DC transfer of t1 to t15."""
 
-import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-from ..spice import SimulationError, crossing, table
+from ..spice import SimulationError, crossing, post_main, table
 
 DATA_FILE = "thresholds.txt"            # full-scale sweep
 WINDOW_FILE = "thresholds_t{k}.txt"     # fine sweep around transition k
@@ -103,24 +101,15 @@ def report(result):
     return lines
 
 
+def figures(folder, args):
+    return report(linearity(transfer_levels(folder, args.count)))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m addunit.checks.linearity")
-    parser.add_argument("folder", nargs="?", help="run folder holding the sweeps (default "
-                        "$SIGNOFF_DIR)")
-    parser.add_argument("--count", type=int, default=15, help="transitions t1 to t(count)")
-    args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        levels = transfer_levels(folder, args.count)
-        result = linearity(levels)
-    except (SimulationError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(report(result)))
-    return 0
+    def count(parser):
+        parser.add_argument("--count", type=int, default=15, help="transitions t1 to t(count)")
+
+    return post_main("python -m addunit.checks.linearity", "the sweeps", figures, argv, count)
 
 
 if __name__ == "__main__":

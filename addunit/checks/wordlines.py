@@ -1,10 +1,8 @@
-import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..spice import SimulationError
+from ..spice import SimulationError, post_main
 from .latch_timing import EDGES, LATCHES, boundaries, group_order, real, rows, whole, word
 
 LEVELS_FILE = "undecided_levels.txt"
@@ -141,22 +139,12 @@ def report(result):
     return lines
 
 
+def figures(folder, args):
+    return report(wordlines(folder))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m addunit.checks.wordlines")
-    parser.add_argument("folder", nargs="?", help="run folder holding the levels (default "
-                        "$SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        result = wordlines(folder)
-    except (SimulationError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(report(result)))
-    return 0
+    return post_main("python -m addunit.checks.wordlines", "the levels", figures, argv)
 
 
 if __name__ == "__main__":

@@ -39,7 +39,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 | `addunit/capacitance.py` | wiring and input capacitance of one net of an extracted cell |
 | `addunit/netlist.py` | schematic netlister (`python -m addunit.netlist DESIGN FOLDER`) |
 | `addunit/sizing.py` | sizing from ngspice runs of the unit devices and of whole comparator chains (`python -m addunit.sizing DESIGN FOLDER`) |
-| `addunit/spice.py` | ngspice runs in their own folders, and readers of what they print and write |
+| `addunit/spice.py` | ngspice runs in their own folders, readers of what they print and write, and the command line that the benches' post scripts share |
 | `addunit/study.py` | unit study over the candidate units and second stages (`make study`) |
 | `benches/` | ngspice decks that signoff runs on the extracted cells |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
