@@ -12,7 +12,7 @@ NETLIST_SOURCES := addunit/netlist.py addunit/design.py addunit/layers.py $(DESI
 JOBS ?= $(shell nproc)
 
 .PHONY: all venv sizing sizing-check study views gds spice check picture vin-capacitance signoff extract \
-	mc threshold-op test clean
+	mc threshold-op threshold-dc test clean
 
 all: venv sizing views signoff
 
@@ -109,6 +109,14 @@ threshold-op: views
 	rm -rf build/op_search
 	$(PYTHON) -m addunit.op_search build/extracted/tiq_bank.spice build/extracted/gain_stage.spice \
 		--corner tt_1v80_27 --k 7 --low 0.7300 --high 0.7400 --folder build/op_search
+
+# T7 at ss_1v71_85 by a plain DC sweep through the sizing's ngspice runner, to compare with the
+# thresholds bench there
+threshold-dc: views
+	signoff extract $(CONFIG) tiq_bank gain_stage
+	rm -rf build/dc_level
+	$(PYTHON) -m addunit.dc_level build/extracted/tiq_bank.spice build/extracted/gain_stage.spice \
+		--corner ss_1v71_85 --k 7 --low 0.7200 --high 0.7300 --folder build/dc_level
 
 # MONTE CARLO
 # The thresholds bench with mismatch at tt_1v80_27, samples 1 to SAMPLES with the sample number

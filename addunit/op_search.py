@@ -15,12 +15,6 @@ TOLERANCE = 5e-5
 LEVELS = 15
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
 
-# The sign-off runs read these from .spiceinit, and the thresholds sweep is held to them. The
-# kit's HSPICE mode must be set before the netlist is read, so a control line is too late; it
-# also reads the models three times faster.
-KIT_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-            "set ngbehavior=hsa"]
-
 # port order written by the extraction
 TAPS = [f"c{k}" for k in range(1, LEVELS + 1)]
 OUTPUTS = [f"t{k}" for k in range(1, LEVELS + 1)]
@@ -139,8 +133,6 @@ class OperatingPoints:
         self.count += 1
         folder = self.folder / f"op_{self.count:03d}"
         name = f"t{self.k:02d}"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text("\n".join(KIT_INIT) + "\n")
         log = spice.run(deck(self.kit, self.where, self.netlists, self.k, vin), folder, "op")
         found = spice.figures(log, [name, "supply"], f"{folder}/op")
         return found[name] >= found["supply"] / 2

@@ -336,6 +336,10 @@ def predicted(curves, mn, mp):
 
 def chain_sweep(design, where, pairs, guesses, folder, name="chains"):
     """Whole comparator chains, each swept over a window about its guessed threshold."""
+    # Each window starts on the sweep's own grid, so a ratio swept twice is sampled at the same
+    # vin points and gives the same threshold. The gain stage makes t switch within one step,
+    # so windows placed off the grid read a threshold up to half a step apart.
+    guesses = [round(guess / CHAIN_STEP) * CHAIN_STEP for guess in guesses]
     lines = spice.header(design.kit, where, f"comparator chains at {where.name}") + supplies()
     written = set()
     for mn, mp in pairs:
@@ -344,7 +348,7 @@ def chain_sweep(design, where, pairs, guesses, folder, name="chains"):
             written.add((mn, mp))
     lines.append("Vsweep sweep 0 0")
     for index, ((mn, mp), guess) in enumerate(zip(pairs, guesses)):
-        lines.append(f"Vin{index} in{index} sweep {guess:.6f}")
+        lines.append(f"Vin{index} in{index} sweep {guess:.4f}")
         lines.append(f"X{index} in{index} out{index} vdd vss {design_module.comparator_name(mn, mp)}")
         lines += gain_lines(f"out{index}", str(index))
     outputs = " ".join(f"v(t{index})" for index in range(len(pairs)))

@@ -17,6 +17,12 @@ DROPPED = re.compile(r"ignored!|no such command", re.IGNORECASE)
 # control lines of every deck that writes its vectors with wrdata
 CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
 
+# Start-up lines of every run, as signoff writes them into .spiceinit for sky130. The kit's
+# HSPICE mode must be set before the netlist is read, so a control line is too late; it moves the
+# ss thresholds by up to 2 mV and reads the models three times faster.
+KIT_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+            "set ngbehavior=hsa"]
+
 
 class SimulationError(RuntimeError):
     pass
@@ -42,9 +48,10 @@ def header(kit, where, title, mismatch=False):
 
 
 def run(lines, folder, name):
-    """Run a deck in batch mode in its own folder; return what ngspice printed."""
+    """Run a deck in batch mode in its own folder, in the kit's mode; return what ngspice printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(KIT_INIT) + "\n")
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n.end\n")
     try:

@@ -81,7 +81,7 @@ Xg1p15 t15 g15 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 
 .control
 set num_threads=1
-dc vin 0.5650 1.0299 0.0001
+dc vin 0.5651 1.0299 0.0001
 let half = v(vdd)[0] / 2
 meas dc t01 when v(t1) = half cross=1
 meas dc t02 when v(t2) = half cross=1

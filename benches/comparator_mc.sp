@@ -11,7 +11,7 @@ Xg1p14 t14 g14 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 
 .control
 set num_threads=1
-dc vin 0.6542 1.0157 0.0001
+dc vin 0.6543 1.0157 0.0001
 let half = v(vdd)[0] / 2
 meas dc t14 when v(t14) = half cross=1
 .endc

@@ -1,5 +1,6 @@
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -110,9 +111,26 @@ def test_search_prints_the_level(monkeypatch, netlists, tmp_path, capsys):
     assert printed["evaluations"] == len(decks) == 10
     lines, folder = decks[0]
     assert folder.name == "op_001"
-    assert "ngbehavior=hsa" in (folder / ".spiceinit").read_text()
     assert "Xbank " + PORTS["tiq_bank"] + " tiq_bank" in lines
     assert "Xgain " + PORTS["gain_stage"] + " gain_stage" in lines
+
+
+# Every point runs through spice.run, whose start-up file is the kit's mode; ngspice itself is
+# replaced by a stand-in that reads the file from the folder it is started in.
+def test_search_points_start_in_the_kit_mode(monkeypatch, netlists, tmp_path, capsys):
+    seen = []
+
+    def ngspice(command, cwd, **options):
+        seen.append((Path(cwd) / ".spiceinit").read_text().splitlines())
+        deck = (Path(cwd) / command[-1]).read_text()
+        vin = float(re.search(r"^Vin vin 0 (\S+)$", deck, re.MULTILINE).group(1))
+        out = f"t07 = {1.8 if vin >= 0.7352567 else 0.0}\nsupply = 1.8\n"
+        return subprocess.CompletedProcess(command, 0, out, "")
+
+    monkeypatch.setattr(spice.subprocess, "run", ngspice)
+    assert search(netlists, tmp_path / "search") == 0
+    assert len(seen) == 10
+    assert all(lines == spice.KIT_INIT for lines in seen)
 
 
 @pytest.mark.parametrize("log, extra, says", [

@@ -1,11 +1,13 @@
 import math
 import re
 from fractions import Fraction
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy
 import pytest
 
+from addunit import design as design_module
 from addunit import netlist, sizing, spice
 from addunit.design import DesignError, Unit
 from addunit.spice import SimulationError
@@ -358,3 +360,46 @@ def test_confirmed_table_keeps_the_acceptance(middle, passes):
     else:
         with pytest.raises(SimulationError, match=r"confirm: the confirmed table has DNL"):
             sizing.require_accepted(values, "confirm")
+
+
+# CHAIN SWEEPS
+
+def chains_run(levels, vdd=1.8):
+    """Stand-in for ngspice: each t(i) steps from 0 to vdd at its level, as the gain stage makes it."""
+    decks = []
+
+    def run(lines, folder, name):
+        decks.append(lines)
+        guesses = [float(line.split()[-1]) for line in lines if line.startswith("Vin")]
+        sweep = numpy.round(numpy.arange(-sizing.CHAIN_WINDOW, sizing.CHAIN_WINDOW + 1e-9,
+                                         sizing.CHAIN_STEP), 9)
+        columns = ["v-sweep"] + [f"v(t{i})" for i in range(len(levels))]
+        rows = [" ".join(columns)]
+        for offset in sweep:
+            outputs = [vdd if guess + offset >= level else 0.0 for guess, level in zip(guesses, levels)]
+            rows.append(" ".join(f"{value:.9e}" for value in [offset] + outputs))
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.dat").write_text("\n".join(rows) + "\n")
+        return ""
+    return run, decks
+
+
+# A threshold swept about two guesses that are not a whole number of steps apart must come back
+# the same, as the candidate sweep and the confirming sweep see one ratio.
+@pytest.mark.parametrize("first, second", [(-0.00123, 0.00211), (0.00211, -0.00123), (0.0, 0.00004)])
+def test_chain_sweeps_of_one_level_agree(monkeypatch, tmp_path, first, second):
+    design = design_module.load(Path(__file__).parent.parent / "designs" / "tiq_flash4.toml")
+    where = design_module.corner("tt_1v80_27")
+    levels = [0.7352567, 0.66654321]
+    run, decks = chains_run(levels)
+    monkeypatch.setattr(spice, "run", run)
+    pairs = [(11, 13), (9, 2)]
+    one = sizing.chain_sweep(design, where, pairs, [level + first for level in levels], tmp_path / "a")
+    two = sizing.chain_sweep(design, where, pairs, [level + second for level in levels], tmp_path / "b")
+    assert one == pytest.approx(two, abs=1e-9)
+    for value, level in zip(one, levels):
+        assert abs(value - level) <= sizing.CHAIN_STEP / 2 + 1e-9
+    for lines in decks:
+        for line in (line for line in lines if line.startswith("Vin")):
+            guess = float(line.split()[-1])
+            assert guess == pytest.approx(round(guess / sizing.CHAIN_STEP) * sizing.CHAIN_STEP, abs=1e-12)

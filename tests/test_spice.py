@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy
 import pytest
@@ -112,6 +113,32 @@ def test_run_returns_the_log(tmp_path):
     log = spice.run(DECK + CONTROL, tmp_path, "good")
     assert spice.figures(log, ["va"]) == {"va": 1.0}
     assert (tmp_path / "good.out").read_text() == log
+
+
+# The kit's mode is read from the run folder's start-up file, before the deck; ngspice reports the
+# variable as unknown when the file is not read.
+def test_run_starts_ngspice_in_the_kit_mode(tmp_path):
+    control = CONTROL[:-1] + ['echo "behaviour = $ngbehavior"', CONTROL[-1]]
+    log = spice.run(DECK + control, tmp_path, "mode")
+    assert (tmp_path / ".spiceinit").read_text().splitlines() == spice.KIT_INIT
+    assert "set ngbehavior=hsa" in spice.KIT_INIT
+    assert re.search(r"^behaviour = hsa$", log, re.MULTILINE)
+
+
+def test_kit_mode_replaces_a_stale_start_up_file(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=ps\n")
+    spice.run(DECK + CONTROL, tmp_path, "stale")
+    assert (tmp_path / ".spiceinit").read_text().splitlines() == spice.KIT_INIT
+
+
+# signoff writes .spiceinit into each of its run folders for sky130; the fixture is one of them,
+# taken from a run of the thresholds bench. Its last line adds the project's root to the source
+# path and has no bearing on the models.
+def test_kit_mode_is_the_sign_off_start_up():
+    fixture = Path(__file__).parent / "fixtures" / "signoff_sky130.spiceinit"
+    lines = fixture.read_text().splitlines()
+    assert lines[-1].startswith("setcs sourcepath = ")
+    assert lines[:-1] == spice.KIT_INIT
 
 
 # ngspice drops an instance line it cannot read and skips an unknown control command with

@@ -1,0 +1,105 @@
+"""One transition level of the extracted bank and gain stage by a plain DC sweep of vin, run through
+spice.run as the sizing's decks are."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+from . import design as design_module
+from . import spice
+from .design import BANK, GAIN_STAGE, DesignError
+from .op_search import DESIGN, LEVELS, PORTS, SearchError, check_ports
+from .spice import SimulationError
+
+STEP = 2e-5          # V
+MAX_POINTS = 5001    # a sweep longer than this is refused rather than left to run
+
+
+def points(low, high, step):
+    """Number of DC points from low to high; the span must be a whole number of steps."""
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise SearchError(f"the ends {low} and {high} must be finite")
+    if not low < high:
+        raise SearchError(f"the low end {low:.7f} V is not below the high end {high:.7f} V")
+    if not (math.isfinite(step) and step > 0):
+        raise SearchError(f"the step {step} V must be positive")
+    steps = (high - low) / step
+    count = round(steps) + 1
+    if abs(steps - round(steps)) > 1e-6:
+        raise SearchError(f"{low:.7f} to {high:.7f} V is not a whole number of {step:g} V steps")
+    if count > MAX_POINTS:
+        raise SearchError(f"{count} points from {low:.7f} to {high:.7f} V; at most {MAX_POINTS}")
+    return count
+
+
+def deck(kit, where, netlists, k, low, high, step):
+    lines = spice.header(kit, where, f"t{k:02d} by a DC sweep of vin from {low:.7f} to {high:.7f} V")
+    lines += [f".include {Path(path).resolve()}" for path in netlists]
+    lines += ["Vdd vdd 0 {vdd}",
+              "Vss vss 0 0",
+              "Vin vin 0 0",
+              f"Xbank {' '.join(PORTS[BANK])} {BANK}",
+              f"Xgain {' '.join(PORTS[GAIN_STAGE])} {GAIN_STAGE}"]
+    lines += spice.CONTROL
+    lines += [f"dc vin {low:.9g} {high:.9g} {step:.9g}",
+              f"wrdata sweep.txt v(vdd) v(t{k})",
+              ".endc"]
+    return lines
+
+
+def level(data, k, what):
+    """vin at which t(k) rises through half the supply; the sweep must start below and end above."""
+    missing = [name for name in ("v-sweep", "v(vdd)", f"v(t{k})") if name not in data]
+    if missing:
+        raise SimulationError(f"{what}: no column {', '.join(missing)}")
+    vin, out = data["v-sweep"], data[f"v(t{k})"]
+    half = data["v(vdd)"][0] / 2
+    if out[0] >= half or out[-1] < half:
+        state = "above" if out[0] >= half else "below"
+        end = "start" if out[0] >= half else "end"
+        raise SearchError(f"{what}: t{k:02d} is {state} half the supply at the {end} of the sweep, "
+                          f"{vin[0]:.7f} to {vin[-1]:.7f} V")
+    return spice.crossing(vin, out, half, True, f"{what}: t{k:02d}")
+
+
+def sweep(kit, where, netlists, k, low, high, step, folder):
+    count = points(low, high, step)
+    spice.run(deck(kit, where, netlists, k, low, high, step), folder, "sweep")
+    data = spice.table(Path(folder) / "sweep.txt")
+    if len(data["v-sweep"]) != count:
+        raise SimulationError(f"{folder}/sweep.txt: {len(data['v-sweep'])} points, not {count}")
+    return level(data, k, f"{folder}/sweep")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m addunit.dc_level")
+    parser.add_argument("netlists", nargs="+", metavar="NETLIST",
+                        help=f"extracted netlists holding {BANK} and {GAIN_STAGE}")
+    parser.add_argument("--corner", required=True, help="corner name, e.g. ss_1v71_85")
+    parser.add_argument("--k", type=int, required=True, help="transition t(k), 1 to 15")
+    parser.add_argument("--low", type=float, required=True, help="vin below the transition (V)")
+    parser.add_argument("--high", type=float, required=True, help="vin above the transition (V)")
+    parser.add_argument("--step", type=float, default=STEP, help=f"DC step (V, default {STEP:g})")
+    parser.add_argument("--folder", required=True, help="run folder")
+    parser.add_argument("--design", default=DESIGN, help=f"design file (default {DESIGN})")
+    args = parser.parse_args(argv)
+
+    try:
+        if not 1 <= args.k <= LEVELS:
+            raise SearchError(f"--k {args.k} is not 1 to {LEVELS}")
+        design = design_module.load(args.design)
+        where = design_module.corner(args.corner)
+        check_ports(args.netlists)
+        found = sweep(design.kit, where, args.netlists, args.k, args.low, args.high, args.step,
+                      args.folder)
+    except (DesignError, SearchError, SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"t{args.k:02d}_dc = {found:.7f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -36,10 +36,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 | `addunit/checks/` | layout checks on GDS files: common centroid and end dummies (`centroid.py`), closed and contacted guard rings (`guard_ring.py`); post scripts of the benches: DNL and INL of the thresholds (`linearity.py`), set-up, hold and clk-to-w of the latch (`latch_timing.py`), word lines at the set-up boundary (`wordlines.py`), the front end's lag (`lag.py`), codes, t_cq and precharge gap of the codes bench (`codes.py`); the ROM's pull-downs against the TIQ document's Gray table and the QV document's encoder equations (`gray_code.py`) |
 | `addunit/montecarlo.py` | report and histogram of a Monte Carlo run of the thresholds bench (`make mc`) |
 | `addunit/op_search.py` | one transition level by a bisection of `.op` points on the extracted cells (`make threshold-op`) |
+| `addunit/dc_level.py` | one transition level by a plain DC sweep of vin on the extracted cells (`make threshold-dc`) |
 | `addunit/capacitance.py` | wiring and input capacitance of one net of an extracted cell |
 | `addunit/netlist.py` | schematic netlister (`python -m addunit.netlist DESIGN FOLDER`) |
 | `addunit/sizing.py` | sizing from ngspice runs of the unit devices and of whole comparator chains (`python -m addunit.sizing DESIGN FOLDER`) |
-| `addunit/spice.py` | ngspice runs in their own folders, readers of what they print and write, and the command line that the benches' post scripts share |
+| `addunit/spice.py` | ngspice runs in their own folders, each started in the kit's compatibility mode with the start-up lines that signoff writes for sky130, readers of what they print and write, and the command line that the benches' post scripts share |
 | `addunit/study.py` | unit study over the candidate units and second stages (`make study`) |
 | `benches/` | ngspice decks that signoff runs on the extracted cells |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
@@ -63,6 +64,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 | `make extract` | `signoff extract` netlists under `build/extracted/` |
 | `make mc SAMPLES=300` | the thresholds bench at tt_1v80_27 with mismatch, samples 1 to SAMPLES (seed = sample number), then `build/mc/mc_report.md` and `build/mc/dnl_histogram.png` (about 40 minutes on 6 cores for 300; not run in CI) |
 | `make threshold-op` | T7 at tt_1v80_27 by a bisection of `.op` points on the extracted bank and gain stage (run folders under `build/op_search/`) |
+| `make threshold-dc` | T7 at ss_1v71_85 by a DC sweep of vin in 0.02 mV steps on the extracted bank and gain stage (run folder `build/dc_level/`) |
 | `make test` | `make venv`, then pytest |
 
 The comparator cells and their figures are described in `doc/comparator.md`, the bank in `doc/tiq_bank.md`, the gain stage and the front end's thresholds in `doc/front_end.md`, the thermometer latch and the '01' generator in `doc/thermo_latch.md`, the ROM and its output register in `doc/gray_rom.md`, the sizing in `doc/sizing.md`, the unit study in `doc/unit_study.md`, and the design review with its coverage in `doc/design_review.rst`.
