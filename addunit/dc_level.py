@@ -1,15 +1,12 @@
 """One transition level of the extracted bank and gain stage by a plain DC sweep of vin, run through
 spice.run as the sizing's decks are."""
 
-import argparse
-import math
 import sys
 from pathlib import Path
 
-from . import design as design_module
 from . import spice
 from .design import BANK, GAIN_STAGE, DesignError
-from .op_search import DESIGN, LEVELS, PORTS, SearchError, check_ports
+from .op_search import PORTS, SearchError, check_interval, level_parser, level_setting
 from .spice import SimulationError
 
 STEP = 2e-5          # V
@@ -18,12 +15,7 @@ MAX_POINTS = 5001    # a sweep longer than this is refused rather than left to r
 
 def points(low, high, step):
     """Number of DC points from low to high; the span must be a whole number of steps."""
-    if not (math.isfinite(low) and math.isfinite(high)):
-        raise SearchError(f"the ends {low} and {high} must be finite")
-    if not low < high:
-        raise SearchError(f"the low end {low:.7f} V is not below the high end {high:.7f} V")
-    if not (math.isfinite(step) and step > 0):
-        raise SearchError(f"the step {step} V must be positive")
+    check_interval(low, high, step, "step")
     steps = (high - low) / step
     count = round(steps) + 1
     if abs(steps - round(steps)) > 1e-6:
@@ -73,24 +65,12 @@ def sweep(kit, where, netlists, k, low, high, step, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m addunit.dc_level")
-    parser.add_argument("netlists", nargs="+", metavar="NETLIST",
-                        help=f"extracted netlists holding {BANK} and {GAIN_STAGE}")
-    parser.add_argument("--corner", required=True, help="corner name, e.g. ss_1v71_85")
-    parser.add_argument("--k", type=int, required=True, help="transition t(k), 1 to 15")
-    parser.add_argument("--low", type=float, required=True, help="vin below the transition (V)")
-    parser.add_argument("--high", type=float, required=True, help="vin above the transition (V)")
+    parser = level_parser("python -m addunit.dc_level", "run folder")
     parser.add_argument("--step", type=float, default=STEP, help=f"DC step (V, default {STEP:g})")
-    parser.add_argument("--folder", required=True, help="run folder")
-    parser.add_argument("--design", default=DESIGN, help=f"design file (default {DESIGN})")
     args = parser.parse_args(argv)
 
     try:
-        if not 1 <= args.k <= LEVELS:
-            raise SearchError(f"--k {args.k} is not 1 to {LEVELS}")
-        design = design_module.load(args.design)
-        where = design_module.corner(args.corner)
-        check_ports(args.netlists)
+        design, where = level_setting(args)
         found = sweep(design.kit, where, args.netlists, args.k, args.low, args.high, args.step,
                       args.folder)
     except (DesignError, SearchError, SimulationError) as error:

@@ -48,14 +48,19 @@ def halvings(low, high, tolerance):
     return count
 
 
-def bisect(above, low, high, tolerance, what="the output"):
-    """Narrow low to high around the vin at which above(vin) turns true."""
+def check_interval(low, high, width, what):
+    """Finite ends in rising order, and a positive tolerance or step named by what."""
     if not (math.isfinite(low) and math.isfinite(high)):
         raise SearchError(f"the ends {low} and {high} must be finite")
     if not low < high:
         raise SearchError(f"the low end {low:.7f} V is not below the high end {high:.7f} V")
-    if not (math.isfinite(tolerance) and tolerance > 0):
-        raise SearchError(f"the tolerance {tolerance} V must be positive")
+    if not (math.isfinite(width) and width > 0):
+        raise SearchError(f"the {what} {width} V must be positive")
+
+
+def bisect(above, low, high, tolerance, what="the output"):
+    """Narrow low to high around the vin at which above(vin) turns true."""
+    check_interval(low, high, tolerance, "tolerance")
 
     # both ends, so a bad interval is reported whole
     at_low, at_high = above(low), above(high)
@@ -140,26 +145,38 @@ class OperatingPoints:
 
 # COMMAND LINE
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m addunit.op_search")
+def level_parser(prog, folder_help):
+    """Arguments of a search for one transition level of the extracted bank and gain stage."""
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("netlists", nargs="+", metavar="NETLIST",
                         help=f"extracted netlists holding {BANK} and {GAIN_STAGE}")
     parser.add_argument("--corner", required=True, help="corner name, e.g. tt_1v80_27")
     parser.add_argument("--k", type=int, required=True, help="transition t(k), 1 to 15")
     parser.add_argument("--low", type=float, required=True, help="vin below the transition (V)")
     parser.add_argument("--high", type=float, required=True, help="vin above the transition (V)")
+    parser.add_argument("--folder", required=True, help=folder_help)
+    parser.add_argument("--design", default=DESIGN, help=f"design file (default {DESIGN})")
+    return parser
+
+
+def level_setting(args):
+    """The design and corner of a level search, once its k and netlists are checked."""
+    if not 1 <= args.k <= LEVELS:
+        raise SearchError(f"--k {args.k} is not 1 to {LEVELS}")
+    design = design_module.load(args.design)
+    where = design_module.corner(args.corner)
+    check_ports(args.netlists)
+    return design, where
+
+
+def main(argv=None):
+    parser = level_parser("python -m addunit.op_search", "run folder, one op_NNN folder per point")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE,
                         help=f"width of the final interval (V, default {TOLERANCE:g})")
-    parser.add_argument("--folder", required=True, help="run folder, one op_NNN folder per point")
-    parser.add_argument("--design", default=DESIGN, help=f"design file (default {DESIGN})")
     args = parser.parse_args(argv)
 
     try:
-        if not 1 <= args.k <= LEVELS:
-            raise SearchError(f"--k {args.k} is not 1 to {LEVELS}")
-        design = design_module.load(args.design)
-        where = design_module.corner(args.corner)
-        check_ports(args.netlists)
+        design, where = level_setting(args)
         points = OperatingPoints(design.kit, where, args.netlists, args.k, args.folder)
         bracket = bisect(points, args.low, args.high, args.tolerance, f"t{args.k:02d}")
     except (DesignError, SearchError, SimulationError) as error:

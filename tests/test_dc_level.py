@@ -11,20 +11,6 @@ from addunit.spice import SimulationError
 DESIGN = Path(__file__).parent.parent / "designs" / "tiq_flash4.toml"
 LOW, HIGH, STEP = 0.7200, 0.7300, 2e-5
 
-PORTS = {"tiq_bank": "vin " + " ".join(f"c{k}" for k in range(1, 16)) + " vdd vss",
-         "gain_stage": " ".join([f"c{k}" for k in range(1, 16)] + [f"t{k}" for k in range(1, 16)]) +
-                       " vdd vss"}
-
-
-@pytest.fixture
-def netlists(tmp_path):
-    paths = []
-    for name, ports in PORTS.items():
-        path = tmp_path / f"{name}.spice"
-        path.write_text(f"* {name}\n.subckt {name} {ports}\n.ends {name}\n")
-        paths.append(str(path))
-    return paths
-
 
 def write_sweep(folder, vin, out, vdd=1.71, columns=None):
     columns = columns or ["v-sweep", "v(vdd)", "v(t7)"]
@@ -111,7 +97,7 @@ def test_missing_column_fails():
 
 # COMMAND LINE WITH A MOCKED NGSPICE
 
-def test_sweep_prints_the_level(monkeypatch, netlists, tmp_path, capsys):
+def test_sweep_prints_the_level(monkeypatch, netlists, level_ports, tmp_path, capsys):
     run, decks = fake_run(0.7253917)
     monkeypatch.setattr(spice, "run", run)
     assert sweep(netlists, tmp_path / "sweep") == 0
@@ -120,8 +106,8 @@ def test_sweep_prints_the_level(monkeypatch, netlists, tmp_path, capsys):
     assert printed["t07_dc"] == pytest.approx(0.7253917, abs=1e-7)
     assert len(decks) == 1
     assert f"dc vin {LOW:.9g} {HIGH:.9g} {STEP:.9g}" in decks[0]
-    assert "Xbank " + PORTS["tiq_bank"] + " tiq_bank" in decks[0]
-    assert "Xgain " + PORTS["gain_stage"] + " gain_stage" in decks[0]
+    assert "Xbank " + level_ports["tiq_bank"] + " tiq_bank" in decks[0]
+    assert "Xgain " + level_ports["gain_stage"] + " gain_stage" in decks[0]
 
 
 @pytest.mark.parametrize("run, extra, says", [

@@ -68,21 +68,6 @@ def test_bad_search_is_refused(low, high, tolerance, says):
 
 # COMMAND LINE WITH A MOCKED NGSPICE
 
-PORTS = {"tiq_bank": "vin " + " ".join(f"c{k}" for k in range(1, 16)) + " vdd vss",
-         "gain_stage": " ".join([f"c{k}" for k in range(1, 16)] + [f"t{k}" for k in range(1, 16)]) +
-                       " vdd vss"}
-
-
-@pytest.fixture
-def netlists(tmp_path):
-    paths = []
-    for name, ports in PORTS.items():
-        path = tmp_path / f"{name}.spice"
-        path.write_text(f"* {name}\n.subckt {name} {ports}\n.ends {name}\n")
-        paths.append(str(path))
-    return paths
-
-
 def fake_run(level, log=None):
     decks = []
 
@@ -101,7 +86,7 @@ def search(netlists, folder, *extra):
                                       "--design", str(DESIGN), *extra])
 
 
-def test_search_prints_the_level(monkeypatch, netlists, tmp_path, capsys):
+def test_search_prints_the_level(monkeypatch, netlists, level_ports, tmp_path, capsys):
     run, decks = fake_run(0.7352567)
     monkeypatch.setattr(spice, "run", run)
     assert search(netlists, tmp_path / "search") == 0
@@ -111,8 +96,8 @@ def test_search_prints_the_level(monkeypatch, netlists, tmp_path, capsys):
     assert printed["evaluations"] == len(decks) == 10
     lines, folder = decks[0]
     assert folder.name == "op_001"
-    assert "Xbank " + PORTS["tiq_bank"] + " tiq_bank" in lines
-    assert "Xgain " + PORTS["gain_stage"] + " gain_stage" in lines
+    assert "Xbank " + level_ports["tiq_bank"] + " tiq_bank" in lines
+    assert "Xgain " + level_ports["gain_stage"] + " gain_stage" in lines
 
 
 # Every point runs through spice.run, whose start-up file is the kit's mode; ngspice itself is
