@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R9 come from the document Design review of the architecture (section Findings). Its three passes looked for faults in ordinary operation, in limits and mode changes, and in budgets before any design work, and R9 came from a review of the first cells. A second review of the plan and the specification added the cases S1 and S2 below. Each finding has a row here with the case that failed, its severity, the fix and what now covers it. A row whose part is not built yet says so and names its row in ``signoff/pending``.
+The findings R1 to R9 come from the document Design review of the architecture (section Findings), and R10 to R12 from its section Third review of the cells. Its three passes looked for faults in ordinary operation, in limits and mode changes, and in budgets before any design work, and R9 came from a review of the first cells. A second review of the plan and the specification added the cases S1 and S2 below. Each finding has a row here with the case that failed, its severity, the fix and what now covers it. A row whose part is not built yet says so and names its row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -19,12 +19,12 @@ Findings of the first review
      - At ss_1v71_85 on a ramp of LSB/4 a cycle, 1 um long units let the front end lag vin by 10.6 ns to 32 ns, and the ROM read the OR of every code seen during evaluate, so 12 to 17 samples failed a limit of 0.
      - High, binding row clocked_ramp
      - A thermometer latch closes at the rising edge of clk. A clocked code error is a code that no input of the period ending at the sampling edge would give, so the front end must resolve within 10 ns. The unit size is chosen by a study of lag, current, matching and INL.
-     - The lag column of ``make study`` (``doc/unit_study.md``, run at 0656670): the chosen unit, W = 1 um, L = 0.35 um with a minimum second stage, lags at most 7.4 ns at ss_1v71_85 on the extracted bounding comparators with the gain-stage inverters, which leaves 2.6 ns of the period for the latch. The clocked bench and the latch are not built yet: ``addunit:bench:clocked``, ``addunit:cell:thermo_latch``.
+     - The lag column of ``make study`` (``doc/unit_study.md``, run at 183769e in the kit's mode): the chosen unit, W = 1 um, L = 0.35 um with a minimum second stage, lags at most 7.3 ns at ss_1v71_85 on the extracted bounding comparators with the gain-stage inverters, which leaves 2.7 ns of the period for the latch. The latch is built (``doc/thermo_latch.md``). The clocked bench is not built yet: ``addunit:bench:clocked``.
    * - R2
      - W = 4 um, L = 0.25 um lags 2.6 ns to 4.4 ns but draws 1.28 mA at tt_1v89_85 for 160 first-stage units before mismatch scaling. W = 1 um, L = 1 um draws 31 uA but fails R1.
      - High, binding rows clocked_ramp and supply_current
      - ``make study`` reports lag, current, Monte Carlo yield and worst INL for each candidate unit, and the chosen unit is recorded with that run.
-     - ``make study`` (``doc/unit_study.md``, run at 0656670) over 7 units and 2 second stages. The chosen unit draws 1.05 mA at tt_1v89_85 for the bank's 244 units, against 2.38 mA for W = 3 um, L = 0.35 um, and ``designs/tiq_flash4.toml`` names that run. The supply bench is not built yet: ``addunit:bench:supply``.
+     - ``make study`` (``doc/unit_study.md``, run at 183769e) over 7 units and 2 second stages. The chosen unit draws 1.05 mA at tt_1v89_85 for the bank's 244 units, against 2.38 mA for W = 3 um, L = 0.35 um, and ``designs/tiq_flash4.toml`` names that run. The supply bench is not built yet: ``addunit:bench:supply``.
    * - R3
      - The (16, 1) comparator drawn as dummy, P1, dummy with shared strips put a dummy on P1's drain strip. Tied to vdd it shorted the output, and left on the output it added an off pfet that the schematic lacks.
      - High, every comparator with a single-unit device
@@ -59,7 +59,35 @@ Findings of the first review
      - Review of the first cells: at ss_1v71_85 on a ramp of 0.42 mV/ns, the extracted tiq_comp_n16p1 (W = 3 um, L = 0.35 um, single-unit second stage) with the two gain-stage inverters lags 9.8 ns, against 7.0 ns as a schematic, which leaves nothing of the 10 ns for the latch's set-up time.
      - High, binding row clocked_ramp
      - The unit study judges the lag on extracted comparators, and the second stage's size is one of its levers.
-     - ``make study`` at 0656670 (``doc/unit_study.md``): the same cell lags 10.0 ns there (2% above the review's figure), and the minimum second stage cuts the lag by 29% to 37% at L = 0.35 um and shorter. The chosen cells use it (7.4 ns at most). The clocked bench with its phase sweep is not built yet: ``addunit:bench:clocked``.
+     - ``make study`` at 183769e (``doc/unit_study.md``): the same cell lags 10.1 ns there (3% above the review's figure), and the minimum second stage cuts the lag by 30% to 38% at L = 0.35 um and shorter. The chosen cells use it (7.3 ns at most). The clocked bench with its phase sweep is not built yet: ``addunit:bench:clocked``.
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The five extracted blocks joined cost about 1.4 CPU seconds a clock cycle at tt, so a ramp at 1/32 LSB a cycle over the whole range, about 580 cycles a direction, costs about 27 CPU minutes a corner and 245 for the nine.
+     - High, every landing from the top cell on
+     - The ramp is slow only in a window around each DC level found by a pre-pass, and fast between windows, within 7 CPU minutes a corner. The thresholds bench sweeps coarse, then fine near each crossing. The k7 entry on spec:dnl is release-only.
+     - The thresholds bench already sweeps in three passes, 0.1 mV steps only near each crossing (``doc/front_end.md``). The top cell and the ramp bench are not built yet: ``addunit:cell:tiq_flash4``, ``addunit:bench:ramp``.
+   * - R11
+     - With t(k) 1 fs from the set-up boundary the latch resolves in about 0.3 ns, well before the ROM's foot turns on, so the undecided bench passes both the clean design and the planted plain reader on l8.
+     - Low, case S2
+     - The single reader of each latch node is held by the netlist test, which the fault entry runs. The bench stays as the proof that the evaluate instant lies past the latch's resolution at every corner.
+     - The ``wordline_from_latch_node`` fault entry runs ``tests/test_onehot_gen.py`` on the patched copy and is caught by ``test_latch_node_has_one_reader_the_skewed_inverter``. The undecided_wordlines row runs at every corner (``doc/thermo_latch.md``). The bench's own miss stays listed as ``addunit:miss:wordline_from_latch_node``.
+   * - R12
+     - The sizing, study and capacitance decks ran ngspice outside the kit's compatibility mode. At ss_1v71_85 a DC sweep of the extracted bank and gain stage put T7 at 0.72401 V without the mode and at 0.72539 V with it, 0.093 LSB apart.
+     - Medium, every figure at the ss corners
+     - One set of start-up lines in ``addunit/spice.py``, which ``spice.run`` writes into every run folder and which the ``.op`` search uses through it. The sizing and the unit study were run again in the mode.
+     - ``tests/test_spice.py``: a deck run through ``spice.run`` finds the lines in its folder's start-up file and ngspice reports ``ngbehavior`` as hsa; the lines equal those of a start-up file taken from a signoff run folder. ``tests/test_op_search.py``: every ``.op`` point starts with the same lines. ``make threshold-dc`` (``doc/front_end.md``): T7 at ss_1v71_85 through the sizing's runner lies 0.02 mV from the thresholds bench, and 1.38 mV below it without the start-up file. ``make sizing`` and ``make study`` in the mode (``doc/sizing.md``, ``doc/unit_study.md``): the same table and the same unit.
 
 Notes on R7
 -----------

@@ -55,7 +55,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 | `make venv` | `build/venv` with the package and its test extra installed |
 | `make sizing` | `designs/tiq_flash4.sizing.csv` and the decks `benches/bank_dc.sp` and `benches/comparator_mc.sp`, written again when the sizing code or the design changes (run folders under `build/sizing/`) |
 | `make sizing-check` | the sizing run again under `build/sizing/check/`, compared with the committed table and decks, which it marks current when they agree; `.ci/run` runs it |
-| `make study` | the unit study under `build/study/`, with its table in `build/study/table.md` (26 minutes on 8 cores; not run in CI) |
+| `make study` | the unit study under `build/study/`, with its table in `build/study/table.md` (28 minutes on 8 cores; not run in CI) |
 | `make views` | `build/gds/{cell}.gds` and `build/spice/{cell}.spice` of every cell |
 | `make check` | the centroid and guard-ring checks on the comparators and the bank (`build/gds/tiq_*.gds`), and the Gray-code check on the ROM's schematic and extracted netlists; `.ci/run` runs it |
 | `make picture` | the layout pictures in `doc/` drawn again from the built GDS |

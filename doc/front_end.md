@@ -99,7 +99,7 @@ The architecture's estimate of about 2% of samples above 0.9 LSB is met with roo
 
 ## Second simulation and hand calculation
 
-`make threshold-op` searches T7 at tt_1v80_27 again on the extracted bank and gain stage, by bisection of vin between 0.7300 V and 0.7400 V with one `.op` run for each point (`python -m addunit.op_search`, run folders in `build/op_search/`). Each run uses the sign-off's `.spiceinit` settings, `ngbehavior=hsa` among them. On sources equal to 69f2611 it took 10 `.op` runs and 63 s.
+`make threshold-op` searches T7 at tt_1v80_27 again on the extracted bank and gain stage, by bisection of vin between 0.7300 V and 0.7400 V with one `.op` run for each point (`python -m addunit.op_search`, run folders in `build/op_search/`). Each run goes through the sizing's ngspice runner (`addunit/spice.py`), which writes the sign-off's start-up lines into the run folder, `ngbehavior=hsa` among them. On sources equal to 69f2611 it took 10 `.op` runs and 63 s.
 
 | T7 at tt_1v80_27 | V |
 |---|---|
@@ -108,6 +108,17 @@ The architecture's estimate of about 2% of samples above 0.9 LSB is met with roo
 | difference | 0.042 mV (limit 0.1 mV) |
 
 The bench reads T7 0.042 mV high. t7 rises from 0.03 V to 1.72 V within about 10 uV of vin, so the interpolation on a 0.1 mV grid lands near the middle of the grid step that holds the transition. A 5 uV sweep over 0.73510 V to 0.73535 V, with and without the sign-off's settings, put the crossing at 0.7352164 V both ways.
+
+At ss_1v71_85 the kit's mode moves T7 by 1.4 mV, so the sizing's runner is compared with the bench there too (design review, R12). `make threshold-dc` sweeps vin over 0.7200 V to 0.7300 V in 0.02 mV steps on the extracted bank and gain stage, in one deck through that runner (`python -m addunit.dc_level`, run folder `build/dc_level/`), and takes T7 where t7 rises through half of v(vdd). The bench's figure is from `signoff sim signoff/tiq_flash4.toml thresholds --corner ss_1v71_85 --samples 0` on the same sources (44 s on one core).
+
+| T7 at ss_1v71_85, sources of deae55f | V |
+|---|---|
+| thresholds bench, 0.1 mV steps | 0.72541 |
+| DC sweep through the sizing's runner, 0.02 mV steps | 0.72539 |
+| difference | 0.02 mV (limit 0.1 mV) |
+| the same deck run with no start-up file | 0.72401 |
+
+The target took 30 s on one core, extraction included. The last row is the same deck file run by ngspice in a folder without the start-up file. Without the kit's mode it puts T7 1.38 mV (0.093 LSB) lower, which is the error that the sizing carried before R12 was repaired.
 
 The LSB, DNL and INL at tt_1v80_27 by hand from the printed levels of the run at 9c9b020:
 

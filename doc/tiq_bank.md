@@ -51,7 +51,7 @@ From `make vin-capacitance` at commit 9449c62. It extracts the bank with `signof
 | the same, vin = 0.75 V (mid-scale, next to T(8)) | 2,580 fF |
 | the same, vin = 1.8 V | 1,104 fF |
 
-The wiring figure counts the capacitors of the extracted netlist that touch vin, and the AC run is the second simulation of it.
+The wiring figure counts the capacitors of the extracted netlist that touch vin, and the AC run is the second simulation of it. The target was run again on the sources of 183769e, where every ngspice run starts in the kit's compatibility mode (design review, R12), and gave the same five figures to the digits shown.
 
 The input capacitance is compared with a hand estimate from the kit's model cards (tt, nfet_01v8 and pfet_01v8: toxe 4.148 nm and 4.23 nm, cgso = cgdo 0.245 fF/um and 0.0525 fF/um):
 
