@@ -1,3 +1,4 @@
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -21,3 +22,11 @@ def test_study_extracts_the_bounding_comparators():
     design = design_module.load(ROOT / "designs" / "tiq_flash4.toml")
     names = [design_module.comparator_name(*pair) for pair in design.study["bounding"]]
     assert config("unit_study.toml")["library"]["cells"] == names
+
+
+def test_every_fault_patch_applies_to_the_tree_without_fuzz():
+    patches = [fault["patch"] for fault in config("tiq_flash4.toml")["fault"] if "patch" in fault]
+    assert patches
+    for patch in sorted(set(patches)):
+        result = subprocess.run(["git", "apply", "--check", patch], cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, f"{patch}: {result.stderr.strip()}"
