@@ -5,9 +5,9 @@ DESIGN := designs/tiq_flash4.toml
 CONFIG := signoff/tiq_flash4.toml
 SIZING := designs/tiq_flash4.sizing.csv
 SIZING_SOURCES := addunit/sizing.py addunit/spice.py addunit/netlist.py addunit/design.py addunit/layers.py $(DESIGN)
-LAYOUT_SOURCES := addunit/cells/comparator.py addunit/cells/tiq_bank.py addunit/cells/gain_stage.py \
-	addunit/cells/thermo_latch.py addunit/cells/onehot_gen.py addunit/cells/gray_rom.py addunit/logic.py \
-	addunit/primitives.py addunit/layers.py addunit/design.py $(DESIGN) $(SIZING)
+LAYOUT_SOURCES := addunit/floorplan.py addunit/cells/comparator.py addunit/cells/tiq_bank.py addunit/cells/gain_stage.py \
+	addunit/cells/thermo_latch.py addunit/cells/onehot_gen.py addunit/cells/gray_rom.py addunit/cells/tiq_flash4.py \
+	addunit/logic.py addunit/primitives.py addunit/layers.py addunit/design.py $(DESIGN) $(SIZING)
 NETLIST_SOURCES := addunit/netlist.py addunit/design.py addunit/layers.py $(DESIGN) $(SIZING)
 JOBS ?= $(shell nproc)
 
@@ -60,6 +60,7 @@ build/gds/.stamp: $(LAYOUT_SOURCES) | $(VENV)/.stamp
 	$(PYTHON) -m addunit.cells.thermo_latch $(DESIGN) build/gds
 	$(PYTHON) -m addunit.cells.onehot_gen $(DESIGN) build/gds
 	$(PYTHON) -m addunit.cells.gray_rom $(DESIGN) build/gds
+	$(PYTHON) -m addunit.cells.tiq_flash4 $(DESIGN) build/gds
 	touch $@
 
 build/spice/.stamp: $(NETLIST_SOURCES) | $(VENV)/.stamp
@@ -67,19 +68,20 @@ build/spice/.stamp: $(NETLIST_SOURCES) | $(VENV)/.stamp
 	touch $@
 
 # OWN CHECKS
-# The layout checks run on the comparators and the bank, the Gray-code check on the ROM's
-# schematic and extracted netlists, and the target fails if any of them fails.
+# The layout checks run on the comparators of every GDS that holds them (each comparator's own, the
+# bank and the converter), the Gray-code check on the ROM's schematic and extracted netlists, and
+# the target fails if any of them fails.
 check: gds spice
 	status=0; \
-	$(PYTHON) -m addunit.checks.centroid build/gds/tiq_*.gds || status=1; \
-	$(PYTHON) -m addunit.checks.guard_ring build/gds/tiq_*.gds || status=1; \
+	$(PYTHON) -m addunit.checks.centroid --cells 'tiq_comp_*' build/gds/tiq_*.gds || status=1; \
+	$(PYTHON) -m addunit.checks.guard_ring --cells 'tiq_comp_*' build/gds/tiq_*.gds || status=1; \
 	signoff extract $(CONFIG) gray_rom || status=1; \
 	$(PYTHON) -m addunit.checks.gray_code build/spice/gray_rom.spice build/extracted/gray_rom.spice || status=1; \
 	exit $$status
 
 # NOTES
-# The pictures in doc/tiq_bank.md, doc/front_end.md, doc/thermo_latch.md and doc/gray_rom.md, drawn
-# again from the built GDS
+# The pictures in doc/tiq_bank.md, doc/front_end.md, doc/thermo_latch.md, doc/gray_rom.md and
+# doc/tiq_flash4.md, drawn again from the built GDS
 picture: gds
 	$(PYTHON) doc/layout_png.py build/gds/tiq_bank.gds doc/tiq_bank.png --width 560 --height 1400
 	$(PYTHON) doc/layout_png.py build/gds/gain_stage.gds doc/gain_stage.png --width 420 --height 900 \
@@ -90,6 +92,7 @@ picture: gds
 		--box=-0.3,-0.4,8.7,16.6
 	$(PYTHON) doc/layout_png.py build/gds/gray_rom.gds doc/gray_rom.png --width 1000 --height 760 \
 		--box=-0.3,-41.6,28.3,-15.9
+	$(PYTHON) doc/layout_png.py build/gds/tiq_flash4.gds doc/tiq_flash4.png --width 640 --height 1300
 
 # Wiring and input capacitance of the bank's vin, on its extracted netlist
 vin-capacitance: views

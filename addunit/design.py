@@ -92,6 +92,7 @@ GAIN_STAGE = "gain_stage"
 LATCH = "thermo_latch"
 ONEHOT = "onehot_gen"
 ROM = "gray_rom"
+TOP = "tiq_flash4"
 
 
 @dataclass(frozen=True)

@@ -17,9 +17,12 @@ MET1_LABEL = (68, 5)
 VIA1 = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
 BOUNDARY = (235, 4)
 
-LABEL_OF = {LI: LI_LABEL, MET1: MET1_LABEL, MET2: MET2_LABEL}
+LABEL_OF = {LI: LI_LABEL, MET1: MET1_LABEL, MET2: MET2_LABEL, MET3: MET3_LABEL}
 
 GRID = 0.005  # manufacturing grid, um
 
@@ -81,6 +84,14 @@ RULES = {
     "m2.4": 0.055,           # met2 enclosure of via1
     "m2.5": 0.085,           # met2 enclosure of via1, one direction
     "m2.6": 0.0676,          # met2 area
+    "via2.1a": 0.2,          # via2 size
+    "via2.2": 0.2,           # via2 spacing
+    "via2.4": 0.04,          # met2 enclosure of via2
+    "via2.5": 0.085,         # met2 enclosure of via2, one direction
+    "m3.1": 0.3,             # met3 width
+    "m3.2": 0.3,             # met3 spacing
+    "m3.4": 0.065,           # met3 enclosure of via2
+    "m3.6": 0.24,            # met3 area
 }
 
 # Rules that Magic's full deck (libs.tech/magic/sky130A.tech) holds tighter than the KLayout deck,

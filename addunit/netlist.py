@@ -210,6 +210,24 @@ def gray_rom_lines(design):
     return lines
 
 
+def tiq_flash4_lines(design):
+    """The five blocks in signal order, joined by c, t, l and w."""
+    count = len(design.comparators)
+
+    def bus(prefix):
+        return " ".join(f"{prefix}{k}" for k in range(1, count + 1))
+
+    outputs = " ".join(f"d{j}" for j in range(design.bits))
+    return [f"* {design_module.TOP}: written by addunit/netlist.py from {design.path.as_posix()}",
+            f".subckt {design_module.TOP} vin clk {outputs} vdd vss",
+            f"Xbank vin {bus('c')} vdd vss {design_module.BANK}",
+            f"Xgain {bus('c')} {bus('t')} vdd vss {design_module.GAIN_STAGE}",
+            f"Xlatch clk {bus('t')} {bus('l')} vdd vss {design_module.LATCH}",
+            f"Xonehot {bus('l')} {bus('w')} vdd vss {design_module.ONEHOT}",
+            f"Xrom clk {bus('w')} {outputs} vdd vss {design_module.ROM}",
+            ".ends"]
+
+
 def write_all(design, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -223,7 +241,8 @@ def write_all(design, folder):
                         (design_module.GAIN_STAGE, gain_stage_lines(design)),
                         (design_module.LATCH, thermo_latch_lines(design)),
                         (design_module.ONEHOT, onehot_gen_lines(design)),
-                        (design_module.ROM, gray_rom_lines(design))):
+                        (design_module.ROM, gray_rom_lines(design)),
+                        (design_module.TOP, tiq_flash4_lines(design))):
         target = folder / f"{name}.spice"
         target.write_text("\n".join(lines) + "\n")
         written.append(target)

@@ -113,6 +113,22 @@ class RowGeometry:
     crowded: bool = False
 
 
+def _gate_side(w):
+    """Heights above the diffusion: gate contact bottom and top, li pad top, gate bar bottom and top."""
+    contact_bottom = w + GATE_CONTACT_GAP
+    contact_top = contact_bottom + RULES["licon.1"]
+    pad_top = contact_top + RULES["li.5"] + 0.05
+    gate_bar_bottom = contact_top + RULES["m1.5"] + GATE_BAR_GAP
+    gate_bar_top = gate_bar_bottom + BAR_HEIGHT
+    return contact_bottom, contact_top, pad_top, gate_bar_bottom, gate_bar_top
+
+
+def row_ring_top(w):
+    """Inner top edge of a unit row's ring, over the gate contacts and the gate bar."""
+    _, _, pad_top, _, gate_bar_top = _gate_side(w)
+    return snap(max(gate_bar_top, pad_top) + GATE_BAR_GAP)
+
+
 def row_geometry(plan):
     pitch = lay.gate_pitch(plan.l)
     gates = 2 * len(plan.units) + 2
@@ -124,12 +140,8 @@ def row_geometry(plan):
     diff_x = (snap(gate_x[0] - plan.l / 2 - end), snap(gate_x[-1] + plan.l / 2 + end))
     diff_y = (0.0, plan.w)
 
-    contact_bottom = plan.w + GATE_CONTACT_GAP
-    contact_top = contact_bottom + RULES["licon.1"]
-    pad_top = contact_top + RULES["li.5"] + 0.05
-    gate_bar_bottom = contact_top + RULES["m1.5"] + GATE_BAR_GAP
-    gate_bar_top = gate_bar_bottom + BAR_HEIGHT
-    ring_top = snap(max(gate_bar_top, pad_top) + GATE_BAR_GAP)
+    contact_bottom, contact_top, pad_top, gate_bar_bottom, gate_bar_top = _gate_side(plan.w)
+    ring_top = row_ring_top(plan.w)
     if plan.ring_top is not None:
         ring_top = max(ring_top, snap(plan.ring_top))
     ring_inner = (diff_x[0] - DIFF_TO_RING, -SOURCE_SIDE_GAP, diff_x[1] + DIFF_TO_RING, ring_top)

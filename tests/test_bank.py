@@ -1,9 +1,11 @@
 import gdstk
 import pytest
 
+from addunit import floorplan
 from addunit import layers as lay
 from addunit import netlist
 from addunit.cells import tiq_bank
+from addunit.primitives import TAP_WIDTH
 
 
 @pytest.fixture(scope="module")
@@ -34,9 +36,10 @@ def test_comparators_in_table_order_at_one_pitch(design, bank):
 
 def test_pitch_clears_the_next_comparator(design, bank):
     pitch = sorted(reference.origin[1] for reference in bank.references)[1]
-    height = tiq_bank.ring_height(bank.references[0].cell)
-    assert pitch == pytest.approx(height + tiq_bank.SLOT_GAP)
-    assert tiq_bank.SLOT_GAP - lay.RULES["difftap.10"] >= lay.RULES["difftap.11"]
+    places = tiq_bank.pins(bank.references[0].cell)
+    height = places["vdd"][1] - places["vss"][1] + TAP_WIDTH
+    assert pitch == pytest.approx(height + floorplan.SLOT_GAP)
+    assert floorplan.SLOT_GAP - lay.RULES["difftap.10"] >= lay.RULES["difftap.11"]
 
 
 # PORTS

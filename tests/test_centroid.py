@@ -13,12 +13,12 @@ from addunit import layers as lay
 from addunit.cells import comparator
 from addunit.checks import centroid
 from addunit.checks.gds import CheckError
+from addunit.floorplan import RING_GAP
 from addunit.primitives import TAP_WIDTH, VIA_PAD, Canvas, draw_row, guard_ring, row_geometry, via1
 
 ROOT = Path(__file__).parents[1]
 DESIGN = ROOT / "designs" / "tiq_flash4.toml"
 PITCH = 0.63                  # gate pitch at L = 0.35 um
-RING_GAP = 0.6
 
 
 # TEST LAYOUTS
@@ -109,6 +109,43 @@ def test_worst_comparator_first(tmp_path, capsys, large_left):
     assert lines[0].startswith(f"comp_large at ({origin}, 0.000): ")
     assert "offset 0.300 um" in lines[0]
     assert lines[1].startswith("comp_small at ") and "offset 0.100 um" in lines[1]
+
+
+# ROWS OF NAMED CELLS
+
+def pair_beside_a_gate(folder):
+    """An off-centre pair two levels down, and a one-finger row beside it with no dummies."""
+    pair, gate = gdstk.Cell("comp_a"), gdstk.Cell("logic")
+    draw_pair(pair, 4, 2, 0.3)
+    canvas = Canvas(gate)
+    canvas.rect(lay.DIFF, 0, 0, 1.0, 0.5)
+    canvas.rect(lay.POLY, 0.4, -0.2, 0.55, 0.7)
+    block = gdstk.Cell("block")
+    block.add(gdstk.Reference(pair, (0, 5)))
+    top = gdstk.Cell("top")
+    top.add(gdstk.Reference(block, (3, 0)), gdstk.Reference(gate, (30, 0)))
+    return write(folder, "nested", top, block, pair, gate)
+
+
+def test_rows_outside_the_named_cells_are_counted_not_checked(tmp_path, capsys):
+    status, lines, _ = run(capsys, "--cells", "comp_*", pair_beside_a_gate(tmp_path))
+    assert status == 0
+    assert lines[0].startswith("comp_a at (3.000, 5.000): ") and "offset 0.300 um" in lines[0]
+    assert lines[1].endswith("1 row outside cells named comp_* not checked (logic 1)")
+    assert lines[-1] == "centroid: PASS, 1 comparator and 2 rows in 1 file"
+
+
+def test_every_row_is_checked_without_a_pattern(tmp_path):
+    with pytest.raises(CheckError, match="logic at .* has 1 gate fingers, too few for a dummy"):
+        centroid.check(pair_beside_a_gate(tmp_path))
+
+
+def test_pattern_that_names_no_row_fails(tmp_path, capsys):
+    path = pair_beside_a_gate(tmp_path)
+    status, lines, errors = run(capsys, "--cells", "tiq_comp_*", path)
+    assert status == 2
+    assert "no row of gate fingers lies in a cell named tiq_comp_*" in errors
+    assert lines == ["centroid: FAIL, 1 of 1 file could not be checked"]
 
 
 # END DUMMIES

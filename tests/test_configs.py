@@ -14,7 +14,7 @@ def config(name):
 def test_signoff_lists_the_cells_of_the_sizing_table_and_the_blocks_behind_them():
     design = design_module.load(ROOT / "designs" / "tiq_flash4.toml")
     cells = design.comparator_cells() + [design_module.BANK, design_module.GAIN_STAGE, design_module.LATCH,
-                                         design_module.ONEHOT, design_module.ROM]
+                                         design_module.ONEHOT, design_module.ROM, design_module.TOP]
     assert config("tiq_flash4.toml")["library"]["cells"] == cells
 
 

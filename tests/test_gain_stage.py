@@ -4,6 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from addunit import design as design_module
+from addunit import floorplan
 from addunit import layers as lay
 from addunit import netlist
 from addunit.cells import gain_stage, tiq_bank
@@ -61,7 +62,7 @@ def test_one_gate_for_each_device(design, layout):
 
 def test_wells_clear_the_bank_across_the_abutment(layout):
     left = region(layout, lay.NWELL).bbox().left * layout.dbu
-    assert left + tiq_bank.EDGE_MARGIN >= lay.RULES["nwell.2a"]
+    assert left + floorplan.EDGE_MARGIN >= lay.RULES["nwell.2a"]
 
 
 # INPUTS

@@ -6,9 +6,10 @@ import klayout.db as kdb
 import pytest
 
 from addunit import design as design_module
+from addunit import floorplan
 from addunit import layers as lay
 from addunit import netlist
-from addunit.cells import gain_stage, gray_rom
+from addunit.cells import gray_rom
 from addunit.primitives import VIA_PAD
 
 from drawn import labels, read_layout, region
@@ -195,7 +196,7 @@ def test_ports_labelled_on_metal(design, layout):
 
 
 def test_clock_and_words_enter_on_the_left(design, layout):
-    slots = gain_stage.slots(design)
+    slots = floorplan.slots(design)
     for k, slot in enumerate(slots, start=1):
         assert port(layout, f"w{k}", "left") == slot.y_in, k
     pitch = slots[1].vss - slots[0].vss
@@ -205,7 +206,7 @@ def test_clock_and_words_enter_on_the_left(design, layout):
 
 
 def test_outputs_leave_on_the_right_under_word_one(design, layout):
-    first = gain_stage.slots(design)[0]
+    first = floorplan.slots(design)[0]
     heights = [port(layout, f"d{j}", "right") for j in range(BITS)]
     assert heights == sorted(heights, reverse=True)
     assert heights[0] < first.vss

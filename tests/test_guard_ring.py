@@ -156,6 +156,44 @@ def test_worst_comparator_first(tmp_path, capsys, long_left):
     assert lines[1].startswith("ring_short at ") and "stretch 0.530 um" in lines[1]
 
 
+# ROWS OF NAMED CELLS
+
+def nested(tmp_path):
+    """A broken ring in a cell named like a comparator two levels down, and a bare row beside it."""
+    matched, bare = gdstk.Cell("comp_a"), gdstk.Cell("logic")
+    assert drop_bottom_contacts(matched, draw_rows(matched), 0.2, 0.6) == 2
+    draw_row(Canvas(bare), first_stage("nfet", 4))
+    block = gdstk.Cell("block")
+    block.add(gdstk.Reference(matched, (0, 5)))
+    top = gdstk.Cell("top")
+    top.add(gdstk.Reference(block, (3, 0)), gdstk.Reference(bare, (30, 0)))
+    return write(tmp_path, "nested", top, block, matched, bare)
+
+
+def test_rows_outside_the_named_cells_are_counted_not_checked(tmp_path, capsys):
+    status, lines, _ = run(capsys, "--cells", "comp_*", nested(tmp_path))
+    assert status == 0
+    assert lines[0].startswith("comp_a at (3.000, 5.000): ") and "stretch 0.870 um" in lines[0]
+    assert lines[1].endswith("1 row outside cells named comp_* not checked (logic 1)")
+    assert lines[-1].startswith("guard_ring: PASS, 1 row of 1 comparator")
+
+
+def test_every_row_is_checked_without_a_pattern(tmp_path, capsys):
+    status, lines, _ = run(capsys, nested(tmp_path))
+    assert status == 1
+    assert [line.split(": ")[-1] for line in faults(lines)] == ["not in a closed ring of tap"]
+    assert faults(lines)[0].startswith("logic at (30.000, 0.000) nfet row")
+
+
+def test_pattern_that_names_no_row_fails(tmp_path, capsys):
+    path = nested(tmp_path)
+    with pytest.raises(CheckError, match="no row of gate fingers lies in a cell named tiq_comp_"):
+        guard_ring.check(path, "tiq_comp_*")
+    status, lines, _ = run(capsys, "--cells", "tiq_comp_*", path)
+    assert status == 2
+    assert lines == ["guard_ring: FAIL, 1 of 1 file could not be checked"]
+
+
 # FILES THAT CANNOT BE CHECKED
 
 def no_fingers(folder):

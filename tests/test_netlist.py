@@ -101,12 +101,45 @@ def test_bodies_on_rails(design):
 def test_ports_and_first_line(design, tmp_path):
     paths = netlist.write_all(design, tmp_path / "spice")
     assert [p.stem for p in paths] == design.comparator_cells() + ["tiq_bank", "gain_stage", "thermo_latch",
-                                                                   "onehot_gen", "gray_rom"]
+                                                                   "onehot_gen", "gray_rom", "tiq_flash4"]
     assert paths[1].stem == "tiq_comp_n12p1"
     lines = paths[1].read_text().splitlines()
     assert lines[0].startswith("* tiq_comp_n12p1: written by addunit/netlist.py")
     assert lines[1] == ".subckt tiq_comp_n12p1 vin out vdd vss"
     assert lines[-1] == ".ends"
+
+
+# CONVERTER
+
+def test_converter_is_the_five_blocks_joined_in_signal_order(design):
+    lines = netlist.tiq_flash4_lines(design)
+    count = len(design.comparators)
+
+    def bus(prefix):
+        return [f"{prefix}{k}" for k in range(1, count + 1)]
+
+    assert lines[0].startswith("* tiq_flash4: written by addunit/netlist.py")
+    assert lines[1] == ".subckt tiq_flash4 vin clk d0 d1 d2 d3 vdd vss"
+    calls = [line.split() for line in lines[2:-1]]
+    assert [call[-1] for call in calls] == ["tiq_bank", "gain_stage", "thermo_latch", "onehot_gen", "gray_rom"]
+    assert [call[1:-1] for call in calls] == [
+        ["vin"] + bus("c") + ["vdd", "vss"],
+        bus("c") + bus("t") + ["vdd", "vss"],
+        ["clk"] + bus("t") + bus("l") + ["vdd", "vss"],
+        bus("l") + bus("w") + ["vdd", "vss"],
+        ["clk"] + bus("w") + ["d0", "d1", "d2", "d3", "vdd", "vss"]]
+    assert lines[-1] == ".ends"
+
+
+def test_each_call_matches_its_block_ports(design):
+    blocks = {"tiq_bank": netlist.bank_lines, "gain_stage": netlist.gain_stage_lines,
+              "thermo_latch": netlist.thermo_latch_lines, "onehot_gen": netlist.onehot_gen_lines,
+              "gray_rom": netlist.gray_rom_lines}
+    for call in netlist.tiq_flash4_lines(design)[2:-1]:
+        *_, name = call.split()
+        header = [line for line in blocks[name](design) if line.startswith(f".subckt {name} ")]
+        assert len(header) == 1
+        assert len(header[0].split()) - 2 == len(call.split()) - 2, name
 
 
 # GAIN STAGE

@@ -4,9 +4,11 @@ import klayout.db as kdb
 import pytest
 
 from addunit import design as design_module
+from addunit import floorplan
 from addunit import layers as lay
+from addunit import logic
 from addunit import netlist
-from addunit.cells import gain_stage, thermo_latch
+from addunit.cells import thermo_latch
 from addunit.primitives import VIA_PAD
 
 from drawn import labels, read_layout, region
@@ -165,7 +167,7 @@ def edge_ports(design, layout, left, right):
     box = layout.top_cell().bbox()
     metal = region(layout, lay.MET1)
     found = labels(layout, lay.MET1)
-    for k, slot in enumerate(gain_stage.slots(design), start=1):
+    for k, slot in enumerate(floorplan.slots(design), start=1):
         for name, edge in ((f"{left}{k}", box.left), (f"{right}{k}", box.right)):
             x, y = found[name]
             assert round(y * dbu, 4) == slot.y_in, name
@@ -178,7 +180,7 @@ def wells_clear_the_edges(layout):
     box = layout.top_cell().bbox()
     wells = region(layout, lay.NWELL).bbox()
     assert box.width() > 0 and box.left == 0
-    margin = round(gain_stage.WELL_RIGHT / layout.dbu)
+    margin = round(logic.WELL_EDGE / layout.dbu)
     assert wells.left - box.left >= margin
     assert box.right - wells.right >= margin
 
@@ -197,7 +199,7 @@ def test_bits_at_the_gain_stage_heights_on_the_edges(design, layout):
 def test_clock_enters_below_bit_one(design, layout):
     x, y = labels(layout, lay.MET1)["clk"]
     assert x == layout.top_cell().bbox().left + round(VIA_PAD / 2 / layout.dbu)
-    assert y * layout.dbu < gain_stage.slots(design)[0].vss
+    assert y * layout.dbu < floorplan.slots(design)[0].vss
 
 
 def test_wells_keep_half_the_well_spacing_from_both_edges(layout):

@@ -7,12 +7,12 @@ import sys
 import gdstk
 
 from .. import design as design_module
+from .. import floorplan
 from .. import layers as lay
 from ..layers import RULES, snap
 from ..primitives import (BAR_HEIGHT, RAIL_WIDTH, TAP_WIDTH, VIA_PAD, Canvas, Device, RowPlan,
                          draw_row, guard_ring, row_geometry, via1, write_cells)
 
-RING_GAP = 0.6         # p-tap ring to n-tap ring, outer edges; holds difftap.11 + difftap.10
 STAGE_TWO_OFFSET = 0.5  # met2 lines for mid and out, either side of the centroid
 
 # First-stage ring to second-stage ring, outer edges. The implants around the two taps must
@@ -33,17 +33,16 @@ def unit_order(first, second=1):
 def row_plans(design, kind, units):
     """The rows of one device kind: the first stage, then the second stage if it has its own."""
     unit = design.units[kind]
+    top = floorplan.ring_top(design, kind)
     if design.second_stage_size == "unit":
         return [RowPlan(kind=kind, units=unit_order(units), devices={"a": FIRST, "b": SECOND},
                         rail=RAILS[kind], near_bar="mid", far_bar="out", gate_bar="vin",
-                        w=unit.w, l=unit.l)]
+                        w=unit.w, l=unit.l, ring_top=top)]
     first = RowPlan(kind=kind, units=["a"] * units, devices={"a": FIRST}, rail=RAILS[kind],
-                    near_bar="mid", gate_bar="vin", w=unit.w, l=unit.l)
+                    near_bar="mid", gate_bar="vin", w=unit.w, l=unit.l, ring_top=top)
     stage = design.second_stage[kind]
     second = RowPlan(kind=kind, units=["b"], devices={"b": SECOND}, rail=RAILS[kind],
-                     near_bar="out", gate_bar="mid", w=stage.w, l=stage.l)
-    tops = [row_geometry(plan).ring_inner[3] for plan in (first, second)]
-    first.ring_top = second.ring_top = max(tops)
+                     near_bar="out", gate_bar="mid", w=stage.w, l=stage.l, ring_top=top)
     return [first, second]
 
 
@@ -54,14 +53,15 @@ def draw_comparator(design, mn, mp):
     shapes = {kind: [row_geometry(plan) for plan in rows] for kind, rows in plans.items()}
     t = TAP_WIDTH
 
-    # placement: nfet rows upright, pfet rows mirrored above them, first-stage centroids aligned
+    # placement: nfet rows upright, pfet rows mirrored above them at the floorplan's heights,
+    # first-stage centroids aligned
+    rows = floorplan.stack(design)
     n_geo, p_geo = shapes["nfet"][0], shapes["pfet"][0]
     n_ring, p_ring = n_geo.ring_inner, p_geo.ring_inner
-    nfet_top = n_ring[3] + t
-    p_dy = snap(nfet_top + RING_GAP + p_ring[3] + t)
+    p_dy = rows.p_offset
     p_dx = snap(n_geo.centroid["a"] - p_geo.centroid["a"])
     left = min(n_ring[0], p_ring[0] + p_dx) - t
-    origin = Canvas(cell, dx=-left, dy=-(n_ring[1] - t))
+    origin = Canvas(cell, dx=-left, dy=rows.rise)
     bands = {"nfet": origin, "pfet": origin.placed(dy=p_dy, mirror=True)}
     offsets = {"nfet": [0.0], "pfet": [p_dx]}
 
@@ -85,7 +85,7 @@ def draw_comparator(design, mn, mp):
     y_n = n_geo.bar_y["vin"]
     y_p = p_dy - p_geo.bar_y["vin"]
     n_canvas.rect(lay.MET1, xc - width / 2, y_n, xc + width / 2, y_p)
-    channel_y = (nfet_top + p_dy - p_ring[3] - t) / 2
+    channel_y = rows.channel
     n_canvas.label(lay.MET1, "vin", xc, channel_y)
 
     # mid and out: met2 between the bars of the two rows

@@ -4,24 +4,24 @@ from dataclasses import dataclass
 import gdstk
 
 from .. import design as design_module
+from .. import floorplan
 from .. import layers as lay
 from .. import logic
 from ..layers import RULES, snap
 from ..primitives import (RAIL_WIDTH, STRIP_LICON_INSET, TAP_WIDTH, VIA_PAD, Canvas, contact_column,
                           via1, write_cells)
-from . import tiq_bank
 
-# The bank keeps only its EDGE_MARGIN between its widest n-well and the abutment edge, so the
+# The bank keeps only the floorplan's EDGE_MARGIN between its widest n-well and the abutment edge, so the
 # n-wells here stand back by the rest of nwell.2a. On the right they keep half of nwell.2a, and
 # a neighbour that does the same abuts cleanly.
-WELL_LEFT = snap(RULES["nwell.2a"] - tiq_bank.EDGE_MARGIN)
+WELL_LEFT = snap(RULES["nwell.2a"] - floorplan.EDGE_MARGIN)
 WELL_RIGHT = logic.WELL_EDGE
 WELL_ENCLOSURE = logic.WELL_ENCLOSURE
 
 TAP_TO_DIFF = logic.TAP_TO_DIFF
 DIFF_END = snap(max(RULES["licon.11"] + RULES["licon.1"] + RULES["licon.5"], RULES["poly.7"]))
 LI_PAD = logic.LI_PAD
-LINE_HEIGHT = tiq_bank.STUB_HEIGHT   # ck, gk and tk, as the bank's output stubs
+LINE_HEIGHT = floorplan.STUB_HEIGHT   # ck, gk and tk, as the bank's output stubs
 STRAP_WIDTH = RAIL_WIDTH
 
 HALF_LICON = logic.HALF_LICON
@@ -30,41 +30,11 @@ M1_COLUMN = RULES["ct.1"] + 2 * RULES["m1.4"]      # met1 drain columns over mco
 
 
 @dataclass
-class Slot:
-    y_in: float       # ck and tk
-    vss: float        # rail centres
-    vdd: float
-
-
-@dataclass
 class Stage:
     diff: tuple       # x0, x1
     source: float
     gate: float
     drain: float
-
-
-def slots(design):
-    """Input and rail heights of each comparator, read from the bank as drawn."""
-    if not design.comparators:
-        raise design_module.DesignError(f"{design.sizing_path}: no sizing table; run make sizing")
-    bank = tiq_bank.draw_bank(design)
-    inputs = {label.text: snap(label.origin[1]) for label in bank.labels
-              if (label.layer, label.texttype) == lay.MET1_LABEL}
-    found = []
-    for k, reference in enumerate(sorted(bank.references, key=lambda r: r.origin[1]), start=1):
-        places = tiq_bank.pins(reference.cell)
-        y0 = reference.origin[1]
-        found.append(Slot(inputs[f"c{k}"], snap(y0 + places["vss"][1]), snap(y0 + places["vdd"][1])))
-    return found
-
-
-def slots_below(slots, count):
-    """count more rows at the same pitch under the lowest of slots, lowest first."""
-    first = slots[0]
-    pitch = snap(slots[1].vss - first.vss)
-    return [Slot(snap(first.y_in - n * pitch), snap(first.vss - n * pitch), snap(first.vdd - n * pitch))
-            for n in range(count, 0, -1)]
 
 
 def stages(length):
@@ -151,7 +121,7 @@ def draw_gain_stage(design):
     length = design_module.MIN_LENGTH
     columns = stages(length)
     width = snap(columns[-1].diff[1] + WELL_ENCLOSURE + WELL_RIGHT)
-    rows = slots(design)
+    rows = floorplan.slots(design)
     straps = {"vss": snap(columns[0].diff[0] + STRAP_WIDTH / 2),
               "vdd": snap(columns[-1].diff[1] - STRAP_WIDTH / 2)}
 

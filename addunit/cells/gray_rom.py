@@ -3,12 +3,12 @@ import sys
 import gdstk
 
 from .. import design as design_module
+from .. import floorplan
 from .. import layers as lay
 from .. import logic
 from ..layers import snap
 from ..logic import TRACK_PITCH, Island, Row
 from ..primitives import Canvas, write_cells
-from . import gain_stage
 
 BITS = 4
 COLUMNS = ("vss", "vdd", "ck", "ckb", "pre", "foot") + tuple(f"bl{j}" for j in range(BITS)) + \
@@ -88,8 +88,8 @@ def draw_gray_rom(design):
         raise design_module.DesignError(f"the ROM is drawn for {BITS} bits, not {design.bits}")
     cell = gdstk.Cell(design_module.ROM)
     canvas = Canvas(cell)
-    words = gain_stage.slots(design)
-    below = gain_stage.slots_below(words, CONTROL_ROWS)
+    words = floorplan.slots(design)
+    below = floorplan.slots_below(words, CONTROL_ROWS)
     slots = below + words
     places, start = logic.columns(COLUMNS)
 

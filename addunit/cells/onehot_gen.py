@@ -3,11 +3,11 @@ import sys
 import gdstk
 
 from .. import design as design_module
+from .. import floorplan
 from .. import logic
 from ..layers import snap
 from ..logic import TRACK_PITCH, Island, Row
 from ..primitives import Canvas, via1, write_cells
-from . import gain_stage
 
 # The link column carries sk down to the NAND of word k - 1, and vdd into the NAND of word 15.
 COLUMNS = ("vss", "vdd", "link")
@@ -30,7 +30,7 @@ def word_row(k, io):
 def draw_onehot_gen(design):
     cell = gdstk.Cell(design_module.ONEHOT)
     canvas = Canvas(cell)
-    slots = gain_stage.slots(design)
+    slots = floorplan.slots(design)
     count = len(slots)
     places, start = logic.columns(COLUMNS)
 

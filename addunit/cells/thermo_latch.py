@@ -3,11 +3,11 @@ import sys
 import gdstk
 
 from .. import design as design_module
+from .. import floorplan
 from .. import logic
 from ..layers import snap
 from ..logic import TRACK_PITCH, Island, Row
 from ..primitives import Canvas, write_cells
-from . import gain_stage
 
 COLUMNS = ("vss", "vdd", "ckb", "ck")
 
@@ -39,9 +39,9 @@ def clock_row(io, places):
 def draw_thermo_latch(design):
     cell = gdstk.Cell(design_module.LATCH)
     canvas = Canvas(cell)
-    slots = gain_stage.slots(design)
+    slots = floorplan.slots(design)
     # The clock buffer takes a row of its own below bit 1.
-    slots = gain_stage.slots_below(slots, 1) + slots
+    slots = floorplan.slots_below(slots, 1) + slots
     places, start = logic.columns(COLUMNS)
 
     rows = []

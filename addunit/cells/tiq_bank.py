@@ -7,19 +7,15 @@ import sys
 import gdstk
 
 from .. import design as design_module
+from .. import floorplan
 from .. import layers as lay
+from ..floorplan import EDGE_MARGIN, STUB_HEIGHT
 from ..layers import RULES, snap
 from ..primitives import RAIL_WIDTH, TAP_WIDTH, VIA_PAD, Canvas, via1, write_cells
-from .comparator import RING_GAP, draw_comparator
-
-# Comparators stand as far apart as the two rings inside one, so the n-well of one clears the
-# p-tap ring of the next (difftap.11) and the rails keep m1.2.
-SLOT_GAP = RING_GAP
+from .comparator import draw_comparator
 
 STRAP_WIDTH = 1.0          # vdd and vss met2 straps
 STRAP_SPACE = 0.4          # between the straps, and from the straps to the comparators
-STUB_HEIGHT = 0.3          # met1 stubs of vin and the outputs
-EDGE_MARGIN = 0.5          # widest comparator to the output edge
 VIA_PITCH = RULES["via.1a"] + RULES["via.2"]
 
 
@@ -32,12 +28,6 @@ def pins(cell):
     if missing:
         raise ValueError(f"{cell.name} has no label {', '.join(sorted(missing))}")
     return found
-
-
-def ring_height(cell):
-    """Outer ring edge to outer ring edge: the rails sit on the middle of the ring sides."""
-    places = pins(cell)
-    return snap(places["vdd"][1] - places["vss"][1] + TAP_WIDTH)
 
 
 def strap_columns():
@@ -61,8 +51,14 @@ def draw_bank(design):
     bank = gdstk.Cell(design_module.BANK)
     drawn = {pair: draw_comparator(design, *pair) for pair in dict.fromkeys(design.comparators)}
     comparators = [drawn[pair] for pair in design.comparators]
-    height = max(ring_height(cell) for cell in comparators)
-    pitch = snap(height + SLOT_GAP)
+    rows = floorplan.stack(design)
+    for cell in comparators:
+        places = pins(cell)
+        drawn_rows = (places["vin"][1], places["out"][1], places["vss"][1], places["vdd"][1])
+        if drawn_rows != (rows.y_in, rows.y_in, rows.vss, rows.vdd):
+            raise ValueError(f"{cell.name} has vin, out, vss and vdd at {drawn_rows} um, not at the "
+                             f"floorplan's {rows.y_in}, {rows.vss} and {rows.vdd} um")
+    pitch = floorplan.pitch(design)
     right = snap(max(cell.bounding_box()[1][0] for cell in comparators) + EDGE_MARGIN)
     columns = strap_columns()
     canvas = Canvas(bank)

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
-from .gds import CheckError, Drawing, Nets, Placement, plural, read_all, unchecked
+from .gds import CheckError, Drawing, Nets, Placement, others_lines, plural, read_all, unchecked
 
 RAILS = {"nfet": "vss", "pfet": "vdd"}
 
@@ -62,11 +62,13 @@ class Result:
     comparators: list
     rows: int
     ends: list = field(default_factory=list)     # failure lines, one per row end
+    cells: str = "*"
+    others: Counter = field(default_factory=Counter)
 
 
-def check(path):
+def check(path, cells="*"):
     drawing = Drawing(path)
-    rows = drawing.rows()
+    rows, others = drawing.rows_in(cells)
     nets = Nets(drawing)
     labelled = nets.require("vin", "vss", "vdd")
     rails = {kind: labelled[label] for kind, label in RAILS.items()}
@@ -114,7 +116,7 @@ def check(path):
             raise CheckError(f"{path}: comparator {place} has no finger pitch in its first-stage rows")
         comparators.append(Comparator(place, kinds["nfet"], kinds["pfet"], min(gaps), drawing.dbu))
 
-    result = Result(Path(path), comparators, len(rows))
+    result = Result(Path(path), comparators, len(rows), cells=cells, others=others)
     for row in rows:
         result.ends.extend(_end_faults(drawing, nets, row, rails[row.kind]))
     return result
@@ -156,6 +158,8 @@ def main(argv=None):
     for comparator in comparators:
         print(comparator.line())
     for line in ends:
+        print(line)
+    for line in others_lines("centroid", results):
         print(line)
 
     off = sum(not comparator.ok for comparator in comparators)

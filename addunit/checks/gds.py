@@ -2,8 +2,9 @@
 
 import argparse
 import sys
-from collections import defaultdict
+from collections import Counter, defaultdict
 from dataclasses import dataclass, field
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 import klayout.db as kdb
@@ -24,6 +25,7 @@ class Placement:
     origin: tuple = None          # dbu; None for shapes of the top cell itself
     box: kdb.Box = None
     dbu: float = 0.001
+    depth: int = 0                # 1 for a child of the top cell
 
     def __str__(self):
         if self.origin is None:
@@ -68,7 +70,8 @@ class Row:
 # LAYOUT
 
 class Drawing:
-    """A GDS file flattened into its one top cell, with the placements of its child cells."""
+    """A GDS file flattened into its one top cell, with the placements of the cells under it at
+    every depth."""
 
     def __init__(self, path):
         self.path = Path(path)
@@ -94,14 +97,18 @@ class Drawing:
         top.flatten(True)
         self.top = top
 
-    def _placements(self, top):
-        for instance in top.each_inst():
+    def _placements(self, parent, outer=None, depth=1):
+        outer = outer or kdb.ICplxTrans()
+        for instance in parent.each_inst():
             child = self.layout.cell(instance.cell_index)
             box = child.bbox()
             if box.empty():
                 continue
             for trans in instance.cell_inst.each_cplx_trans():
-                yield Placement(child.name, (trans.disp.x, trans.disp.y), box.transformed(trans), self.dbu)
+                total = outer * trans
+                yield Placement(child.name, (total.disp.x, total.disp.y), box.transformed(total), self.dbu,
+                                depth)
+                yield from self._placements(child, total, depth + 1)
 
     def um(self, value):
         return value * self.dbu
@@ -121,11 +128,12 @@ class Drawing:
         return f"({self.um(box.center().x):.3f}, {self.um(box.center().y):.3f})"
 
     def place(self, box, what):
-        """The child cell instance whose bounding box holds box, else the top cell."""
+        """The smallest cell placement whose bounding box holds box, the deepest of equal ones,
+        else the top cell."""
         holding = [p for p in self.placements if box.inside(p.box)]
         if holding:
-            smallest = min(p.box.area() for p in holding)
-            holding = [p for p in holding if p.box.area() == smallest]
+            smallest = min((p.box.area(), -p.depth) for p in holding)
+            holding = [p for p in holding if (p.box.area(), -p.depth) == smallest]
             if len(holding) > 1:
                 names = " and ".join(str(p) for p in holding)
                 raise CheckError(f"{self.path}: {what} at {self.where(box)} lies in {names} alike")
@@ -165,6 +173,19 @@ class Drawing:
             row.place = self.place(island.bbox(), "row")
             rows.append(row)
         return rows
+
+    def rows_in(self, cells):
+        """The rows whose innermost cell, the top cell included, is named like cells, and the
+        count of the other rows by cell."""
+        rows, others = [], Counter()
+        for row in self.rows():
+            if fnmatchcase(row.place.name, cells):
+                rows.append(row)
+            else:
+                others[row.place.name] += 1
+        if not rows:
+            raise CheckError(f"{self.path}: no row of gate fingers lies in a cell named {cells}")
+        return rows, others
 
 
 # CONNECTIVITY
@@ -268,15 +289,28 @@ def read_all(name, description, argv, check):
     """Run check on every file named on the command line; return its results and the errors."""
     parser = argparse.ArgumentParser(prog=f"python -m addunit.checks.{name}", description=description)
     parser.add_argument("gds", nargs="+", type=Path, help="GDS file to check")
+    parser.add_argument("--cells", default="*",
+                        help="check only the rows of cells named like this (shell pattern; default every row)")
     args = parser.parse_args(argv)
     results, errors = [], []
     for path in args.gds:
         try:
-            results.append(check(path))
+            results.append(check(path, args.cells))
         except CheckError as error:
             errors.append(str(error))
             print(f"{name}: error: {error}", file=sys.stderr)
     return results, errors
+
+
+def others_lines(name, results):
+    """For each file with rows outside the checked cells, those rows counted by cell."""
+    lines = []
+    for result in results:
+        if result.others:
+            counts = ", ".join(f"{cell} {count}" for cell, count in sorted(result.others.items()))
+            lines.append(f"{name}: {result.path}: {plural(sum(result.others.values()), 'row')} outside "
+                         f"cells named {result.cells} not checked ({counts})")
+    return lines
 
 
 def unchecked(results, errors):

@@ -3,14 +3,14 @@ own kind, contacted along each side."""
 
 import math
 import sys
-from collections import defaultdict
+from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
 from .. import layers as lay
-from .gds import CheckError, Drawing, plural, read_all, unchecked
+from .gds import CheckError, Drawing, others_lines, plural, read_all, unchecked
 
 MAX_UNCONTACTED = 1.0      # um, longest stretch of a ring side without a contact
 
@@ -72,6 +72,8 @@ class Result:
     path: Path
     groups: list
     faults: list               # (Group, failure line)
+    cells: str = "*"
+    others: Counter = field(default_factory=Counter)
 
 
 # RING GEOMETRY
@@ -145,9 +147,9 @@ def _rings(drawing):
 
 # CHECK
 
-def check(path):
+def check(path, cells="*"):
     drawing = Drawing(path)
-    rows = drawing.rows()
+    rows, others = drawing.rows_in(cells)
     rings = _rings(drawing)
 
     # innermost ring around each row
@@ -176,7 +178,7 @@ def check(path):
             reasons = _row_faults(row, ring_of[id(row)], sharing, limit, drawing.dbu)
             if reasons:
                 faults.append((group, f"{row}: {'; '.join(reasons)}"))
-    return Result(Path(path), list(groups.values()), faults)
+    return Result(Path(path), list(groups.values()), faults, cells, others)
 
 
 def _row_faults(row, ring, sharing, limit, dbu):
@@ -207,6 +209,8 @@ def main(argv=None):
         print(group.line(id(group) in failed))
     faults = [line for result in results for _, line in result.faults]
     for line in faults:
+        print(line)
+    for line in others_lines("guard_ring", results):
         print(line)
 
     rows = sum(len(group.rows) for group in groups)
