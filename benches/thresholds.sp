@@ -12,30 +12,54 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* Only the vectors that the passes read are kept, which saves about a tenth of the run.
+save v(vin) v(vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
+
+* COARSE PASS
+* 20 mV steps from 0.45 V to 1.15 V, which holds T1 to T15 at every locked corner with more than
+* 120 mV to spare, find the first and the last step in which a tk rises. A step is found by
+* counting the points at which tk is still below half the supply, since tk rises once.
+dc vin 0.45 1.15 0.02
+let fewest = length(v(vin))
+let most = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let below = v(t$k) lt v(vdd)[0] / 2
+  let count = mean(below) * length(below)
+  if count < fewest
+    let fewest = count
+  end
+  if count > most
+    let most = count
+  end
+end
+let first = 0.45 + (fewest - 1) * 0.02
+let stop = 0.45 + most * 0.02 + 0.001
+set first = "$&first"
+
 * FULL SCALE
-* 5 mV steps find the first and last transitions, then 0.5 mV steps cover T1 - 2 LSB to
-* T15 + 2 LSB with 5 mV to spare
-dc vin 0.3 1.3 0.005
-let half = v(vdd)[0] / 2
-meas dc coarse_t01 when v(t1) = half rise=1
-meas dc coarse_t15 when v(t15) = half rise=1
-let margin = 2 * (coarse_t15 - coarse_t01) / 14 + 0.005
-let low = coarse_t01 - margin
-let high = coarse_t15 + margin
-dc vin $&low $&high 0.0005
+* 2 mV steps from the start of the first coarse step to the end of the last
+dc vin $first $&stop 0.002
 wrdata thresholds.txt v(vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
-let half = v(vdd)[0] / 2
 
 * TRANSITIONS
-* 0.1 mV steps over 3 mV around each transition. With the kit's HSPICE compatibility mode
-* ngspice solves every DC step from scratch, so a 0.1 mV sweep of the whole range would
-* cost three times as long.
+* In the kit's HSPICE compatibility mode ngspice solves every step of a DC sweep from scratch,
+* and each sweep costs about six steps more to start. So each tk gets two short sweeps on the same
+* grid: 0.5 mV steps inside the 2 mV step in which tk rises, and 0.1 mV steps over the 0.5 mV step
+* in which it rises. The first solves only the points inside its step, whose ends the full-scale
+* sweep has solved; the second solves both ends too, so that its file holds the crossing. Each
+* stop lies half a step past the last point, so that rounding neither drops nor adds a point.
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   setplot dc2
-  meas dc range_t$k when v(t$k) = half rise=1
-  let low = range_t$k - 0.0015
-  let high = range_t$k + 0.0015
-  dc vin $&low $&high 0.0001
+  let below = v(t$k) lt v(vdd)[0] / 2
+  let low = $first + (mean(below) * length(below) - 1) * 0.002
+  set low = "$&low"
+  let start = $low + 0.0005
+  let stop = $low + 0.00175
+  dc vin $&start $&stop 0.0005
+  let below = v(t$k) lt v(vdd)[0] / 2
+  let low = $low + mean(below) * length(below) * 0.0005
+  let stop = low + 0.00055
+  dc vin $&low $&stop 0.0001
   wrdata thresholds_t{$k}.txt v(vdd) v(t$k)
 end
 .endc

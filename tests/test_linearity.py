@@ -97,14 +97,16 @@ def write_table(path, vin, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_folder(folder, levels, shift=None):
-    """The files of one thresholds run: a full-scale sweep and one fine sweep per transition."""
-    vin = numpy.arange(0.6, 0.85, 0.0005)
+def run_folder(folder, levels, shift=None, step=0.0001):
+    """The files of one thresholds run as the bench writes them: a full-scale sweep in 2 mV steps,
+    and for each transition a sweep of six points in 0.1 mV steps over it. shift moves a
+    transition in its fine sweep alone."""
+    vin = numpy.arange(0.63, 0.8301, 0.002)
     write_table(folder / linearity.DATA_FILE, vin,
                 {f"v(t{k})": transfer(vin, level) for k, level in enumerate(levels, start=1)})
     for k, level in enumerate(levels, start=1):
         centre = level + (shift or {}).get(k, 0.0)
-        window = numpy.arange(-15, 16) * 0.0001 + round(level, 4) - 0.00003
+        window = numpy.arange(-2, 4) * step + round(centre, 4)
         write_table(folder / linearity.WINDOW_FILE.format(k=k), window,
                     {f"v(t{k})": transfer(window, centre)})
     return folder
@@ -169,7 +171,15 @@ def test_missing_column_fails(tmp_path, capsys):
     assert "no column v(t5)" in capsys.readouterr().err
 
 
-def test_fine_sweep_off_the_full_scale_sweep_fails(tmp_path, capsys):
-    run_folder(tmp_path, series(even()), shift={11: 0.0008})
-    assert linearity.main([str(tmp_path)]) == 1
-    assert "t11 crosses at" in capsys.readouterr().err
+@pytest.mark.parametrize("shift, passes", [(0.00199, True), (0.00201, False)])
+def test_fine_sweep_off_the_full_scale_sweep_fails(tmp_path, capsys, shift, passes):
+    run_folder(tmp_path, series(even()), shift={11: shift})
+    assert linearity.main([str(tmp_path)]) == (0 if passes else 1)
+    assert ("t11 crosses at" in capsys.readouterr().err) != passes
+
+
+@pytest.mark.parametrize("step, passes", [(0.0001, True), (0.000101, False)])
+def test_fine_sweep_coarser_than_0p1_mv_fails(tmp_path, capsys, step, passes):
+    run_folder(tmp_path, series(even()), step=step)
+    assert linearity.main([str(tmp_path)]) == (0 if passes else 1)
+    assert ("steps by 0.1010 mV, more than 0.1 mV" in capsys.readouterr().err) != passes

@@ -11,6 +11,9 @@ from ..spice import SimulationError, crossing, post_main, table
 
 DATA_FILE = "thresholds.txt"            # full-scale sweep
 WINDOW_FILE = "thresholds_t{k}.txt"     # fine sweep around transition k
+FINE_STEP = 1e-4                        # the fine sweeps' largest step, in volts
+# ngspice writes each sweep point with 10 digits, so a 0.1 mV step may read a little long.
+STEP_ROUNDING = 1e-9
 SWEEP = "v-sweep"
 WITHIN_LSB = 0.9
 # A DNL that lands on 0.9 LSB from rounding in the subtraction still counts as within.
@@ -75,8 +78,8 @@ def _levels(columns, names, source):
 
 
 def transfer_levels(folder, count):
-    """T1 to T(count) from the fine sweep around each transition, held against the full-scale
-    sweep to within one of its steps."""
+    """T1 to T(count) from the fine sweep around each transition, which must step by 0.1 mV at
+    most and agree with the full-scale sweep to within one of its steps."""
     folder = Path(folder)
     source = folder / DATA_FILE
     names = [f"v(t{k})" for k in range(1, count + 1)]
@@ -84,7 +87,10 @@ def transfer_levels(folder, count):
     levels = []
     for k, (name, estimate) in enumerate(zip(names, rough), start=1):
         window = folder / WINDOW_FILE.format(k=k)
-        (level,), _ = _levels(table(window), [name], window)
+        (level,), fine = _levels(table(window), [name], window)
+        if fine > FINE_STEP + STEP_ROUNDING:
+            raise SimulationError(f"{window}: the sweep steps by {fine * 1e3:.4f} mV, more than "
+                                  f"{FINE_STEP * 1e3:.1f} mV")
         if abs(level - estimate) > step:
             raise SimulationError(f"{window}: t{k} crosses at {level:.6f} V, but at {estimate:.6f} V "
                                   f"in {source}")
