@@ -12,6 +12,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* KLU in place of the default sparse solver: each dc command orders the matrix afresh, and KLU
+* does that and every step in about half the time, with the same levels.
+option klu
+
 * Only the vectors that the passes read are kept, which saves about a tenth of the run.
 save v(vin) v(vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 
