@@ -77,7 +77,7 @@ Findings of the third review
      - The five extracted blocks joined cost about 1.4 CPU seconds a clock cycle at tt, so a ramp at 1/32 LSB a cycle over the whole range, about 580 cycles a direction, costs about 27 CPU minutes a corner and 245 for the nine.
      - High, every landing from the top cell on
      - The ramp is slow only in a window around each DC level found by a pre-pass, and fast between windows, within 7 CPU minutes a corner. The thresholds bench sweeps coarse, then fine near each crossing. The k7 entry on spec:dnl is release-only.
-     - The thresholds bench already sweeps in three passes, 0.1 mV steps only near each crossing (``doc/front_end.md``). The top cell and the ramp bench are not built yet: ``addunit:cell:tiq_flash4``, ``addunit:bench:ramp``.
+     - The thresholds bench sweeps 20 mV, then 2 mV over the span of the transitions, then 0.5 mV and 0.1 mV only over the step that holds each transition, and a run costs between a fifth and a quarter of the three-pass sweep's (``doc/front_end.md``, Run cost). The top cell is drawn and signed off as a cell (``doc/tiq_flash4.md``). The ramp bench is not built yet: ``addunit:bench:ramp``.
    * - R11
      - With t(k) 1 fs from the set-up boundary the latch resolves in about 0.3 ns, well before the ROM's foot turns on, so the undecided bench passes both the clean design and the planted plain reader on l8.
      - Low, case S2

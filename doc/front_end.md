@@ -32,15 +32,16 @@ From `.ci/run` on a clean clone at commit 9c9b020, restricted to two cores (`sig
 
 ## Thresholds bench
 
-`benches/thresholds.sp` instantiates the extracted tiq_bank and gain_stage, wired by c1 to c15, and sweeps vin at DC in three passes:
+`benches/thresholds.sp` instantiates the extracted tiq_bank and gain_stage, wired by c1 to c15, and sweeps vin at DC in four passes, all on one grid from 0.45 V:
 
-1. 5 mV steps from 0.3 V to 1.3 V find T1 and T15 roughly.
-2. 0.5 mV steps cover the full-scale range, T1 − 2 LSB to T15 + 2 LSB, with 5 mV to spare at each end (`thresholds.txt`).
-3. For each k, 0.1 mV steps cover 1.5 mV either side of the pass-2 crossing of tk (`thresholds_t{k}.txt`).
+1. 20 mV steps from 0.45 V to 1.15 V find the first and the last 20 mV step in which some tk rises.
+2. 2 mV steps cover those steps and all between them (`thresholds.txt`).
+3. For each k, 0.5 mV steps inside the 2 mV step in which tk rises.
+4. For each k, 0.1 mV steps over the 0.5 mV step in which tk rises, both ends included (`thresholds_t{k}.txt`).
 
-The post script `python -m addunit.checks.linearity` takes each T(k) as the vin at which tk first rises through half of v(vdd), by linear interpolation in its pass-3 sweep. It refuses a T(k) that lies more than one pass-2 step from the pass-2 crossing, a tk that never rises through VDD/2, and a missing, short or garbled file. From T1 to T15 it prints t01 to t15, lsb_mv = (T15 − T1)/14, the largest |DNL| and |INL| with the definitions of the architecture's Benches section, and dnl_within_0p9. An out-of-order pair of thresholds shows as a DNL below −1 and fails thresholds_dnl.
+A step is found by counting the points at which tk is still below half of v(vdd), since tk rises once. The post script `python -m addunit.checks.linearity` takes each T(k) as the vin at which tk first rises through half of v(vdd), by linear interpolation in its pass-4 sweep. It refuses a pass-4 sweep that steps by more than 0.1 mV, a T(k) that lies more than one pass-2 step from the pass-2 crossing, a tk that never rises through VDD/2, and a missing, short or garbled file. From T1 to T15 it prints t01 to t15, lsb_mv = (T15 − T1)/14, the largest |DNL| and |INL| with the definitions of the architecture's Benches section, and dnl_within_0p9. An out-of-order pair of thresholds shows as a DNL below −1 and fails thresholds_dnl.
 
-The architecture plans a 0.1 mV sweep of the whole range. We sweep 0.1 mV only around each transition for its cost. The sign-off runs ngspice in its HSPICE compatibility mode (`ngbehavior=hsa`), in which a DC sweep solves every step as a fresh operating point. On the extracted front end that takes about 11 Newton iterations and 26 ms a step, against 2.7 iterations when a step starts from the one before. A 0.1 mV sweep of the full-scale range would take 2,500 steps at tt_1v80_27 and 4,000 at fs_1v89_85. The three passes take 1,180 steps at tt_1v80_27. The transition of tk is so steep (0.03 V to 1.72 V within about 10 uV of vin at T7) that both sweeps read it to within half a step, 0.05 mV or 0.004 LSB at tt_1v80_27.
+The architecture plans a 0.1 mV sweep of the whole range. We sweep 0.1 mV only over the step that holds each transition, for its cost. The sign-off runs ngspice in its HSPICE compatibility mode (`ngbehavior=hsa`), in which a DC sweep solves every step from scratch: a 101-step sweep of the extracted front end took 1,221 Newton iterations in the mode and 352 without it. That run is `ngspice -b` of the sign-off's tt_1v80_27 deck at 2fb8746 with its control block cut to `dc vin 0.60 0.70 0.001` and `rusage everything`, once with and once without `ngbehavior=hsa` in the start-up file. Each new dc command orders the matrix afresh, so the passes are kept few and short, and the bench asks for the KLU solver (`option klu`), which orders and solves this matrix in about half the time of the default sparse solver (Run cost). The transition of tk is so steep (0.03 V to 1.72 V within about 10 uV of vin at T7) that the 0.1 mV sweep reads it to within half a step, 0.05 mV or 0.004 LSB at tt_1v80_27.
 
 Two rows of our own in `signoff/tiq_flash4.toml` hold the front end's DC linearity at every locked corner until the ramp bench measures the converter's: thresholds_dnl (largest |DNL| at most 0.5 LSB) and thresholds_inl (largest |INL| at most 1.0 LSB). The locked row mc_dnl runs the same bench with the kit's mismatch models for 30 samples at tt_1v80_27, seeds 1 to 30.
 
@@ -148,13 +149,41 @@ T7 falls between T4 and T5 at every corner. So T6 to T7 is a negative step of mo
 
 ## Run cost
 
+Wall times of one run, each `ngspice -b` of the sign-off's own deck and start-up file, copied out of `signoff sim signoff/tiq_flash4.toml thresholds` at 571b340 (four passes, KLU) and at 4b1e3cf (three passes, sparse solver), one run at a time on an otherwise idle machine, in three rounds that interleave the six decks:
+
+| run | four passes, KLU: min / median / max (s) | three passes: min / median / max (s) |
+|---|---|---|
+| tt_1v80_27 | 7.1 / 7.6 / 8.9 | 31.4 / 34.0 / 34.5 |
+| tt_1v80_27, mismatch sample 2 | 8.4 / 9.5 / 10.8 | 33.8 / 38.9 / 48.2 |
+| fs_1v89_85, the widest range | 8.1 / 8.7 / 16.1 | 40.4 / 41.5 / 42.6 |
+
+The host's speed drifts: in the third round every run was slower, the three-pass mismatch sample by 24% over its median, and the four-pass run at fs_1v89_85 took 16.1 s, which is over the 15 s that the bench is allowed. The other eight four-pass runs took 7.1 s to 10.8 s.
+
+Where the time goes, from decks cut down from the tt_1v80_27 deck at 2fb8746 and run the same way: start-up, reading and expanding the extracted netlists, takes about 1.8 s. One dc command of 120 steps took 5.9 s with the sparse solver and 5.0 s with KLU. Twenty dc commands of 6 steps each, the same 120 steps, took 9.8 s and 6.9 s, so each dc command costs about 0.2 s to start with the sparse solver and about 0.1 s with KLU. The bench's 32 dc commands made that start the largest part of the sparse run, so the four-pass deck took 16.0 s and 17.7 s with the sparse solver against 8.9 s and 9.7 s with KLU in two interleaved runs, and the levels of the two differed by at most 2.2e-11 V.
+
+Agreement with the three-pass sweep, from `signoff sim signoff/tiq_flash4.toml thresholds` (nine corners and 30 mismatch samples) on the sources of 4b1e3cf and of 571b340, comparing t01 to t15 of every run's post script:
+
+| corner | largest difference (mV) | at |
+|---|---|---|
+| tt_1v80_27 | 0.0070 | t13 |
+| tt_1v71_m40 | 0.0640 | t07 |
+| tt_1v89_85 | 0.0425 | t13 |
+| ss_1v71_m40 | 0.0500 | t15 |
+| ss_1v71_85 | 0.0640 | t14 |
+| ff_1v71_85 | 0.0633 | t10 |
+| ff_1v89_85 | 0.0614 | t08 |
+| sf_1v71_m40 | 0.0500 | t15 |
+| fs_1v89_85 | 0.0666 | t14 |
+| 30 mismatch samples at tt_1v80_27 | 0.0891 | sample 2, t06: 0.7173589 V against 0.7174480 V |
+
+Every level stays within 0.1 mV of the three-pass sweep's. Both sweeps read a transition to within half a 0.1 mV step, but on different grids: the three-pass sweep's grid started 1.5 mV below its 0.5 mV crossing, and the four-pass grid starts at the 0.5 mV step that holds the transition, so two readings of one transition can lie up to one step apart. The rows hold with the same margin: thresholds_dnl's worst is 0.13907 LSB at ss_1v71_m40 (0.14982 LSB at tt_1v71_m40 before), thresholds_inl's worst is 0.31687 LSB at tt_1v71_m40 (0.31949 LSB), and mc_dnl's mean is 1 in both. At tt_1v80_27 the four-pass sweep prints t01 to t15 = 0.65215, 0.66655, 0.68015, 0.69435, 0.70775, 0.72155, 0.73525, 0.74895, 0.76315, 0.77585, 0.78865, 0.80295, 0.81685, 0.82985, 0.84495 V, an LSB of 13.77143 mV and a largest |DNL| and |INL| of 0.09647 LSB.
+
+The sign-off runs the bench 39 times (9 corners and 30 samples), and the fault 9 more times. CI with the four-pass bench, and earlier runs with the three-pass bench:
+
 | run | figure |
 |---|---|
-| one nominal run at tt_1v80_27 (`ngspice -b` of the sign-off's deck, alone on the machine) | 33 s, of which 31 s of analysis over 1,176 steps |
-| one mismatch sample (the same for sample 1) | 48 s |
+| `.ci/run` on a clean clone at 571b340, eight cores, empty HOME | signoff run 591 s wall and 49.2 CPU minutes (spec 434 s, faults 157 s), CI 662 s, SIGNOFF OPEN with every failure on the pending list |
 | `.ci/run` on a clean clone at 7491e70, eight cores | signoff run 398 s wall and 32.2 CPU minutes (spec 218 s, faults 180 s), CI 471 s, SIGNOFF OPEN with every failure on the pending list |
 | `.ci/run` on a clean clone at 9c9b020, two cores (`taskset -c 0,1`) | signoff run 1,258 s wall and 35.3 CPU minutes (spec 901 s, faults 356 s), CI 1,442 s; the run ended SIGNOFF FAIL only on two pending rows with nothing left under them, which were then removed, and every simulation ran |
 
-The sign-off runs the bench 39 times (9 corners and 30 samples), and the fault 9 more times. The architecture's budget of 45 s for the thresholds bench holds for the nominal runs and is missed by about 3 s for a mismatch sample, whose models cost more to evaluate. The whole signoff run stays under its 90 CPU minutes.
-
-Not done yet: the bench still instantiates the bank and the gain stage, and moves to the top cell's t1 to t15 when tiq_flash4 exists. The DC thresholds are not yet compared with the ramp bench's, which is not built (`addunit:bench:ramp`).
+Not done yet: the bench instantiates the bank and the gain stage, not the top cell. The latch and the ROM hold state, so an operating point of the whole converter from scratch seldom converges by plain Newton iteration. An 11-step DC sweep of vin over 0.60 V to 0.80 V on the extracted tiq_flash4 at tt_1v80_27 took 1,591 Newton iterations, with gmin stepping at 7 of the steps, against about 12 a step for the front end alone (`ngspice -b` of a deck of the whole converter on the netlists that the sign-off extracts at 571b340, with that sweep and `rusage everything`). The DC thresholds are not yet compared with the ramp bench's, which is not built (`addunit:bench:ramp`).
