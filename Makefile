@@ -12,7 +12,7 @@ NETLIST_SOURCES := addunit/netlist.py addunit/design.py addunit/layers.py $(DESI
 JOBS ?= $(shell nproc)
 
 .PHONY: all venv sizing sizing-check study views gds spice check picture vin-capacitance signoff extract \
-	mc threshold-op threshold-dc test clean
+	mc threshold-op threshold-dc ramp-full test clean
 
 all: venv sizing views signoff
 
@@ -67,16 +67,26 @@ build/spice/.stamp: $(NETLIST_SOURCES) | $(VENV)/.stamp
 	$(PYTHON) -m addunit.netlist $(DESIGN) build/spice
 	touch $@
 
+# BENCHES
+# ramp_full is the ramp bench with windows 2 LSB wide, which merge into one from T1 - 2 LSB to
+# T15 + 2 LSB. It is written from the ramp bench, committed, and compared by make check.
+RAMP_FULL := sed -e '1s/^\* ramp: .*/* ramp_full: the ramp bench over T1 - 2 LSB to T15 + 2 LSB in one window (written by make from benches\/ramp.sp)/' \
+	-e 's/^let half_lsb = .*/let half_lsb = 2/'
+
+benches/ramp_full.sp: benches/ramp.sp
+	$(RAMP_FULL) $< > $@
+
 # OWN CHECKS
 # The layout checks run on the comparators of every GDS that holds them (each comparator's own, the
-# bank and the converter), the Gray-code check on the ROM's schematic and extracted netlists, and
-# the target fails if any of them fails.
+# bank and the converter), the Gray-code check on the ROM's schematic and extracted netlists and the
+# comparison of ramp_full with the bench it is written from, and the target fails if any fails.
 check: gds spice
 	status=0; \
 	$(PYTHON) -m addunit.checks.centroid --cells 'tiq_comp_*' build/gds/tiq_*.gds || status=1; \
 	$(PYTHON) -m addunit.checks.guard_ring --cells 'tiq_comp_*' build/gds/tiq_*.gds || status=1; \
 	signoff extract $(CONFIG) gray_rom || status=1; \
 	$(PYTHON) -m addunit.checks.gray_code build/spice/gray_rom.spice build/extracted/gray_rom.spice || status=1; \
+	$(RAMP_FULL) benches/ramp.sp | diff -u benches/ramp_full.sp - || status=1; \
 	exit $$status
 
 # NOTES
@@ -131,6 +141,11 @@ mc: views
 	signoff sim $(CONFIG) thresholds --corner $(MC_CORNER) --samples $(SAMPLES) -j $(JOBS) --out build/mc/runs
 	$(PYTHON) -m addunit.montecarlo build/mc/runs/spec/thresholds build/mc --samples $(SAMPLES) \
 		--corner $(MC_CORNER)
+
+# The ramp bench in one window over the whole range at tt_1v80_27, to compare the windows with;
+# about 1,150 clock periods
+ramp-full: views
+	signoff sim $(CONFIG) ramp_full --corner tt_1v80_27 --samples 0 --out build/ramp_full
 
 test: venv
 	$(PYTHON) -m pytest -q
