@@ -34,7 +34,7 @@ Findings of the first review
      - At ss_1v71_m40 the front end lags 64 ns to 167 ns, 0.2 LSB to 0.52 LSB at 1/32 LSB a cycle, and the lag differs between comparators, so a rising ramp alone misread DNL by up to 0.25 LSB and INL by up to 0.28 LSB.
      - High, binding rows at two corners
      - A rising and a falling ramp from T1 − 2 LSB to T15 + 2 LSB, with T(k) the mean of the two transitions, and a cross-check against the DC thresholds at tt_1v80_27 and ss_1v71_m40.
-     - The DC thresholds that the cross-check reads come from ``benches/thresholds.sp`` on the extracted bank and gain stage, at every locked corner (``doc/front_end.md``). The ramp bench and the cross-check are not built yet: ``addunit:bench:ramp``.
+     - The ramp bench takes T(k) as the mean of the rising and the falling transition at every locked corner, in a window around each level rather than over the whole range (R10). Its levels lie within 0.014 LSB of the DC thresholds of ``benches/thresholds.sp`` at tt_1v80_27 and within 0.017 LSB at ss_1v71_m40, where the hysteresis is 0.25 LSB (``doc/tiq_flash4.md``, Static transfer on the slow ramp).
    * - R5
      - At ff_1v89_85 precharge began on the capturing edge and d fell 0.21 ns later, so a capture flop clocked one buffer late read 0000, a valid code.
      - High, silent failure in use
@@ -54,7 +54,7 @@ Findings of the first review
      - With both ramp directions the simulation work was about 105 CPU minutes, over 52 minutes on two cores before build and tests.
      - Medium, every landing
      - The simulation work of one signoff run stays under 90 CPU minutes and the ramp under 1.5 CPU minutes a direction. CI prints its wall time and the CPU minutes of the signoff run, and a two-core run is timed whenever a bench changes.
-     - ``.ci/run`` prints both figures. No bench is simulated yet, so the budget itself is not exercised: ``addunit:bench:ramp``.
+     - ``.ci/run`` prints both figures. After R10 the budget is the architecture's (Budgets): 150 CPU minutes for a signoff run and 7 for the ramp at a corner, both directions. In CI at 7f58426 on eight cores the signoff run took 108.1 CPU minutes, and `signoff sim` of the ramp alone took 6.2 CPU minutes at tt_1v80_27 and 6.9 at ss_1v71_m40 (``doc/tiq_flash4.md``).
    * - R9
      - Review of the first cells: at ss_1v71_85 on a ramp of 0.42 mV/ns, the extracted tiq_comp_n16p1 (W = 3 um, L = 0.35 um, single-unit second stage) with the two gain-stage inverters lags 9.8 ns, against 7.0 ns as a schematic, which leaves nothing of the 10 ns for the latch's set-up time.
      - High, binding row clocked_ramp
@@ -77,7 +77,7 @@ Findings of the third review
      - The five extracted blocks joined cost about 1.4 CPU seconds a clock cycle at tt, so a ramp at 1/32 LSB a cycle over the whole range, about 580 cycles a direction, costs about 27 CPU minutes a corner and 245 for the nine.
      - High, every landing from the top cell on
      - The ramp is slow only in a window around each DC level found by a pre-pass, and fast between windows, within 7 CPU minutes a corner. The thresholds bench sweeps coarse, then fine near each crossing. The k7 entry on spec:dnl is release-only.
-     - The thresholds bench sweeps 20 mV, then 2 mV over the span of the transitions, then 0.5 mV and 0.1 mV only over the step that holds each transition, and a run costs between a fifth and a quarter of the three-pass sweep's (``doc/front_end.md``, Run cost). The top cell is drawn and signed off as a cell (``doc/tiq_flash4.md``). The ramp bench is not built yet: ``addunit:bench:ramp``.
+     - The thresholds bench sweeps 20 mV, then 2 mV over the span of the transitions, then 0.5 mV and 0.1 mV only over the step that holds each transition, and a run costs between a fifth and a quarter of the three-pass sweep's (``doc/front_end.md``, Run cost). The top cell is drawn and signed off as a cell. The ramp bench finds the levels on a slow triangle with clk low, then crosses a window of 0.2 LSB either side of each at 1/32 LSB a period, up and down, in one clocked transient, and the rows missing_codes, monotonic, dnl and inl run on it at the nine corners in every signoff run. ``benches/ramp_full.sp`` crosses the whole range in one window outside CI, and the windowed levels lie within 0.018 LSB of it at tt_1v80_27. The k7 entry on spec:dnl (``k7_pfet_halved_ramp``) is release-only (``doc/tiq_flash4.md``, Static transfer on the slow ramp).
    * - R11
      - With t(k) 1 fs from the set-up boundary the latch resolves in about 0.3 ns, well before the ROM's foot turns on, so the undecided bench passes both the clean design and the planted plain reader on l8.
      - Low, case S2

@@ -145,7 +145,7 @@ The post script's own tests (`tests/test_linearity.py`) hold a hand-worked serie
 | sf_1v71_m40 | 0.60020 | 0.60790 | 0.60500 | 2.395 |
 | fs_1v89_85 | 0.77553 | 0.79583 | 0.78823 | 2.368 |
 
-T7 falls between T4 and T5 at every corner. So T6 to T7 is a negative step of more than one LSB, and the DNL is below −1. The ramp issue adds the entry that the fault must also fail spec:dnl.
+T7 falls between T4 and T5 at every corner. So T6 to T7 is a negative step of more than one LSB, and the DNL is below −1. The entry `k7_pfet_halved_ramp` holds the same patch against spec:dnl in a release run (`doc/tiq_flash4.md`, Static transfer on the slow ramp).
 
 ## Run cost
 
@@ -186,4 +186,4 @@ The sign-off runs the bench 39 times (9 corners and 30 samples), and the fault 9
 | `.ci/run` on a clean clone at 7491e70, eight cores | signoff run 398 s wall and 32.2 CPU minutes (spec 218 s, faults 180 s), CI 471 s, SIGNOFF OPEN with every failure on the pending list |
 | `.ci/run` on a clean clone at 9c9b020, two cores (`taskset -c 0,1`) | signoff run 1,258 s wall and 35.3 CPU minutes (spec 901 s, faults 356 s), CI 1,442 s; the run ended SIGNOFF FAIL only on two pending rows with nothing left under them, which were then removed, and every simulation ran |
 
-Not done yet: the bench instantiates the bank and the gain stage, not the top cell. The latch and the ROM hold state, so an operating point of the whole converter from scratch seldom converges by plain Newton iteration. An 11-step DC sweep of vin over 0.60 V to 0.80 V on the extracted tiq_flash4 at tt_1v80_27 took 1,591 Newton iterations, with gmin stepping at 7 of the steps, against about 12 a step for the front end alone (`ngspice -b` of a deck of the whole converter on the netlists that the sign-off extracts at 571b340, with that sweep and `rusage everything`). The DC thresholds are not yet compared with the ramp bench's, which is not built (`addunit:bench:ramp`).
+Not done yet: the bench instantiates the bank and the gain stage, not the top cell. The latch and the ROM hold state, so an operating point of the whole converter from scratch seldom converges by plain Newton iteration. An 11-step DC sweep of vin over 0.60 V to 0.80 V on the extracted tiq_flash4 at tt_1v80_27 took 1,591 Newton iterations, with gmin stepping at 7 of the steps, against about 12 a step for the front end alone (`ngspice -b` of a deck of the whole converter on the netlists that the sign-off extracts at 571b340, with that sweep and `rusage everything`). The ramp bench's levels on the whole converter are compared with these in `doc/tiq_flash4.md` (Static transfer on the slow ramp).
