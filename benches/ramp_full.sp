@@ -48,8 +48,8 @@ let window_start = vector(15)
 let window_turn = vector(15)
 
 * PRE-PASS
-* A DC sweep of the whole converter needs gmin or source stepping at nearly every step, up to
-* 1,400 iterations a step at ss_1v71_m40, so the levels come from a slow triangle with clk held
+* A DC sweep of the whole converter needs gmin or source stepping at nearly every step, about
+* 4,700 iterations a step at ss_1v71_m40, so the levels come from a slow triangle with clk held
 * low instead: 0.50 V to 1.10 V in 12 us and back, which holds T1 to T15 at every locked corner
 * with more than 75 mV to spare. Each level is the mean of the inputs where tk rises and falls
 * through half the supply, which cancels the front end's lag to first order. clk is held low by a

@@ -94,9 +94,11 @@ def write(path, columns):
     numpy.savetxt(path, rows, fmt="% .8e", header=" ".join(names), comments="")
 
 
-def bench(folder, thresholds, lag=0.0, falling_first=False, edit=None):
+def bench(folder, thresholds, lag=0.0, falling_first=False, edit=None, output=None):
     """Run files for every window; lag shifts the rising transitions up and the falling ones down.
-    edit(number, kwargs) may change a window's arguments."""
+    edit(number, kwargs) may change a window's arguments. The windows stand on thresholds, and
+    the count is taken from output where it is given."""
+    output = output or thresholds
     rows = []
     samples = []
     for number, group in enumerate(windows_of(thresholds), start=1):
@@ -105,8 +107,8 @@ def bench(folder, thresholds, lag=0.0, falling_first=False, edit=None):
         high = inside[-1] + HALF
         cycles = int(numpy.ceil((high - low) / STEP))
         kwargs = dict(low=low, cycles=cycles,
-                      rise=lambda v: count(v - lag, thresholds),
-                      fall=lambda v: count(v + lag, thresholds),
+                      rise=lambda v: count(v - lag, output),
+                      fall=lambda v: count(v + lag, output),
                       first=number == 1, falling_first=falling_first,
                       start_from=samples[-1][0] if samples else None)
         if edit:
@@ -206,6 +208,21 @@ def test_code_that_never_appears_is_missing(tmp_path):
     result = figures(tmp_path)
     assert result["missing_codes"] == "1"
     assert result["nonmonotonic_steps"] == "0"      # the step from 6 to 8 is up
+
+
+def test_thermometer_bubble_gives_a_missing_count(tmp_path):
+    # comparator 7 switches between T4 and T5, so its window holds no change of count: the ROM
+    # holds 4 until T5, gives 5 there and jumps to 7 at the level of comparator 6
+    levels_drawn = levels()
+    levels_drawn[6] = levels_drawn[3] + 0.6 * LSB
+    held = sorted(levels_drawn)
+    output = held[:4] + [held[5], held[6], held[6]] + held[7:]
+    bench(tmp_path, levels_drawn, output=output)
+    result = figures(tmp_path)
+    assert result["missing_codes"] == "1"
+    assert result["nonmonotonic_steps"] == "0"
+    assert float(result["t06"]) == pytest.approx(float(result["t07"]))
+    assert float(result["dnl_max_lsb"]) == pytest.approx(1.0, abs=2 / 32)
 
 
 def test_one_sample_drop_is_nonmonotonic(tmp_path):

@@ -105,24 +105,50 @@ def passes(record, turn, source):
 
 # TRANSITIONS
 
-def transition(ramp, k, rising, window, source):
-    """vin at the first sample of a ramp, from its lowest or highest point on, whose count has
-    passed transition k. It must lie inside the window: above its lower end on the way up, below
-    its upper end on the way down."""
-    sense = "rising" if rising else "falling"
+def from_turn(ramp, rising):
+    """A ramp from its lowest point on the way up, or from its highest on the way down."""
     vin = [sample.vin for sample in ramp]
-    ramp = ramp[vin.index(min(vin) if rising else max(vin)):]
-    passed = [sample for sample in ramp if (sample.code >= k) == rising]
-    if not passed:
-        raise SimulationError(f"{source}: transition {k} lies outside the window "
-                              f"{window.low:.6f} V to {window.high:.6f} V: the {sense} ramp ends "
-                              f"at count {ramp[-1].code}")
-    vin = passed[0].vin
-    if (vin <= window.low) if rising else (vin >= window.high):
-        raise SimulationError(f"{source}: transition {k} lies outside the window "
-                              f"{window.low:.6f} V to {window.high:.6f} V: the {sense} ramp "
-                              f"passes it at {vin:.6f} V")
-    return vin
+    return ramp[vin.index(min(vin) if rising else max(vin)):]
+
+
+def outside(k, window, source, how):
+    return SimulationError(f"{source}: transition {k} lies outside the window {window.low:.6f} V "
+                           f"to {window.high:.6f} V: {how}")
+
+
+def window_transitions(window, found, count, source):
+    """The transitions that a window passes for the first time, each as the vin of the first
+    sample past it on the rising and on the falling ramp. A window can pass none, where a faulty
+    thermometer holds the count, or several at one sample, where a count is missing."""
+    rising = from_turn(window.rising, True)
+    falling = from_turn(window.falling, False)
+    start = rising[0].code
+    early = [k for k in range(1, start + 1) if k not in found]
+    if early:
+        raise outside(early[0], window, source, f"the rising ramp starts at count {start}")
+    up = {}
+    for sample in rising:
+        for k in range(start + 1, sample.code + 1):
+            if k not in up and k not in found:
+                if sample.vin <= window.low:
+                    raise outside(k, window, source, f"the rising ramp passes it at "
+                                                     f"{sample.vin:.6f} V")
+                up[k] = sample.vin
+    top, bottom = falling[0].code, falling[-1].code
+    stray = sorted(set(range(bottom + 1, top + 1)) ^ set(up))
+    if stray:
+        raise outside(stray[0], window, source, f"the falling ramp goes from count {top} to "
+                                                f"{bottom}, and the rising ramp passes "
+                                                f"{', '.join(map(str, sorted(up))) or 'none'}")
+    down = {}
+    for sample in falling:
+        for k in up:
+            if k not in down and sample.code < k:
+                if sample.vin >= window.high:
+                    raise outside(k, window, source, f"the falling ramp passes it at "
+                                                     f"{sample.vin:.6f} V")
+                down[k] = sample.vin
+    return up, down
 
 
 def transfer(windows, count=TRANSITIONS):
@@ -137,11 +163,9 @@ def transfer(windows, count=TRANSITIONS):
         for before, after in zip(window.rising, window.rising[1:]):
             if after.code < before.code:
                 nonmonotonic += 1
-        for k in range(window.first, window.last + 1):
-            if k in up:
-                raise SimulationError(f"{source}: transition {k} is in two windows")
-            up[k] = transition(window.rising, k, True, window, source)
-            down[k] = transition(window.falling, k, False, window, source)
+        rises, falls = window_transitions(window, up, count, source)
+        up.update(rises)
+        down.update(falls)
     missing = [k for k in range(1, count + 1) if k not in up]
     if missing:
         raise SimulationError(f"no window holds transition {', '.join(map(str, missing))}")

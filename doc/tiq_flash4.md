@@ -78,7 +78,7 @@ Every count gives the word of the TIQ document's Table 2, so the deck prints cod
 1. A pre-pass holds clk low and moves vin from 0.50 V to 1.10 V in 12 us and back. Each level is the mean of the inputs at which tk rises and falls through half the supply, which cancels the front end's lag to first order.
 2. The levels are sorted, and a window of ±0.2 LSB is placed around each, with windows that overlap merged into one. One clocked transient then holds the first window's lower end for 1.5 periods, rises through each window and falls back at 1/32 LSB a period, moves to the next window's lower end in one period and settles there for one.
 
-The post script `python -m addunit.checks.ramp` splits the samples into windows by time, and each window's samples at its turn into a rising and a falling pass. On each pass the transition of count k is the input at the sampling edge of the first sample, from the pass's lowest or highest point on, whose count is k or more on the way up, or less than k on the way down. T(k) is the mean of the two, and the hysteresis is their largest difference. Every sample counts for missing codes, and every pair of neighbouring samples in a rising pass for monotonicity. The LSB, DNL and INL follow the Benches section of the architecture, from T1 and T15. A transition that lies outside its window, a d bit between 0.2 and 0.8 of the supply at a capture edge, a window with no samples, and a missing or garbled file all fail the run.
+The post script `python -m addunit.checks.ramp` splits the samples into windows by time, and each window's samples at its turn into a rising and a falling pass. On each pass the transition of count k is the input at the sampling edge of the first sample, from the pass's lowest or highest point on, whose count is k or more on the way up, or less than k on the way down. A window can pass no transition, where a faulty thermometer holds the count, or several at one sample, where a count is missing, but each transition must be passed inside one window on both ramps. T(k) is the mean of the two, and the hysteresis is their largest difference. Every sample counts for missing codes, and every pair of neighbouring samples in a rising pass for monotonicity. The LSB, DNL and INL follow the Benches section of the architecture, from T1 and T15. A transition that lies outside its window, a d bit between 0.2 and 0.8 of the supply at a capture edge, a window with no samples, and a missing or garbled file all fail the run.
 
 The architecture plans a DC pre-pass with clk low. On the whole converter a DC operating point from scratch, which the kit's mode asks at every step, needs gmin or source stepping at nearly every step because the latch and the ROM hold state. Five DC steps of vin over 0.66 V to 0.70 V at ss_1v71_m40 took 23,527 Newton iterations and 76 s with clk low, and 7,206 iterations with clk high (`ngspice -b` of a deck of the whole converter on the netlists that the sign-off extracts at 571b340, with that sweep and `rusage everything`). The slow triangle solves one operating point and then follows the input. A flat clk pulse still sets a time-step breakpoint at every edge, so the pre-pass holds clk low with a pulse that starts after the pass.
 
@@ -117,14 +117,41 @@ The LSB, DNL and INL at tt_1v80_27 by hand from the printed levels of the CI run
 - The widest step is T15 − T14 = 15.128 mV, so DNL(14) = 15.128 / 13.786 − 1 = +0.097 LSB. The narrowest is T10 − T9 = 12.628 mV, DNL(9) = −0.084 LSB. The bench prints a largest |DNL| of 0.09733 LSB.
 - (T14 − T1) / LSB − 13 = 177.881 / 13.786 − 13 = −0.097 LSB, the largest |INL|. The bench prints 0.09733 LSB.
 
-The post script's tests (`tests/test_ramp.py`) run it on records written by the test itself: an ideal converter with and without lag, unequal DNL, INL and hysteresis in both orders, windows that fall before they rise, a missing code, an out-of-order sample on the rising ramp, which counts, and on the falling ramp, which does not, transitions half a sample inside and outside each end of a window, d levels 1 mV inside and outside the undecided band, and missing, garbled, empty and inconsistent files.
+The post script's tests (`tests/test_ramp.py`) run it on records written by the test itself: an ideal converter with and without lag, a thermometer bubble that holds a count and then skips one, unequal DNL, INL and hysteresis in both orders, windows that fall before they rise, a missing code, an out-of-order sample on the rising ramp, which counts, and on the falling ramp, which does not, transitions half a sample inside and outside each end of a window, d levels 1 mV inside and outside the undecided band, and missing, garbled, empty and inconsistent files.
 
 Each window takes 1.5 or 2 periods to reach and 26 periods of ramp, 421 periods in all with the last sample, at every corner. `signoff sim signoff/tiq_flash4.toml ramp --corner CORNER --samples 0` on the sources of 7f58426, each pinned to a core of its own beside a release run on six other cores, took 371 s from deck to post script at tt_1v80_27 and 411 s at ss_1v71_m40 (374 s and 414 s of user time with the extraction), within the 7 CPU minutes that the bench is allowed. The pre-pass is about 25 s of it. Under the eight-core CI run, with one more run on the machine, the nine corners took 403 s to 544 s each, and the whole signoff run took 108.1 CPU minutes.
 
 The fault entry `k7_pfet_halved_ramp` applies the k7_pfet_halved patch, which puts the level of comparator 7 between T4 and T5, and must fail spec:dnl. It runs only in a release run (`signoff run signoff/tiq_flash4.toml --release`), since it repeats the ramp at the nine corners. The entry on spec:thresholds_dnl catches the same patch in every run (`doc/front_end.md`).
 
+## Supply current
+
+`benches/supply.sp` finds T1 and T15 on a rising ramp with clk held low, from 0.50 V to 1.10 V in 6 us, then clocks the extracted tiq_flash4 at 100 MHz with vin held at T1 − 2 LSB for two periods and driven over one input period of 64 clock periods, 32 up to T15 + 2 LSB and 32 back. The post script `python -m addunit.checks.supply` takes the mean of the current drawn from vdd over that input period by the trapezoid rule, and refuses a span that is not a whole number of input periods, a record that does not hold it, and a missing or garbled file. It prints idd_mean_ma for the locked row supply_current (at most 2 mA), which runs at the three tt corners.
+
+From `signoff sim signoff/tiq_flash4.toml supply --corner CORNER --samples 0` on sources equal to 4a9fd70's, each run on one core beside a release run on other cores:
+
+| corner | idd_mean_ma | run, deck to post script (s) |
+|---|---|---|
+| tt_1v80_27 | 0.522 | 101 |
+| tt_1v71_m40 | 0.179 | 103 |
+| tt_1v89_85 | 1.064 | 104 |
+
+The row is met at every tt corner, with the most current at 1.89 V and 85 °C. The same deck with an input period of 96 clock periods, run before it was committed, gave 0.520 mA at tt_1v80_27 in 138 s, so the shorter period moves the figure by 0.4% and keeps the bench within its 2 CPU minutes.
+
+The current at tt_1v89_85 by block, against the 2 mA row:
+
+| part | mA | from |
+|---|---|---|
+| bank and gain stage, DC mean over T1 − 2 LSB to T15 + 2 LSB | 0.932 | `benches/frontend_current.sp` |
+| thermo_latch at 100 MHz | 0.042 | `benches/latch_current.sp` |
+| onehot_gen at 100 MHz | 0.004 | `benches/latch_current.sp` |
+| gray_rom with its output register at 100 MHz | 0.093 | `benches/latch_current.sp` |
+| sum | 1.071 | |
+| whole converter, supply bench | 1.064 | `benches/supply.sp` |
+
+`benches/frontend_current.sp` sweeps vin from 0.50 V to 1.10 V in 1 mV steps on the extracted bank and gain stage and takes the mean of the current from vdd between T1 − 2 LSB and T15 + 2 LSB, which a triangle over that range weighs evenly. `benches/latch_current.sp` steps the thermometer through every count at 100 MHz on the three back-end cells, each on its own supply. Each ran alone with `signoff sim signoff/tiq_flash4.toml BENCH --corner tt_1v89_85 --samples 0` on sources equal to 4a9fd70's. The sum lies 0.7% above the supply bench's figure, well within the 20% asked. The front end's DC current is 88% of the total, so the converter's power follows the comparators' crowbar current, which rises with the supply.
+
 ## Not done yet
 
-- The clocked ramp at 100 MS/s and the supply current wait for their benches (`addunit:bench:clocked`, `addunit:bench:supply`).
+- The clocked ramp at 100 MS/s waits for its bench (`addunit:bench:clocked`).
 - A comparator much slower than the others at a cold corner would put its transition outside its window, and the ramp bench would then stop with an error instead of printing a DNL. The windows are 0.2 LSB either side, and the smallest margin at ss_1v71_m40 is 0.062 LSB.
 - The drop along the supply straps has not been estimated or simulated. The extraction is capacitive only (`parasitics = "c"`), so no bench sees it yet.
