@@ -121,7 +121,7 @@ The post script's tests (`tests/test_ramp.py`) run it on records written by the 
 
 Each window takes 1.5 or 2 periods to reach and 26 periods of ramp, 421 periods in all with the last sample, at every corner. `signoff sim signoff/tiq_flash4.toml ramp --corner CORNER --samples 0` on the sources of 7f58426, each pinned to a core of its own beside a release run on six other cores, took 371 s from deck to post script at tt_1v80_27 and 411 s at ss_1v71_m40 (374 s and 414 s of user time with the extraction), within the 7 CPU minutes that the bench is allowed. The pre-pass is about 25 s of it. Under the eight-core CI run, with one more run on the machine, the nine corners took 403 s to 544 s each, and the whole signoff run took 108.1 CPU minutes.
 
-The fault entry `k7_pfet_halved_ramp` applies the k7_pfet_halved patch, which puts the level of comparator 7 between T4 and T5, and must fail spec:dnl. It runs only in a release run (`signoff run signoff/tiq_flash4.toml --release`), since it repeats the ramp at the nine corners. The entry on spec:thresholds_dnl catches the same patch in every run (`doc/front_end.md`).
+The fault entry `k7_pfet_halved_ramp` applies the k7_pfet_halved patch, which puts the level of comparator 7 between T4 and T5, and must fail spec:dnl. It runs only in a release run (`signoff run signoff/tiq_flash4.toml --release`), since it repeats the ramp at the nine corners. The release run at 3c62a50 timed the entry out after 60 minutes, because a fault runs its simulations one after another. By then the ramp had run at 8 of the 9 corners on the patched copy, and the post script on those run folders gives missing_codes = 1 and a largest |DNL| of 1.000 LSB to 1.019 LSB at each, so spec:dnl fails there. The sign-off file now sets `patience = 2`, which doubles the time-out. No release run has been made with it yet (`addunit:miss:k7_pfet_halved_ramp`). The entry on spec:thresholds_dnl catches the same patch in every run (`doc/front_end.md`).
 
 ## Supply current
 
