@@ -112,6 +112,23 @@ def table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def require(columns, names, source):
+    """columns, which must hold every one of names."""
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise SimulationError(f"{source}: no column {', '.join(missing)}")
+    return columns
+
+
+def record(path, names):
+    """Columns of a transient record that must hold names, with time rising at every point."""
+    columns = require(table(path), ["time"] + list(names), path)
+    time = columns["time"]
+    if len(time) < 2 or numpy.any(numpy.diff(time) <= 0):
+        raise SimulationError(f"{path}: time does not rise at every point")
+    return columns
+
+
 def crossing(x, y, level, rising, what):
     """First x at which y crosses level in the given sense, by linear interpolation."""
     above = y >= level

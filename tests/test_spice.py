@@ -154,3 +154,14 @@ def test_bad_deck_names_the_deck(tmp_path, netlist, command):
     lines = DECK + netlist + CONTROL[:2] + command + CONTROL[2:]
     with pytest.raises(SimulationError, match=re.escape(f"{tmp_path / 'bad.sp'}: ngspice failed")):
         spice.run(lines, tmp_path, "bad")
+
+
+def test_record_needs_its_columns_and_rising_time(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text(" time v(a)\n 0.0 1.0\n 1.0 2.0\n")
+    assert list(spice.record(path, ["v(a)"])["v(a)"]) == [1.0, 2.0]
+    with pytest.raises(spice.SimulationError, match="no column v\\(b\\)"):
+        spice.record(path, ["v(a)", "v(b)"])
+    path.write_text(" time v(a)\n 1.0 1.0\n 1.0 2.0\n")
+    with pytest.raises(spice.SimulationError, match="time does not rise"):
+        spice.record(path, ["v(a)"])

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from ..spice import SimulationError, crossing, post_main, table
+from ..spice import SimulationError, crossing, post_main, record
 from .gray_code import BITS, COUNTS, TABLE_2
 
 DATA_FILE = "codes.txt"
@@ -53,13 +53,8 @@ class Run:
 def load(path):
     """The bench's waveforms with the clk edges that sample and capture counts 0 to 15."""
     path = Path(path)
-    columns = table(path)
-    missing = [name for name in COLUMNS if name not in columns]
-    if missing:
-        raise SimulationError(f"{path}: no column {', '.join(missing)}")
+    columns = record(path, COLUMNS)
     time = columns["time"]
-    if len(time) < 2 or numpy.any(numpy.diff(time) <= 0):
-        raise SimulationError(f"{path}: time does not rise at every step")
     vdd = float(columns[SUPPLY][0])
     if vdd <= 0:
         raise SimulationError(f"{path}: v(vdd) starts at {vdd:.4f} V")

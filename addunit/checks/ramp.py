@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from ..spice import SimulationError, post_main, table
+from ..spice import SimulationError, post_main, record, require, table
 from .codes import crossings
 from .gray_code import BITS, TABLE_2
 from .linearity import linearity
@@ -18,7 +18,7 @@ SUPPLY = "v(vdd)"
 INPUT = "v(vin)"
 CLOCK = "v(clk)"
 OUTPUTS = [f"v(d{j})" for j in range(BITS)]
-RECORD_COLUMNS = ["time", SUPPLY, INPUT, CLOCK] + OUTPUTS
+RECORD_COLUMNS = [SUPPLY, INPUT, CLOCK] + OUTPUTS
 WINDOW_COLUMNS = ["window", "first_k", "last_k", "lower", "upper", "start_time", "turn_time"]
 BAND = (0.2, 0.8)                   # of the supply, undecided at a capture instant
 COUNT = {int(word, 2): count for count, word in TABLE_2.items()}
@@ -61,13 +61,10 @@ class Transfer:
 
 def samples(columns, source):
     """Each rising clk edge but the last, with vin there and the count that d holds at the next."""
-    missing = [name for name in RECORD_COLUMNS if name not in columns]
-    if missing:
-        raise SimulationError(f"{source}: no column {', '.join(missing)}")
     time = columns["time"]
-    if len(time) < 2 or numpy.any(numpy.diff(time) <= 0):
-        raise SimulationError(f"{source}: time does not rise at every point")
     vdd = float(columns[SUPPLY][0])
+    if vdd <= 0:
+        raise SimulationError(f"{source}: v(vdd) starts at {vdd:.4f} V")
     edges = crossings(time, columns[CLOCK], vdd / 2, True)
     if len(edges) < 2:
         raise SimulationError(f"{source}: {len(edges)} rising clk edges; a sample needs two")
@@ -87,11 +84,11 @@ def samples(columns, source):
     return result
 
 
-def passes(record, turn, source):
+def passes(inside, turn, source):
     """The samples of one window split at the turn of vin, as (rising, falling). The last sample
     before the turn ends one ramp and starts the other."""
-    before = [sample for sample in record if sample.time <= turn]
-    after = [sample for sample in record if sample.time > turn]
+    before = [sample for sample in inside if sample.time <= turn]
+    after = [sample for sample in inside if sample.time > turn]
     if len(before) < 2 or not after:
         raise SimulationError(f"{source}: {len(before)} samples before its turn and {len(after)} "
                               f"after; the window is empty")
@@ -180,10 +177,7 @@ def read_windows(folder):
     start and the next window's."""
     folder = Path(folder)
     source = folder / WINDOW_FILE
-    columns = table(source)
-    missing = [name for name in WINDOW_COLUMNS if name not in columns]
-    if missing:
-        raise SimulationError(f"{source}: no column {', '.join(missing)}")
+    columns = require(table(source), WINDOW_COLUMNS, source)
     rows = []
     for row in range(len(columns["window"])):
         number = int(round(columns["window"][row]))
@@ -196,13 +190,13 @@ def read_windows(folder):
         start, turn = float(columns["start_time"][row]), float(columns["turn_time"][row])
         rows.append((start, turn, number, first, last, low, high))
     rows.sort()
-    record = folder / RECORD_FILE
-    every = samples(table(record), record)
+    path = folder / RECORD_FILE
+    every = samples(record(path, RECORD_COLUMNS), path)
     windows = []
     for index, (start, turn, number, first, last, low, high) in enumerate(rows):
         stop = rows[index + 1][0] if index + 1 < len(rows) else float("inf")
         inside = [sample for sample in every if start <= sample.time < stop]
-        where = f"{record}, window {number}"
+        where = f"{path}, window {number}"
         if not start < turn < stop:
             raise SimulationError(f"{source}: window {number} turns at {turn * 1e9:.2f} ns, "
                                   f"outside its own time")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from ..spice import SimulationError, post_main, table
+from ..spice import SimulationError, post_main, record, require, table
 
 DATA_FILE = "supply.txt"
 PERIOD_FILE = "supply_period.txt"
@@ -28,19 +28,11 @@ def mean_current(time, current, start, stop):
 def read(folder):
     folder = Path(folder)
     source = folder / DATA_FILE
-    columns = table(source)
-    for name in ("time", CURRENT):
-        if name not in columns:
-            raise SimulationError(f"{source}: no column {name}")
+    columns = record(source, [CURRENT])
     time = columns["time"]
-    if len(time) < 2 or numpy.any(numpy.diff(time) <= 0):
-        raise SimulationError(f"{source}: time does not rise at every point")
-    bounds = table(folder / PERIOD_FILE)
-    try:
-        start, stop, period = (float(bounds[name][0])
-                               for name in ("start_time", "stop_time", "input_period"))
-    except KeyError as missing:
-        raise SimulationError(f"{folder / PERIOD_FILE}: no column {missing}") from None
+    names = ("start_time", "stop_time", "input_period")
+    bounds = require(table(folder / PERIOD_FILE), names, folder / PERIOD_FILE)
+    start, stop, period = (float(bounds[name][0]) for name in names)
     periods = (stop - start) / period if period > 0 else 0
     if round(periods) < 1 or abs(stop - start - round(periods) * period) > WHOLE:
         raise SimulationError(f"{folder / PERIOD_FILE}: {start * 1e9:.3f} ns to "
