@@ -68,10 +68,11 @@ build/spice/.stamp: $(NETLIST_SOURCES) | $(VENV)/.stamp
 	touch $@
 
 # BENCHES
-# ramp_full is the ramp bench with windows 2 LSB wide, which merge into one from T1 - 2 LSB to
-# T15 + 2 LSB. It is written from the ramp bench, committed, and compared by make check.
-RAMP_FULL := sed -e '1s/^\* ramp: .*/* ramp_full: the ramp bench over T1 - 2 LSB to T15 + 2 LSB in one window (written by make from benches\/ramp.sp)/' \
-	-e 's/^let half_lsb = .*/let half_lsb = 2/'
+# ramp_full is the ramp bench with an error of 2 LSB either side of each transition, so that the
+# windows of each direction merge into one over the whole range. It is written from the ramp
+# bench, committed, and compared by make check.
+RAMP_FULL := sed -e '1s/^\* ramp: .*/* ramp_full: the ramp bench over the whole range in one window each way (written by make from benches\/ramp.sp)/' \
+	-e 's/--error-lsb [0-9.]*$$/--error-lsb 2/'
 
 benches/ramp_full.sp: benches/ramp.sp
 	$(RAMP_FULL) $< > $@

@@ -1,4 +1,4 @@
-* latch_timing: set-up, hold and clk-to-w of the extracted thermo_latch and onehot_gen, loaded by gray_rom
+* latch_timing: set-up, hold, clk-to-w and the word lines at the set-up boundary of the extracted thermo_latch and onehot_gen, loaded by gray_rom
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -22,26 +22,35 @@ Vt15 t15 0 PWL(0 0 1n 0)
 Xlatch clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss thermo_latch
 Xonehot l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 vdd vss onehot_gen
 
-* the ROM on the word lines
+* the ROM on the word lines, whose foot sets the evaluate instant
 Xrom clk w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 d0 d1 d2 d3 vdd vss gray_rom
 
 .control
 set num_threads=1
 option numdgt=9
 
+* KLU in place of the default sparse solver takes about a fifth off each transient. With KLU
+* the operating point of four groups in six at the -40 C corners needs gmin stepping after 100
+* plain Newton iterations, so noopiter goes straight to gmin stepping: about 70 iterations in
+* place of 170 there, and 10 to 40 more elsewhere.
+option klu
+option noopiter
+
 * TIMELINE
 * clk rises through half the supply at 1.55 ns and falls through it at 6.55 ns. The edge of
 * t(k) is a 100 ps ramp, timed by its midpoint from the rising clk edge. The latch's decision
-* is read 100 ps before the falling edge.
+* is read 100 ps before the falling edge. The ROM evaluates from the instant its foot passes
+* half the supply, read in each run.
 setplot const
 let supply = @vdd[dc]
+let half_supply = supply / 2
 let clock_rise = 1.55e-9
 let clock_fall = 6.55e-9
 let ramp = 100e-12
 let judge = 6.45e-9
-let bracket = 1.5e-12
-echo "latch edge edge_ns l_v vdd_v" > latch_trials.txt
+echo "latch edge edge_fs l_v vdd_v" > latch_trials.txt
 echo "latch edge delay_ns" > clk_to_w.txt
+echo "latch edge offset_fs instant vdd_v w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15" > wordline_levels.txt
 
 * The bits below the one under test are high and those above it low, so the word lines go
 * between counts k - 1 and k.
@@ -58,55 +67,106 @@ foreach k 1 8 15
     if $rising = 1
       let before = 0
       let after = supply
+      set edge = rise
     else
       let before = supply
       let after = 0
+      set edge = fall
     end
 
     * SET-UP BOUNDARY
-    * Bisection of the edge time from a 2,048 ps bracket to 1 ps, so every trial falls on a
-    * whole picosecond. The first two runs are the bracket's ends, which the post script must
-    * find on both sides of the boundary.
-    let early = -1024e-12
-    let late = 1024e-12
+    * Bisection of the edge time in whole femtoseconds, from a bracket of 2^21 fs (+-1,048.576 ps)
+    * to 1 fs. The first two runs are the bracket's ends, which the post script must find on
+    * both sides of the boundary.
+    * The ramp's corner times reach ngspice through $&, which writes six significant digits, so
+    * near 1.5 ns the ramp moves in steps of 10 fs and the last steps of the bisection often give
+    * the ramp of one end of the bracket again. Such a trial is not run again but takes over
+    * that end's result.
+    let early_fs = -1048576
+    let late_fs = 1048576
     let step = 0
-    while (step < 2) | (late - early > bracket)
+    while (step < 2) | (late_fs - early_fs > 1)
       setplot const
       if step = 0
-        let edge = early
+        let edge_fs = early_fs
       else
         if step = 1
-          let edge = late
+          let edge_fs = late_fs
         else
-          let edge = (early + late) / 2
+          let edge_fs = (early_fs + late_fs) / 2
         end
       end
-      let start = clock_rise + edge - ramp / 2
+      let start = clock_rise + edge_fs * 1e-15 - ramp / 2
       let stop = start + ramp
-      alter @vt{$k}[pwl] = [ 0 $&before $&start $&before $&stop $&after ]
-      save l$k
-      tran 5p 6.5n 0 50p
-      meas tran held find v(l$k) at=$&judge
-      let edge_ns = edge * 1e9
-      set taken = 0
-      if $rising = 1
-        echo "$k rise $&edge_ns $&held $&supply" >> latch_trials.txt
-        if held > supply / 2
+      set start_text = "$&start"
+      set stop_text = "$&stop"
+      let ramp_start = $start_text
+      let ramp_stop = $stop_text
+      set taken = -1
+      if step >= 2
+        if (ramp_start = early_start) & (ramp_stop = early_stop)
           set taken = 1
+          set held = "$early_held"
         end
-      else
-        echo "$k fall $&edge_ns $&held $&supply" >> latch_trials.txt
-        if held < supply / 2
-          set taken = 1
+        if (ramp_start = late_start) & (ramp_stop = late_stop)
+          set taken = 0
+          set held = "$late_held"
         end
       end
-      setplot const
-      if step >= 2
-        if $taken = 1
-          let early = edge
+      if $taken < 0
+        alter @vt{$k}[pwl] = [ 0 $&before $start_text $&before $stop_text $&after ]
+        save l$k
+        tran 5p 6.5n 0 50p
+        meas tran latch_level find v(l$k) at=$&judge
+        set held = "$&latch_level"
+        set taken = 0
+        if $rising = 1
+          if latch_level > supply / 2
+            set taken = 1
+          end
         else
-          let late = edge
+          if latch_level < supply / 2
+            set taken = 1
+          end
         end
+      end
+
+      * echo gives six digits, too few for the bracket's ends, so the edge is written as its
+      * thousands and a remainder padded to three digits.
+      let thousands = floor(abs(edge_fs) / 1000)
+      let rest = abs(edge_fs) - 1000 * thousands
+      set digits = "$&rest"
+      if thousands > 0
+        if rest < 100
+          set digits = "0$digits"
+        end
+        if rest < 10
+          set digits = "0$digits"
+        end
+        set digits = "$&thousands$digits"
+      end
+      if edge_fs < 0
+        set digits = "-$digits"
+      end
+      echo "$k $edge $digits $held $&supply" >> latch_trials.txt
+
+      setplot const
+      if step = 0
+        set taken = 1
+      end
+      if step = 1
+        set taken = 0
+      end
+      if $taken = 1
+        let early_fs = edge_fs
+        let early_start = ramp_start
+        let early_stop = ramp_stop
+        set early_held = "$held"
+      else
+        let late_fs = edge_fs
+        let late_start = ramp_start
+        let late_stop = ramp_stop
+        set late_held = "$held"
       end
       let step = step + 1
       destroy all
@@ -114,7 +174,8 @@ foreach k 1 8 15
 
     * CLOCK TO WORD LINE
     * The edge comes 2 ns into the holding phase, so the word lines move only once the latch
-    * opens at the falling clk edge.
+    * opens at the falling clk edge. Nothing is read after the crossings, which come less than
+    * 1.3 ns after that edge at every corner, so the run ends 2 ns after it.
     setplot const
     let start = clock_rise + 2e-9
     let stop = start + ramp
@@ -125,7 +186,7 @@ foreach k 1 8 15
     else
       save w$k
     end
-    tran 5p 9.5n 0 50p
+    tran 5p 8.55n 0 50p
     let half = supply / 2
     if $rising = 1
       meas tran word_up when v(w$k) = half rise=1 from=$&clock_fall
@@ -147,6 +208,50 @@ foreach k 1 8 15
       end
     end
     destroy all
+
+    * WORD LINES AROUND THE BOUNDARY
+    * The edge at the latest time taken and at offsets from it, with all 15 word lines read at
+    * the ROM's evaluate instant and at the falling clk edge. The offsets run in order, so an
+    * offset whose ramp repeats the one before takes over its levels.
+    let last_start = 0
+    let last_stop = 0
+    foreach offset -10000 -1000 -100 -10 -1 0 1 10 100 1000 10000
+      setplot const
+      let start = clock_rise + (early_fs + $offset) * 1e-15 - ramp / 2
+      let stop = start + ramp
+      set start_text = "$&start"
+      set stop_text = "$&stop"
+      let ramp_start = $start_text
+      let ramp_stop = $stop_text
+      if (ramp_start = last_start) & (ramp_stop = last_stop)
+        echo "$k $edge $offset evaluate $&supply $levels_evaluate" >> wordline_levels.txt
+        echo "$k $edge $offset clk_fall $&supply $levels_clk_fall" >> wordline_levels.txt
+      else
+        alter @vt{$k}[pwl] = [ 0 $&before $start_text $&before $stop_text $&after ]
+        save w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 xrom.foot
+        tran 5p 6.6n 0 50p
+        meas tran evaluate when v(xrom.foot) = $&half_supply rise=1
+        foreach instant 1 2
+          if $instant = 1
+            let when = evaluate
+            set name = evaluate
+          else
+            let when = clock_fall
+            set name = clk_fall
+          end
+          foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+            meas tran level$j find v(w$j) at=$&when
+          end
+          set levels_$name = "$&level1 $&level2 $&level3 $&level4 $&level5 $&level6 $&level7 $&level8 $&level9 $&level10 $&level11 $&level12 $&level13 $&level14 $&level15"
+        end
+        echo "$k $edge $offset evaluate $&supply $levels_evaluate" >> wordline_levels.txt
+        echo "$k $edge $offset clk_fall $&supply $levels_clk_fall" >> wordline_levels.txt
+        setplot const
+        let last_start = ramp_start
+        let last_stop = ramp_stop
+        destroy all
+      end
+    end
   end
 end
 .endc

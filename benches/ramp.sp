@@ -1,10 +1,40 @@
-* ramp: static transfer of the extracted tiq_flash4 on a slow ramp through a window around each level
+* ramp: static transfer of the extracted tiq_flash4 on a slow ramp through a window on each side of each level
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* clk rises through half the supply at 5.05 ns and every 10 ns after; the pre-pass holds it low
-Vclk clk 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
+* clk is the sum of one pulse train for each pass of the ramp, held low between passes; the
+* control block places them, and each starts past the end of the run until then
+Vclk1 clk clk1 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk2 clk1 clk2 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk3 clk2 clk3 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk4 clk3 clk4 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk5 clk4 clk5 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk6 clk5 clk6 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk7 clk6 clk7 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk8 clk7 clk8 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk9 clk8 clk9 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk10 clk9 clk10 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk11 clk10 clk11 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk12 clk11 clk12 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk13 clk12 clk13 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk14 clk13 clk14 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk15 clk14 clk15 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk16 clk15 clk16 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk17 clk16 clk17 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk18 clk17 clk18 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk19 clk18 clk19 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk20 clk19 clk20 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk21 clk20 clk21 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk22 clk21 clk22 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk23 clk22 clk23 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk24 clk23 clk24 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk25 clk24 clk25 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk26 clk25 clk26 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk27 clk26 clk27 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk28 clk27 clk28 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk29 clk28 clk29 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
+Vclk30 clk29 0 PULSE(0 {vdd} 1 100p 100p 4.9n 10n 1)
 
 * vin is a piecewise-linear source that the control block rewrites for each pass
 Vin vin 0 PWL(0 0.45 1n 0.45)
@@ -33,138 +63,54 @@ option klu
 * iterations. Each pass is one transient, so only its first point is solved from scratch.
 option noopiter
 
-* Every figure that outlives one analysis is kept in the const plot, which every plot sees. The
-* window's half-width and the ramp's slope are in LSB, the slope for each period.
-setplot const
-let half_lsb = 0.2
-let slope_lsb = 1 / 32
-let levels = vector(15)
-let window_first = vector(15)
-let window_last = vector(15)
-let window_low = vector(15)
-let window_high = vector(15)
-let window_cycles = vector(15)
-let window_start = vector(15)
-let window_turn = vector(15)
-
-* PRE-PASS
-* A DC sweep of the whole converter needs gmin or source stepping at nearly every step, about
-* 4,700 iterations a step at ss_1v71_m40, so the levels come from a slow triangle with clk held
-* low instead: 0.50 V to 1.10 V in 12 us and back, which holds T1 to T15 at every locked corner
-* with more than 75 mV to spare. Each level is the mean of the inputs where tk rises and falls
-* through half the supply, which cancels the front end's lag to first order. clk is held low by a
-* pulse that starts after the pass, since the edges of a flat pulse would still cut the time step
-* at every period.
-alter @vclk[pulse] = [ 0 0 1m 1n 1n 1m 2m ]
-alter @vin[pwl] = [ 0 0.50 1u 0.50 13u 1.10 25u 0.50 ]
-save vin vdd xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8 xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15
-tran 10n 25u 0 20n
-let half = v(vdd)[0] / 2
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran rise_time when v(xdut.t$k)=$&half rise=1
-  meas tran fall_time when v(xdut.t$k)=$&half fall=1
-  let index = $k - 1
-  let levels[index] = 0.50 + 0.05e6 * (rise_time - 1u + 25u - fall_time) / 2
-end
-let supply = v(vdd)[0]
+let supply = @vdd[dc]
 set supply = "$&supply"
 
-* The code changes where the rising input meets the next level, so the windows are placed on
-* the levels in rising order, which differs from the comparators' order only in a faulty bank.
-setplot const
-let i = 0
-while i < 14
-  let j = 0
-  while j < 14 - i
-    let n = j + 1
-    if levels[j] > levels[n]
-      let swap = levels[j]
-      let levels[j] = levels[n]
-      let levels[n] = swap
-    end
-    let j = j + 1
-  end
-  let i = i + 1
-end
+* COARSE PRE-PASS
+* A DC sweep of the whole converter needs gmin or source stepping at nearly every step, so the
+* levels come from triangles of vin with clk low. This one runs from 0.50 V to 1.10 V and back,
+* which holds T1 to T15 at every locked corner with more than 75 mV to spare, fast enough to
+* place the next to within about 5 mV.
+alter @vin[pwl] = [ 0 0.50 0.1u 0.50 1.3u 1.10 2.5u 0.50 ]
+save vin vdd xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8 xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15
+tran 10n 2.5u 0 20n
+wrdata ramp_coarse.txt v(vdd) v(vin) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
+destroy all
+
+* FINE PRE-PASS
+* The same triangle over the levels alone, at the ramp's own slope of 1/32 LSB a period, with a
+* time step short enough to place each crossing within 1/64 LSB. The rising crossings lie where
+* the lag moves the ramp's rising transitions, and the falling ones where it moves the falling.
+* The plan scripts print their own error and write no plan, so the load that follows fails.
+shell PYTHONPATH=$ROOT $ROOT/build/venv/bin/python -m addunit.checks.ramp_plan prepass .
+load ramp_prepass.raw
+let count = length(points)
+let tstop = points[count - 2]
+alter @vin[pwl] = [ $&points ]
+save vin vdd xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8 xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15
+tran 10n $&tstop 0 5n
+wrdata ramp_prepass.txt v(vdd) v(vin) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
+destroy all
 
 * WINDOWS
-* Windows that overlap merge into one.
-let lsb = (levels[14] - levels[0]) / 14
-let half = half_lsb * lsb
-let step = slope_lsb * lsb
-let windows = 1
-let k = 1
-while k < 15
-  let w = windows - 1
-  let last = window_last[w]
-  if levels[k] - half <= levels[last] + half
-    let window_last[w] = k
-  else
-    let window_first[windows] = k
-    let window_last[windows] = k
-    let windows = windows + 1
-  end
-  let k = k + 1
+* Each transition gets a window rising and one falling, placed where the fine pre-pass puts it
+* and holding the pre-pass's error and one step on either side. The rising windows are passed
+* in rising order and then the falling ones in falling order. Before each, vin moves in 1 ns and
+* runs up at the ramp's slope for at least the largest lag, with clk low.
+shell PYTHONPATH=$ROOT $ROOT/build/venv/bin/python -m addunit.checks.ramp_plan ramp . --error-lsb 0.046875
+load ramp_clock.raw
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  let delay = delays[$n - 1]
+  let pulses = delays[$n + 29]
+  alter @vclk{$n}[pulse] = [ 0 $supply $&delay 100p 100p 4.9n 10n $&pulses ]
 end
+load ramp_vin.raw
+let count = length(points)
+let tstop = points[count - 2]
+alter @vin[pwl] = [ $&points ]
 
 * SLOW RAMP
-* One clocked transient. It holds the first window's lower end for 1.5 periods, then for each
-* window rises through it and falls back at the slope, moves to the next window's lower end in one
-* period and settles there for one. The last sample reaches d 1.5 periods after the last fall.
-* A window's samples start where the move to it starts.
-let now = 15n
-let low = levels[0] - half
-set points = ( 0 $&low $&now $&low )
-let w = 0
-while w < windows
-  let first = window_first[w]
-  let last = window_last[w]
-  let low = levels[first] - half
-  let high = levels[last] + half
-  let cycles = ceil((high - low) / step)
-  if w > 0
-    let window_start[w] = now
-    let now = now + 10n
-    set points = ( $points $&now $&low )
-    let now = now + 10n
-    set points = ( $points $&now $&low )
-  end
-  let now = now + cycles * 10n
-  let window_turn[w] = now
-  let top = low + cycles * step
-  set points = ( $points $&now $&top )
-  let now = now + cycles * 10n
-  set points = ( $points $&now $&low )
-  let window_low[w] = low
-  let window_high[w] = top
-  let window_cycles[w] = cycles
-  let w = w + 1
-end
-let tstop = now + 15n
-set points = ( $points $&tstop $&low )
-alter @vin[pwl] = [ $points ]
-alter @vclk[pulse] = [ 0 $supply 5n 100p 100p 4.9n 10n ]
 save vin clk vdd d0 d1 d2 d3
 tran 100p $&tstop 0 1n
 wrdata ramp.txt v(vdd) v(vin) v(clk) v(d0) v(d1) v(d2) v(d3)
-
-* what the post script reads beside the waveforms
-* The names must differ from every vector in the const plot, or let would write there.
-setplot new
-let last = windows - 1
-let window = vector(windows) + 1
-let first_k = window_first[0,$&last] + 1
-let last_k = window_last[0,$&last] + 1
-let lower = window_low[0,$&last]
-let upper = window_high[0,$&last]
-let periods = window_cycles[0,$&last]
-let start_time = window_start[0,$&last]
-let turn_time = window_turn[0,$&last]
-setscale window
-wrdata ramp_windows.txt window first_k last_k lower upper periods start_time turn_time
-setplot new
-let transition = vector(15) + 1
-let level = levels
-setscale transition
-wrdata ramp_levels.txt transition level
 .endc

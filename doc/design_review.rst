@@ -79,9 +79,9 @@ Findings of the third review
      - The ramp is slow only in a window around each DC level found by a pre-pass, and fast between windows, within 7 CPU minutes a corner. The thresholds bench sweeps coarse, then fine near each crossing. The k7 entry on spec:dnl is release-only.
      - The thresholds bench sweeps 20 mV, then 2 mV over the span of the transitions, then 0.5 mV and 0.1 mV only over the step that holds each transition, and a run costs between a fifth and a quarter of the three-pass sweep's (``doc/front_end.md``, Run cost). The top cell is drawn and signed off as a cell. The ramp bench finds the levels on a slow triangle with clk low, then crosses a window of 0.2 LSB either side of each at 1/32 LSB a period, up and down, in one clocked transient, and the rows missing_codes, monotonic, dnl and inl run on it at the nine corners in every signoff run. ``benches/ramp_full.sp`` crosses the whole range in one window outside CI, and the windowed levels lie within 0.018 LSB of it at tt_1v80_27. The k7 entry on spec:dnl (``k7_pfet_halved_ramp``) is release-only (``doc/tiq_flash4.md``, Static transfer on the slow ramp).
    * - R11
-     - With t(k) 1 fs from the set-up boundary the latch resolves in about 0.3 ns, well before the ROM's foot turns on, so the undecided bench passes both the clean design and the planted plain reader on l8.
+     - With t(k) 1 fs from the set-up boundary the latch resolves in about 0.3 ns, well before the ROM's foot turns on, so the word-line runs of the latch_timing bench pass both the clean design and the planted plain reader on l8.
      - Low, case S2
-     - The single reader of each latch node is held by the netlist test, which the fault entry runs. The bench stays as the proof that the evaluate instant lies past the latch's resolution at every corner.
+     - The single reader of each latch node is held by the netlist test, which the fault entry runs. The word-line runs stay as the proof that the evaluate instant lies past the latch's resolution at every corner.
      - The ``wordline_from_latch_node`` fault entry runs ``tests/test_onehot_gen.py`` on the patched copy and is caught by ``test_latch_node_has_one_reader_the_skewed_inverter``. The undecided_wordlines row runs at every corner (``doc/thermo_latch.md``). The bench's own miss stays listed as ``addunit:miss:wordline_from_latch_node``.
    * - R12
      - The sizing, study and capacitance decks ran ngspice outside the kit's compatibility mode. At ss_1v71_85 a DC sweep of the extracted bank and gain stage put T7 at 0.72401 V without the mode and at 0.72539 V with it, 0.093 LSB apart.
@@ -114,6 +114,6 @@ Cases of the second review
    * - S2
      - With vin held near T(8), l8 can sit near the latch's balance point when clk rises. A NAND2 with its other input high switches above an inverter of like devices, so both NAND2 outputs can stay high and neither w(7) nor w(8) fires. No bit line discharges and the flip-flops capture 0000, an error of 7 or 8 counts, most likely at ss_1v71_m40, where regeneration is slowest. The ramps cross each threshold once each way and can miss it.
      - Each latch output drives an inverter whose threshold is skewed clear of the latch's balance point, and both neighbouring word lines are derived from that inverter, so an undecided latch still selects one of them. A bench holds vin at each threshold across the sampling edge.
-     - Built (``doc/thermo_latch.md``). Each latch node's one reader is an inverter skewed low, 136 mV to 277 mV below the latch's balance point over the nine corners, and both word lines beside a latch take its output. ``benches/undecided.sp`` puts t(k) at the set-up boundary of latches 1, 8 and 15 and at offsets down to 1 fs, and reads the word lines when the extracted ROM's foot turns on and at the falling clk edge. The own row undecided_wordlines, clean lines of count k − 1 or k at both instants, is met at every corner. With the evaluate instant first taken at 1 ns, before the ROM existed, 49 of 1,188 instants failed, from latches resolving on that instant. The planted plain inverter ``wordline_from_latch_node`` is caught by the netlist test of the single reader, not by the bench (``addunit:miss:wordline_from_latch_node``).
+     - Built (``doc/thermo_latch.md``). Each latch node's one reader is an inverter skewed low, 136 mV to 277 mV below the latch's balance point over the nine corners, and both word lines beside a latch take its output. ``benches/latch_timing.sp`` puts t(k) at the set-up boundary of latches 1, 8 and 15 and at offsets down to 1 fs, and reads the word lines when the extracted ROM's foot turns on and at the falling clk edge. The own row undecided_wordlines, clean lines of count k − 1 or k at both instants, is met at every corner. With the evaluate instant first taken at 1 ns, before the ROM existed, 49 of 1,188 instants failed, from latches resolving on that instant. The planted plain inverter ``wordline_from_latch_node`` is caught by the netlist test of the single reader, not by the bench (``addunit:miss:wordline_from_latch_node``).
 
 Both cases were first worked through on the plan's definitions and hold for the plan. S2 has since been simulated on the extracted cells; S1 waits for the clocked bench.

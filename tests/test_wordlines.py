@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from addunit.checks import wordlines
+from addunit.checks import latch_timing, wordlines
 
 VDD = 1.8
 
@@ -22,12 +22,12 @@ def grid(groups):
     return rows
 
 
-def bisection(groups, captured_fs=-87654, width_fs=1.0):
+def bisection(groups, captured_fs=-87654, width_fs=1):
     rows = []
     for latch, edge in groups:
         new, old = (1.7, 0.1) if edge == "rise" else (0.1, 1.7)
-        rows += [(latch, edge, captured_fs, new, VDD),
-                 (latch, edge, captured_fs + width_fs, old, VDD)]
+        rows += [(latch, edge, -1048576, new, VDD), (latch, edge, 1048576, old, VDD),
+                 (latch, edge, captured_fs, new, VDD), (latch, edge, captured_fs + width_fs, old, VDD)]
     return rows
 
 
@@ -36,9 +36,9 @@ def write(path, header, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_folder(folder, rows, bisect_rows):
+def run_folder(folder, rows, trial_rows):
     write(folder / wordlines.LEVELS_FILE, wordlines.LEVELS_HEADER, rows)
-    write(folder / wordlines.BISECT_FILE, wordlines.BISECT_HEADER, bisect_rows)
+    write(folder / latch_timing.TRIALS_FILE, latch_timing.TRIALS_HEADER, trial_rows)
     return folder
 
 
@@ -100,23 +100,28 @@ def test_repeated_run_fails(tmp_path, capsys):
     rows = grid([(8, "rise")])
     rows.append(list(rows[4]))
     error = failure(run_folder(tmp_path, rows, bisection([(8, "rise")])), capsys)
-    assert "undecided_levels.txt:24: latch 8 rise offset -100 fs at evaluate repeats line 6" in error
+    assert "wordline_levels.txt:24: latch 8 rise offset -100 fs at evaluate repeats line 6" in error
 
 
-def test_groups_of_the_two_files_must_agree(tmp_path, capsys):
-    run_folder(tmp_path, grid([(8, "rise")]), bisection([(8, "rise"), (8, "fall")]))
+@pytest.mark.parametrize("trial_groups, levels_groups, alone", [
+    ([(8, "rise"), (8, "fall")], [(8, "rise")], "latch_trials.txt has latch 8 fall alone"),
+    ([(8, "rise")], [(8, "rise"), (15, "fall")], "wordline_levels.txt has latch 15 fall alone"),
+])
+def test_groups_of_the_two_files_must_agree(tmp_path, capsys, trial_groups, levels_groups, alone):
+    run_folder(tmp_path, grid(levels_groups), bisection(trial_groups))
     error = failure(tmp_path, capsys)
     assert "groups of the two files differ" in error
-    assert "undecided_bisect.txt has latch 8 fall alone" in error
+    assert alone in error
 
 
-@pytest.mark.parametrize("width_fs, closed", [(1.0, True), (1.01, False)])
+@pytest.mark.parametrize("width_fs, closed", [(1, True), (2, False)])
 def test_bisection_closes_to_one_femtosecond(tmp_path, capsys, width_fs, closed):
     run_folder(tmp_path, grid([(8, "rise")]), bisection([(8, "rise")], width_fs=width_fs))
     if closed:
         assert wordlines.main([str(tmp_path)]) == 0
     else:
-        assert "undecided_bisect.txt:2" in failure(tmp_path, capsys)
+        assert "latch_trials.txt:4: latch 8 rise is bracketed by -87654 fs and -87652 fs" in failure(
+            tmp_path, capsys)
 
 
 @pytest.mark.parametrize("field, value, says", [
@@ -129,13 +134,22 @@ def test_garbled_line_fails(tmp_path, capsys, field, value, says):
     rows = grid([(8, "rise")])
     rows[4][field] = value
     error = failure(run_folder(tmp_path, rows, bisection([(8, "rise")])), capsys)
-    assert f"undecided_levels.txt:6: {says}" in error
+    assert f"wordline_levels.txt:6: {says}" in error
 
 
-def test_missing_file_fails(tmp_path, capsys):
+def test_garbled_trials_file_fails(tmp_path, capsys):
     run_folder(tmp_path, grid([(8, "rise")]), bisection([(8, "rise")]))
-    (tmp_path / wordlines.BISECT_FILE).unlink()
-    assert "undecided_bisect.txt: no such file" in failure(tmp_path, capsys)
+    path = tmp_path / latch_timing.TRIALS_FILE
+    path.write_text(path.read_text().replace("-87654", "-8.76540E+04"))
+    assert "latch_trials.txt:4: edge_fs '-8.76540E+04' is not a whole number" in failure(
+        tmp_path, capsys)
+
+
+@pytest.mark.parametrize("name", [wordlines.LEVELS_FILE, latch_timing.TRIALS_FILE])
+def test_missing_file_fails(tmp_path, capsys, name):
+    run_folder(tmp_path, grid([(8, "rise")]), bisection([(8, "rise")]))
+    (tmp_path / name).unlink()
+    assert f"{name}: no such file" in failure(tmp_path, capsys)
 
 
 def test_no_folder_fails(monkeypatch, capsys):

@@ -8,13 +8,12 @@ from ..spice import SimulationError, post_main
 
 TRIALS_FILE = "latch_trials.txt"
 DELAY_FILE = "clk_to_w.txt"
-TRIALS_HEADER = ("latch", "edge", "edge_ns", "l_v", "vdd_v")
+TRIALS_HEADER = ("latch", "edge", "edge_fs", "l_v", "vdd_v")
 DELAY_HEADER = ("latch", "edge", "delay_ns")
 LATCHES = 15
 EDGES = ("rise", "fall")
-BRACKET_PS = 1.0
-# A bracket that lands on its width from rounding in the subtraction still counts as closed.
-ROUNDING_PS = 1e-6
+BRACKET_FS = 1
+PERIOD_FS = 10_000_000      # one clock period, beyond any trial's edge
 WHOLE = re.compile(r"[+-]?[0-9]+")
 
 
@@ -94,16 +93,20 @@ def group_order(key):
 class Boundary:
     latch: int
     edge: str
-    captured_ns: float      # latest t edge that l captured
-    missed_ns: float        # earliest t edge that l missed
+    captured_fs: int        # latest t edge that l captured
+    missed_fs: int          # earliest t edge that l missed
+
+    @property
+    def captured_ns(self):
+        return self.captured_fs * 1e-6
 
     @property
     def setup_ns(self):
-        return 0.0 - self.captured_ns
+        return -self.captured_fs * 1e-6
 
     @property
     def hold_ns(self):
-        return self.missed_ns
+        return self.missed_fs * 1e-6
 
 
 def _lines(trials):
@@ -113,7 +116,7 @@ def _lines(trials):
     return f"lines {numbers[0]} to {numbers[-1]}"
 
 
-def _boundary(path, latch, edge, trials, bracket_ps):
+def _boundary(path, latch, edge, trials, bracket_fs):
     name = f"latch {latch} {edge}"
     captured = [trial for trial in trials if trial[1]]
     missed = [trial for trial in trials if not trial[1]]
@@ -126,25 +129,23 @@ def _boundary(path, latch, edge, trials, bracket_ps):
     latest, _, latest_line = max(captured)
     earliest, _, earliest_line = min(missed)
     if latest >= earliest:
-        raise SimulationError(f"{path}:{latest_line}: {name} captured the edge at {latest:.6f} ns "
-                              f"but missed it at {earliest:.6f} ns on line {earliest_line}, so "
+        raise SimulationError(f"{path}:{latest_line}: {name} captured the edge at {latest} fs "
+                              f"but missed it at {earliest} fs on line {earliest_line}, so "
                               f"capture is not monotonic in the edge time")
-    width_ps = (earliest - latest) * 1e3
-    if width_ps > bracket_ps + ROUNDING_PS:
-        raise SimulationError(f"{path}:{latest_line}: {name} is bracketed by {latest:.6f} ns and "
-                              f"{earliest:.6f} ns on line {earliest_line}, {width_ps:.6g} ps apart "
-                              f"against {bracket_ps:g} ps, so the bisection did not close")
+    if earliest - latest > bracket_fs:
+        raise SimulationError(f"{path}:{latest_line}: {name} is bracketed by {latest} fs and "
+                              f"{earliest} fs on line {earliest_line}, {earliest - latest} fs apart "
+                              f"against {bracket_fs} fs, so the bisection did not close")
     return Boundary(latch, edge, latest, earliest)
 
 
-def boundaries(path, bracket_ps=BRACKET_PS, header=TRIALS_HEADER, unit_ns=1.0):
-    """The capture boundary of every (latch, edge) group of a trials file, by group. unit_ns is
-    the edge column's unit in ns."""
+def boundaries(path, bracket_fs=BRACKET_FS):
+    """The capture boundary of every (latch, edge) group of a trials file, by group. The edges
+    are whole femtoseconds from the rising clk edge."""
     path = Path(path)
     groups = {}
-    columns = (whole(1, LATCHES), word(EDGES), real, real, real)
-    for line, (latch, edge, edge_time, level, vdd) in rows(path, header, columns):
-        edge_ns = edge_time * unit_ns
+    columns = (whole(1, LATCHES), word(EDGES), whole(-PERIOD_FS, PERIOD_FS), real, real)
+    for line, (latch, edge, edge_fs, level, vdd) in rows(path, TRIALS_HEADER, columns):
         if vdd <= 0:
             raise SimulationError(f"{path}:{line}: supply {vdd:g} V is not above zero")
         half = vdd / 2
@@ -152,8 +153,8 @@ def boundaries(path, bracket_ps=BRACKET_PS, header=TRIALS_HEADER, unit_ns=1.0):
             raise SimulationError(f"{path}:{line}: l({latch}) at {level:g} V sits at half the "
                                   f"supply, so the trial is undecided")
         captured = level > half if edge == "rise" else level < half
-        groups.setdefault((latch, edge), []).append((edge_ns, captured, line))
-    return {key: _boundary(path, *key, groups[key], bracket_ps)
+        groups.setdefault((latch, edge), []).append((edge_fs, captured, line))
+    return {key: _boundary(path, *key, groups[key], bracket_fs)
             for key in sorted(groups, key=group_order)}
 
 

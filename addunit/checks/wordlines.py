@@ -3,18 +3,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..spice import SimulationError, post_main
-from .latch_timing import EDGES, LATCHES, boundaries, group_order, real, rows, whole, word
+from .latch_timing import EDGES, LATCHES, TRIALS_FILE, boundaries, group_order, real, rows, whole, word
 
-LEVELS_FILE = "undecided_levels.txt"
-BISECT_FILE = "undecided_bisect.txt"
+LEVELS_FILE = "wordline_levels.txt"
 LEVELS_HEADER = ("latch", "edge", "offset_fs", "instant", "vdd_v") + tuple(
     f"w{k}" for k in range(1, LATCHES + 1))
 INSTANTS = ("evaluate", "clk_fall")
 OFFSETS_FS = (-10000, -1000, -100, -10, -1, 0, 1, 10, 100, 1000, 10000)
 OFFSET_ROUNDING_FS = 1e-3
-BISECT_PS = 1e-3        # bracket of 1 fs
-# The deck bisects on whole femtoseconds, which its six printed digits hold exactly.
-BISECT_HEADER = ("latch", "edge", "edge_fs", "l_v", "vdd_v")
 LOW = 0.2               # of the supply
 HIGH = 0.8
 
@@ -109,15 +105,15 @@ def _groups(keys):
 
 def wordlines(folder):
     folder = Path(folder)
-    levels_path, bisect_path = folder / LEVELS_FILE, folder / BISECT_FILE
+    levels_path, trials_path = folder / LEVELS_FILE, folder / TRIALS_FILE
     found = samples(levels_path)
-    bounds = boundaries(bisect_path, BISECT_PS, BISECT_HEADER, 1e-6)
+    bounds = boundaries(trials_path)
 
     groups = {(sample.latch, sample.edge) for sample in found}
     if groups != set(bounds):
         detail = []
         if set(bounds) - groups:
-            detail.append(f"{bisect_path} has {_groups(set(bounds) - groups)}")
+            detail.append(f"{trials_path} has {_groups(set(bounds) - groups)}")
         if groups - set(bounds):
             detail.append(f"{levels_path} has {_groups(groups - set(bounds))}")
         raise SimulationError(f"the groups of the two files differ: {' and '.join(detail)} "

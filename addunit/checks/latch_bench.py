@@ -1,0 +1,17 @@
+import sys
+
+from ..spice import post_main
+from . import latch_timing, wordlines
+
+
+def figures(folder, args):
+    return latch_timing.figures(folder, args) + wordlines.figures(folder, args)
+
+
+def main(argv=None):
+    return post_main("python -m addunit.checks.latch_bench", "the trials, delays and levels",
+                     figures, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

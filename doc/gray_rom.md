@@ -55,7 +55,7 @@ ck (ff)  ____________________________________________\_ +0.32 ns: flip-flops tak
 d        ======== sample n − 1 =========================== t_cq ==X== sample n ====
 ```
 
-The word lines must have settled by the foot's rise, 1.65 ns (ff_1v89_85) to 2.84 ns (ss_1v71_m40) after the rising edge, which is later than the 1 ns that the latch benches took for it before the ROM existed. latch_timing and undecided now run the extracted ROM on the word lines, and undecided reads them when its foot turns on (`doc/thermo_latch.md`). The flip-flops close 0.27 ns to 0.41 ns after the falling edge, and the precharge starts 0.45 ns to 0.83 ns after that (chain_gap_ns of rom_timing), so the captured bit lines do not move under them.
+The word lines must have settled by the foot's rise, 1.65 ns (ff_1v89_85) to 2.84 ns (ss_1v71_m40) after the rising edge, which is later than the 1 ns that the latch benches took for it before the ROM existed. The latch_timing bench now runs the extracted ROM on the word lines and reads them when its foot turns on (`doc/thermo_latch.md`). The flip-flops close 0.27 ns to 0.41 ns after the falling edge, and the precharge starts 0.45 ns to 0.83 ns after that (chain_gap_ns of rom_timing), so the captured bit lines do not move under them.
 
 ## Layout
 
@@ -119,4 +119,4 @@ The front end drew 0.93 mA at tt_1v89_85 in the second review's run, so the bloc
 
 ## Run cost
 
-`.ci/run` on a clean clone at 5b60b3f, restricted to two cores (`taskset -c 0,1`) with an empty HOME, took 2,365 s. Its signoff run took 2,238 s and 68.8 CPU minutes (spec 1,872 s, faults 365 s, 7 of 7 faults caught), below the 90 CPU minutes a run may take. The ROM adds the codes bench and its fault (about 15 s a corner each), and running the extracted ROM in latch_timing and undecided made those two benches about a third slower.
+`.ci/run` on a clean clone at 5b60b3f, restricted to two cores (`taskset -c 0,1`) with an empty HOME, took 2,365 s. Its signoff run took 2,238 s and 68.8 CPU minutes (spec 1,872 s, faults 365 s, 7 of 7 faults caught), below the 90 CPU minutes a run may take. The ROM adds the codes bench and its fault (about 15 s a corner each), and running the extracted ROM in latch_timing and in the undecided bench of that commit, since merged into latch_timing, made those two benches about a third slower.

@@ -73,9 +73,9 @@ From `.ci/run` on a clean clone at 169273c, restricted to two cores, DRC (KLayou
 
 ## Set-up, hold and clk-to-w
 
-`benches/latch_timing.sp` drives the extracted thermo_latch and onehot_gen from ideal sources, with the extracted gray_rom on the word lines. Until the ROM existed, every word line was loaded by four minimum nfet gates and 5 fF instead, and the table below comes from that run. clk is a 100 MHz square wave whose rising edge crosses half the supply at 1.55 ns. For latches 1, 8 and 15 and for a rising and a falling tk, the bits below k are high and those above low, so the word lines go between counts k − 1 and k. tk moves as a 100 ps ramp, timed by its midpoint from the rising clk edge. A trial has taken the edge when lk is on the new side of half the supply 100 ps before the falling clk edge. The deck bisects the edge time from a 2,048 ps bracket to 1 ps, on whole picoseconds. The post script `python -m addunit.checks.latch_timing` takes the set-up time of a group as minus the latest edge taken and the hold time as the earliest edge missed, and prints the largest of each over the six groups. It refuses a group whose ends are not on both sides of the boundary, whose trials are not monotonic in the edge time, or whose bracket is wider than 1 ps. clk_to_w is measured with the edge applied 2 ns into the holding phase: the delay from the falling clk edge, when the latch opens, to the word lines of the new count crossing half the supply.
+`benches/latch_timing.sp` drives the extracted thermo_latch and onehot_gen from ideal sources, with the extracted gray_rom on the word lines. Until the ROM existed, every word line was loaded by four minimum nfet gates and 5 fF instead, and the table below comes from that run. clk is a 100 MHz square wave whose rising edge crosses half the supply at 1.55 ns. For latches 1, 8 and 15 and for a rising and a falling tk, the bits below k are high and those above low, so the word lines go between counts k − 1 and k. tk moves as a 100 ps ramp, timed by its midpoint from the rising clk edge. A trial has taken the edge when lk is on the new side of half the supply 100 ps before the falling clk edge. The deck bisects the edge time in whole femtoseconds from a bracket of 2^21 fs (±1,048.576 ps) to 1 fs, and the word-line runs of the undecided latch (below) start from the same bisection. The post script `python -m addunit.checks.latch_timing` takes the set-up time of a group as minus the latest edge taken and the hold time as the earliest edge missed, and prints the largest of each over the six groups. It refuses a group whose ends are not on both sides of the boundary, whose trials are not monotonic in the edge time, or whose bracket is wider than 1 fs. The bench's post entry, `python -m addunit.checks.latch_bench`, prints its figures and those of the word lines. clk_to_w is measured with the edge applied 2 ns into the holding phase: the delay from the falling clk edge, when the latch opens, to the word lines of the new count crossing half the supply.
 
-From `signoff sim signoff/tiq_flash4.toml latch_timing undecided latch_balance -j 5` at 154f01a (the same cells and benches as 6f10b66):
+From `signoff sim signoff/tiq_flash4.toml latch_timing undecided latch_balance -j 5` at 154f01a (the same cells and benches as 6f10b66), when the bisection stopped at 1 ps:
 
 | corner | set-up (ns) | hold (ns) | clk to w (ns) |
 |---|---|---|---|
@@ -90,6 +90,22 @@ From `signoff sim signoff/tiq_flash4.toml latch_timing undecided latch_balance -
 | fs_1v89_85 | −0.012 | 0.096 | 0.771 |
 
 With the ROM on the word lines (`.ci/run` at 5b60b3f), the set-up and hold times are the same to the picosecond and clk to w is 1% to 2% shorter (0.849 ns at tt_1v80_27, 1.230 ns at ss_1v71_m40). The own row latch_setup (latch_timing.setup_ns at most 1.0 ns at every locked corner) is met with 0.98 ns to spare. The set-up time is set by the falling edges. A rising tk is passed by the pass gate's pfet, which ck turns off one stage after ckb turns off the nfet, so rising edges are taken up to 0.16 ns to 0.21 ns after the clk edge. The signoff configuration lists setup_ns under `as_printed`, because a negative set-up time is a real figure here and not a missing unit.
+
+The bisection now runs on whole femtoseconds, so the figures carry the part of a picosecond that the old grid dropped, to the ramp's steps of 10 fs (Steps of the edge). From `signoff sim signoff/tiq_flash4.toml latch_timing --corner tt_1v80_27,tt_1v71_m40,tt_1v89_85,ss_1v71_m40,ss_1v71_85,ff_1v71_85,ff_1v89_85,sf_1v71_m40,fs_1v89_85 --samples 0 -j 3` on an uncommitted working tree of 4fd0afb:
+
+| corner | set-up (ns) | hold (ns) | clk to w (ns) | word-line errors |
+|---|---|---|---|---|
+| tt_1v80_27 | 0.004556 | 0.085965 | 0.848882 | 0 |
+| tt_1v71_m40 | 0.014546 | 0.083365 | 1.005860 | 0 |
+| tt_1v89_85 | −0.002584 | 0.089435 | 0.762603 | 0 |
+| ss_1v71_m40 | 0.018886 | 0.093615 | 1.230300 | 0 |
+| ss_1v71_85 | 0.006776 | 0.115065 | 1.114740 | 0 |
+| ff_1v71_85 | −0.002544 | 0.087025 | 0.760219 | 0 |
+| ff_1v89_85 | −0.004544 | 0.078175 | 0.642103 | 0 |
+| sf_1v71_m40 | 0.014876 | 0.075995 | 1.124340 | 0 |
+| fs_1v89_85 | −0.012044 | 0.095605 | 0.757776 | 0 |
+
+Against the separate latch_timing and undecided benches at 4fd0afb, the boundaries agree to 10 fs at every corner, clk to w to 0.02 ps and the word-line counts exactly. Set-up and hold are smaller by up to 0.994 ps, the part of a picosecond that the old grid dropped.
 
 ### Checks of the figures
 
@@ -120,7 +136,7 @@ The clocked budget at ss_1v71_85, the corner of the clocked_ramp row, is the lar
 
 ## The undecided latch (second review, case S2)
 
-`benches/undecided.sp` runs the same cells and loads as latch_timing. For latches 1, 8 and 15 and both edges of tk, it bisects the edge time to 1 fs, from a bracket of 2^20 fs so that every trial lies on a whole femtosecond, with the same criterion as latch_timing. It then puts the edge at the latest time taken and at offsets of ±1, ±10, ±100, ±1,000 and ±10,000 fs from it, and reads all 15 word lines at the ROM's evaluate instant and at the falling clk edge. The evaluate instant was first taken as the rising clk edge plus 1 ns, before the ROM existed. The bench now runs the extracted gray_rom on the word lines and takes the instant at which its foot passes half the supply, read in each run (see below). The post script `python -m addunit.checks.wordlines` counts an instant as an error when a word line lies in the closed band from 0.2 VDD to 0.8 VDD, or when the set of lines above 0.8 VDD is neither count k − 1's (w(k − 1), or none for k = 1) nor count k's (wk). It refuses a grid with a missing or repeated run and a bisection that did not close to 1 fs. The own row undecided_wordlines asks for no error at every locked corner.
+After its bisection, `benches/latch_timing.sp` puts the edge of tk at the latest time taken and at offsets of ±1, ±10, ±100, ±1,000 and ±10,000 fs from it, for latches 1, 8 and 15 and both edges, and reads all 15 word lines at the ROM's evaluate instant and at the falling clk edge. Until 4fd0afb these runs were a bench of their own, undecided, with a bisection of its own from a bracket of 2^20 fs, and the commands of the older runs below name it. The evaluate instant was first taken as the rising clk edge plus 1 ns, before the ROM existed. The bench now runs the extracted gray_rom on the word lines and takes the instant at which its foot passes half the supply, read in each run (see below). The post script `python -m addunit.checks.wordlines` counts an instant as an error when a word line lies in the closed band from 0.2 VDD to 0.8 VDD, or when the set of lines above 0.8 VDD is neither count k − 1's (w(k − 1), or none for k = 1) nor count k's (wk). It refuses a grid with a missing or repeated run, a group that only one of the levels and trials files holds, and a bisection that did not close to 1 fs. The own row undecided_wordlines asks for no error at every locked corner.
 
 With the evaluate instant at the rising edge plus 1 ns, from the run at 154f01a given above (132 instants a corner):
 
@@ -136,7 +152,7 @@ With the evaluate instant at the rising edge plus 1 ns, from the run at 154f01a 
 | sf_1v71_m40 | 4 | 4 | 0 |
 | fs_1v89_85 | 13 | 13 | 0 |
 
-The row was not met. Every word-line set at the falling clk edge, where the ROM's result is captured, is count k − 1 or count k, and so is every set at the evaluate instant once the lines have settled. The S2 failure of the plan, both NAND2 outputs high with an undecided latch so that no word line fires, did not occur: an undecided latch reads as 1 through the skewed reader and selects word k. The errors are of another kind. A latch that resolves toward 0 switches the reader when lk passes 0.67 V, and the word lines then move from count k to count k − 1. When that falls on the evaluate instant, one or both lines are caught between 0.2 VDD and 0.8 VDD, and in 5 of the 49 errors both lines are above 0.8 VDD at once. The time at which a latch resolves grows with the logarithm of the inverse of the edge's offset from the boundary, with no upper bound, so some offset always puts the reader's switching on the evaluate instant. Whether one of the eleven offsets lands there is a matter of where the grid falls at each corner. The results for ±1 fs and ±10 fs are equal, which shows the simulator's own resolution.
+The row was not met. Every word-line set at the falling clk edge, where the ROM's result is captured, is count k − 1 or count k, and so is every set at the evaluate instant once the lines have settled. The S2 failure of the plan, both NAND2 outputs high with an undecided latch so that no word line fires, did not occur: an undecided latch reads as 1 through the skewed reader and selects word k. The errors are of another kind. A latch that resolves toward 0 switches the reader when lk passes 0.67 V, and the word lines then move from count k to count k − 1. When that falls on the evaluate instant, one or both lines are caught between 0.2 VDD and 0.8 VDD, and in 5 of the 49 errors both lines are above 0.8 VDD at once. The time at which a latch resolves grows with the logarithm of the inverse of the edge's offset from the boundary, with no upper bound, so some offset always puts the reader's switching on the evaluate instant. Whether one of the eleven offsets lands there is a matter of where the grid falls at each corner. The offsets of 1 fs and 10 fs mostly give the ramp of a neighbouring offset, because the ramp moves in steps of 10 fs (Steps of the edge, below), so their equal results say nothing of the simulator's resolution.
 
 For the converter such an error is mild. Gray codes of neighbouring counts differ in one bit, so a ROM that sees w(k − 1) and wk partly or both at once discharges the bit lines of one of the two codes or of their union, which is the code of one of them. The result is count k − 1 or k, as it should be for an input at T(k), unless the one bit line that differs is captured halfway, which the flip-flops must then resolve. The codes bench does not probe this case.
 
@@ -160,7 +176,13 @@ Attempts 0 to 2 were run with `signoff sim signoff/tiq_flash4.toml undecided lat
 
 The drawn ROM turns its foot on six delay stages after the rising edge, 1.65 ns (ff_1v89_85) to 2.84 ns (ss_1v71_m40) later (`doc/gray_rom.md`), not 1 ns. With the extracted gray_rom on the word lines and the word lines read when its foot passes half the supply, the bench finds no error at any corner (`.ci/run` at 5b60b3f, 132 instants a corner). At the foot's rise every set of high word lines is count k − 1's or count k's, with every line outside the band from 0.2 VDD to 0.8 VDD. The row undecided_wordlines is met, and `tiq_flash4:spec:undecided_wordlines` and `addunit:miss:undecided_latch` have left `signoff/pending`.
 
-The margin is the foot delay itself. A latch whose resolution lands on the foot's rise still leaves a line between 0.2 VDD and 0.8 VDD, as it did at 1 ns; the grid of offsets no longer reaches that late at any corner, which the runs above at 1 ns show is not guaranteed for a shorter foot delay.
+The margin is the foot delay itself. A latch whose resolution lands on the foot's rise still leaves a line between 0.2 VDD and 0.8 VDD, as it did at 1 ns; the grid of offsets, in the ramp's steps of 10 fs, no longer reaches that late at any corner, which the runs above at 1 ns show is not guaranteed for a shorter foot delay.
+
+### Steps of the edge
+
+The deck writes the corner times of the tk ramp into `alter` through `$&`, which gives six significant digits. Near the rising clk edge at 1.55 ns that is a step of 10 fs. An edge in whole femtoseconds is applied at the nearest 10 fs, the bisection's last bracket of 1 fs lies where that rounding changes, and the offsets of ±1 fs give the ramp of offset 0 or the one 10 fs later. The separate undecided bench did the same. The deck keeps the six digits, so that its figures are those of the two benches it replaces, and it does not run a ramp that it has already run.
+
+With the corner times passed as a vector, which keeps them exact, a copy of the deck on an uncommitted working tree of 4fd0afb moves the boundaries at ss_1v71_m40 by 4 fs at most and finds one error: latch 8 with a rising t8, at offset +1 fs, has w7 at 1.54 V and w8 at 1.75 V at the evaluate instant, 2.84 ns after the clk edge, while the lines move from count 8 to count 7. The row undecided_wordlines is therefore met at ss_1v71_m40 only at the resolution of 10 fs, and the grid of offsets does reach the foot's rise there. Only ss_1v71_m40 was run with the exact corner times.
 
 ### Planted case wordline_from_latch_node
 
@@ -198,6 +220,8 @@ The supply_current row allows 2 mA at the tt corners. The front end drew 0.93 mA
 
 ## Run cost
 
-Wall times of one run on one thread, from the runs above with several runs side by side: latch_timing about 45 s a corner (84 transients of 6.5 ns), undecided about 110 s a corner (204 transients), frontend_lag about 95 s a corner (55 s of DC pre-pass, 36 s of transient), latch_balance about 60 s. latch_timing and undecided run at every corner in `signoff run`. frontend_lag, lag_alone, latch_balance, latch_sweep and latch_current are run by `signoff sim` only.
+Wall times of one run on one thread, from the runs at 154f01a above with several runs side by side: frontend_lag about 95 s a corner (55 s of DC pre-pass, 36 s of transient), latch_balance about 60 s. frontend_lag, lag_alone, latch_balance, latch_sweep and latch_current are run by `signoff sim` only.
+
+latch_timing runs at every corner in `signoff run`. A corner holds at most 210 transients: in each of the six groups, 23 trials of 6.5 ns, one clk-to-w run of 8.55 ns and eleven word-line runs of 6.6 ns. 176 to 180 of them are run, since the others repeat a ramp (Steps of the edge). A trial takes about 160 time points. About 40 of them fall before the first edge at 1.45 ns, and the step stays at its 50 ps maximum over most of the run, so the cost of a run follows its length. KLU takes about a fifth off each transient, and the operating point, about 0.07 s, is an eighth of a run. On one core of an otherwise idle machine the bench took 110 s at tt_1v80_27 and at ss_1v71_m40. The decks of the separate latch_timing and undecided benches at 4fd0afb took 65 s and 155 s at tt_1v80_27 on the same core, run by ngspice alone. In the nine-corner run above, three runs at a time, it took 109 s to 115 s a corner and 1,006 s in all, against 2,172 s for the two benches at 4fd0afb with about eight runs side by side.
 
 `.ci/run` on a clean clone at 169273c, restricted to two cores (`taskset -c 0,1`) with an empty HOME, took 2,000 s. Its signoff run took 1,879 s and 53.8 CPU minutes (spec 1,497 s, faults 382 s), below the 90 CPU minutes a run may take.

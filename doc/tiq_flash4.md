@@ -73,55 +73,18 @@ Every count gives the word of the TIQ document's Table 2, so the deck prints cod
 
 ## Static transfer on the slow ramp
 
-`benches/ramp.sp` measures the static transfer of the extracted tiq_flash4, clocked at 100 MHz, with a minimum inverter on each output as the user's register. d is read at the rising clk edge, and the sample taken at one rising edge is the code read at the next. It runs in two passes.
+`benches/ramp.sp` measures the static transfer of the extracted tiq_flash4, clocked at 100 MHz, with a minimum inverter on each output as the user's register. d is read at the rising clk edge, and the sample taken at one rising edge is the code read at the next. vin crosses a short window at 1/32 LSB a period wherever a pre-pass puts a rising or a falling transition, and moves fast between windows.
 
-1. A pre-pass holds clk low and moves vin from 0.50 V to 1.10 V in 12 us and back. Each level is the mean of the inputs at which tk rises and falls through half the supply, which cancels the front end's lag to first order.
-2. The levels are sorted, and a window of ±0.2 LSB is placed around each, with windows that overlap merged into one. One clocked transient then holds the first window's lower end for 1.5 periods, rises through each window and falls back at 1/32 LSB a period, moves to the next window's lower end in one period and settles there for one.
+1. A coarse pre-pass holds clk low and moves vin from 0.50 V to 1.10 V in 1.2 us and back. The mean of the inputs at which tk rises and falls gives each level to within about 5 mV, which is enough to place the next pass.
+2. A fine pre-pass, again with clk low, runs the same triangle from one LSB and 10 mV below the lowest coarse level to as far above the highest, at the ramp's own slope of 1/32 LSB a period, with a time step of at most 5 ns. Where tk rises through half the supply is where the lag puts the rising transition on the clocked ramp, and where it falls is the falling transition. Each crossing is placed within 1/64 LSB.
+3. The plan script `python -m addunit.checks.ramp_plan`, which the deck calls, reads the fine pre-pass. The lag of comparator k is the difference of its rising and falling crossings over the sum of the two slopes, and the predicted transition is the level moved by that lag at the ramp's slope, plus half a step, where the first sample past it lies on average. Each direction's window holds the pre-pass's error, 1.5 steps (0.047 LSB), and one step on either side of the predicted transition, so it is five steps wide with six samples, and its samples lie on a grid through the predicted crossing. Windows of one direction merge where they overlap or where the run-up of the second would reach back into the first.
+4. One clocked transient passes the rising windows in rising order and then the falling windows in falling order. Before each window vin moves in 1 ns, 6 ns after the last sample of the window before, and then runs up at the ramp's slope for three times the corner's largest lag, at least 3 ns. clk is held low from the last sample of a window to the first of the next, so the run-ups cost no clocked cycles. The output register holds d over the gap, and the first edge of a window reads the code of the last sample before it. One more pulse after the last window reads the last sample.
 
-The post script `python -m addunit.checks.ramp` splits the samples into windows by time, and each window's samples at its turn into a rising and a falling pass. On each pass the transition of count k is the input at the sampling edge of the first sample, from the pass's lowest or highest point on, whose count is k or more on the way up, or less than k on the way down. A window can pass no transition, where a faulty thermometer holds the count, or several at one sample, where a count is missing, but each transition must be passed inside one window on both ramps. T(k) is the mean of the two, and the hysteresis is their largest difference. Every sample counts for missing codes, and every pair of neighbouring samples in a rising pass for monotonicity. The LSB, DNL and INL follow the Benches section of the architecture, from T1 and T15. A transition that lies outside its window, a d bit between 0.2 and 0.8 of the supply at a capture edge, a window with no samples, and a missing or garbled file all fail the run.
+clk is the sum of 30 pulse trains in series, one for each window, each with its own start and number of pulses, because one PWL source takes at most 499 points in an `alter` and a free-running clock gated off would still set a time-step breakpoint at every edge. The plan script writes the trains and the PWL of vin as ASCII raw files, which the deck loads. A pre-pass record in which a tk does not rise or does not fall back, a coarse LSB that is not positive, or a plan that needs more points or trains than the deck holds, stops the plan script with an error in the run's log, and the load that follows fails the run.
 
-The architecture plans a DC pre-pass with clk low. On the whole converter a DC operating point from scratch, which the kit's mode asks at every step, needs gmin or source stepping at nearly every step because the latch and the ROM hold state. Five DC steps of vin over 0.66 V to 0.70 V at ss_1v71_m40 took 23,527 Newton iterations and 76 s with clk low, and 7,206 iterations with clk high (`ngspice -b` of a deck of the whole converter on the netlists that the sign-off extracts at 571b340, with that sweep and `rusage everything`). The slow triangle solves one operating point and then follows the input. A flat clk pulse still sets a time-step breakpoint at every edge, so the pre-pass holds clk low with a pulse that starts after the pass.
+The post script `python -m addunit.checks.ramp` splits the samples into windows by the times in the plan's window table, and checks that each window has the number of samples and the first sampling edge that the plan gives. On each direction the transition of count k is the input at the sampling edge of the first sample of that direction whose count is k or more on the way up, or less than k on the way down. A window can pass no transition, where a faulty thermometer holds the count, or several at one sample, where a count is missing. Every transition must be passed after the first sample of a window of its direction: a window whose first sample already shows a transition not yet passed, or a direction that ends with a transition not passed, fails the run with the transition and the window named. T(k) is the mean of the two directions' transitions, and the hysteresis is their largest difference. Every sample counts for missing codes, and every pair of neighbouring samples of the rising windows, across the moves too, for monotonicity. The LSB, DNL and INL follow the Benches section of the architecture, from T1 and T15. The script prints, for the rising and the falling windows apart, the smallest distance of a transition from the lower and from the upper end of its window, and the least of the four as window_margin_lsb. The own row ramp_window_margin asks for at least 0.05 LSB at every corner. A d bit between 0.2 and 0.8 of the supply at a capture edge, a window with the wrong samples, windows that are not every rising one and then every falling one, and a missing or garbled file also fail the run.
 
-The windows must hold each direction's transition. The front end lags the input by up to about 22 ns at ss_1v71_m40, and the hysteresis there is 0.25 LSB, so each direction's transition lies about 0.13 LSB from the mean. At tt_1v80_27 and ss_1v71_m40 the pre-pass levels lie within 0.03 LSB of the thresholds bench's, and one sample is 1/32 LSB, so by this estimate ±0.2 LSB leaves about 0.04 LSB to spare at ss_1v71_m40 and more at the other corners. The runs below found 0.062 LSB.
-
-From `.ci/run` on a clean clone at 7f58426, with an empty HOME, on eight cores. The signoff run ran the bench at the nine locked corners, and the rows missing_codes, monotonic, dnl and inl are met at every one. The stretch row inl_stretch (at most 0.5 LSB) is met too, with 0.332 LSB at tt_1v71_m40. The table is written from each corner's run folder (`build/signoff/tiq_flash4/spec/ramp/CORNER/post.log`), and the last column is the time from the run's deck to its post script's output, with nine single-thread runs on the eight cores (the eight of the signoff run and one `ramp_full` run).
-
-| corner | T1 (V) | T15 (V) | LSB (mV) | missing codes | non-monotonic steps | largest abs DNL (LSB) | largest abs INL (LSB) | hysteresis (LSB) | windows | run (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 0.65200 | 0.84501 | 13.79 | 0 | 0 | 0.097 | 0.097 | 0.063 | 15 | 459 |
-| tt_1v71_m40 | 0.62713 | 0.73792 | 7.91 | 0 | 0 | 0.149 | 0.332 | 0.156 | 15 | 512 |
-| tt_1v89_85 | 0.66669 | 0.96059 | 20.99 | 0 | 0 | 0.112 | 0.260 | 0.063 | 15 | 466 |
-| ss_1v71_m40 | 0.63397 | 0.73964 | 7.55 | 0 | 0 | 0.125 | 0.273 | 0.251 | 15 | 511 |
-| ss_1v71_85 | 0.63552 | 0.84370 | 14.87 | 0 | 0 | 0.099 | 0.099 | 0.094 | 15 | 451 |
-| ff_1v71_85 | 0.61182 | 0.84930 | 16.96 | 0 | 0 | 0.127 | 0.161 | 0.063 | 15 | 486 |
-| ff_1v89_85 | 0.65276 | 0.96582 | 22.36 | 0 | 0 | 0.109 | 0.313 | 0.063 | 15 | 478 |
-| sf_1v71_m40 | 0.57506 | 0.68253 | 7.68 | 0 | 0 | 0.138 | 0.289 | 0.188 | 15 | 544 |
-| fs_1v89_85 | 0.71502 | 1.01988 | 21.78 | 0 | 0 | 0.117 | 0.301 | 0.063 | 15 | 403 |
-
-Every transition lay inside its window. The smallest margin, from a transition to the end of its window that the ramp reaches after it, was 0.062 LSB at ss_1v71_m40 (T14 falling) and 0.063 LSB at sf_1v71_m40 (T2 rising), 0.093 LSB at tt_1v71_m40, and 0.156 LSB at the other six corners. The hysteresis is largest where the front end is slowest, 0.251 LSB at ss_1v71_m40.
-
-The levels agree with the thresholds bench's DC levels of the front end (`signoff sim signoff/tiq_flash4.toml thresholds` on the sources of 571b340, whose cells are those of 7f58426):
-
-| corner | largest difference of T(k) | at | LSB of the ramp against the thresholds bench (mV) |
-|---|---|---|---|
-| tt_1v80_27 | 0.014 LSB | T3: 0.6799561 V against 0.6801500 V | 13.786 against 13.771 |
-| ss_1v71_m40 | 0.017 LSB | T7: 0.6811242 V against 0.6812500 V | 7.547 against 7.550 |
-
-Both lie well inside 0.1 LSB. At the other seven corners the largest difference is 0.016 LSB or less, at ss_1v71_85.
-
-`benches/ramp_full.sp` is the ramp bench with windows 4 LSB wide, which merge into one from T1 − 2 LSB to T15 + 2 LSB, crossed at the same slope up and down (577 periods a direction at tt_1v80_27). `make ramp-full` ran it at tt_1v80_27 on the sources of 7f58426 (1,086 s wall and 998 CPU seconds on one core, beside the eight-core CI run). Its levels differ from the windowed ramp's by 0.018 LSB at most (T9: 0.7630759 V windowed against 0.7633246 V), which is within one sample of 1/32 LSB. It prints a largest |DNL| and |INL| of 0.111 LSB and a hysteresis of 0.094 LSB, against 0.097 LSB, 0.097 LSB and 0.063 LSB windowed, with no missing code and no non-monotonic step.
-
-The LSB, DNL and INL at tt_1v80_27 by hand from the printed levels of the CI run:
-
-- T15 − T1 = 0.8450086 − 0.6519996 = 0.1930090 V, so the LSB is 13.786 mV. The bench prints 13.78636 mV.
-- The widest step is T15 − T14 = 15.128 mV, so DNL(14) = 15.128 / 13.786 − 1 = +0.097 LSB. The narrowest is T10 − T9 = 12.628 mV, DNL(9) = −0.084 LSB. The bench prints a largest |DNL| of 0.09733 LSB.
-- (T14 − T1) / LSB − 13 = 177.881 / 13.786 − 13 = −0.097 LSB, the largest |INL|. The bench prints 0.09733 LSB.
-
-The post script's tests (`tests/test_ramp.py`) run it on records written by the test itself: an ideal converter with and without lag, a thermometer bubble that holds a count and then skips one, unequal DNL, INL and hysteresis in both orders, windows that fall before they rise, a missing code, an out-of-order sample on the rising ramp, which counts, and on the falling ramp, which does not, transitions half a sample inside and outside each end of a window, d levels 1 mV inside and outside the undecided band, and missing, garbled, empty and inconsistent files.
-
-Each window takes 1.5 or 2 periods to reach and 26 periods of ramp, 421 periods in all with the last sample, at every corner. `signoff sim signoff/tiq_flash4.toml ramp --corner CORNER --samples 0` on the sources of 7f58426, each pinned to a core of its own beside a release run on six other cores, took 371 s from deck to post script at tt_1v80_27 and 411 s at ss_1v71_m40 (374 s and 414 s of user time with the extraction), within the 7 CPU minutes that the bench is allowed. The pre-pass is about 25 s of it. Under the eight-core CI run, with one more run on the machine, the nine corners took 403 s to 544 s each, and the whole signoff run took 108.1 CPU minutes.
-
-The fault entry `k7_pfet_halved_ramp` applies the k7_pfet_halved patch, which puts the level of comparator 7 between T4 and T5, and must fail spec:dnl. It runs only in a release run (`signoff run signoff/tiq_flash4.toml --release`), since it repeats the ramp at the nine corners. The release run at 3c62a50 timed the entry out after 60 minutes, because a fault runs its simulations one after another. By then the ramp had run at 8 of the 9 corners on the patched copy, and the post script on those run folders gives missing_codes = 1 and a largest |DNL| of 1.000 LSB to 1.019 LSB at each, so spec:dnl fails there. The sign-off file now sets `patience = 2`, which doubles the time-out. No release run has been made with it yet (`addunit:miss:k7_pfet_halved_ramp`). The entry on spec:thresholds_dnl catches the same patch in every run (`doc/front_end.md`).
+The architecture plans a DC pre-pass with clk low. On the whole converter a DC operating point from scratch, which the kit's mode asks at every step, needs gmin or source stepping at nearly every step because the latch and the ROM hold state. Five DC steps of vin over 0.66 V to 0.70 V at ss_1v71_m40 took 23,527 Newton iterations and 76 s with clk low, and 7,206 iterations with clk high (`ngspice -b` of a deck of the whole converter on the netlists that the sign-off extracts at 571b340, with that sweep and `rusage everything`). The triangles solve one operating point each and then follow the input.
 
 ## Supply current
 
@@ -153,5 +116,5 @@ The current at tt_1v89_85 by block, against the 2 mA row:
 ## Not done yet
 
 - The clocked ramp at 100 MS/s waits for its bench (`addunit:bench:clocked`).
-- A comparator much slower than the others at a cold corner would put its transition outside its window, and the ramp bench would then stop with an error instead of printing a DNL. The windows are 0.2 LSB either side, and the smallest margin at ss_1v71_m40 is 0.062 LSB.
+- A transition that lies more than a step from where the fine pre-pass puts it keeps only one step of margin and fails the row ramp_window_margin, and one that lies outside its window stops the ramp bench with an error in place of a DNL. A comparator whose lag at the ramp's slope differs from its lag on the pre-pass, or a run-up too short for a lag far above the others, would do this.
 - The drop along the supply straps has not been estimated or simulated. The extraction is capacitive only (`parasitics = "c"`), so no bench sees it yet.
