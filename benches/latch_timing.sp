@@ -2,7 +2,7 @@
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vclk clk 0 PULSE(0 {vdd} 1.5n 100p 100p 4.9n 10n)
+Vclk clk 0 PULSE(0 {vdd} 1.1n 100p 100p 4.9n 10n)
 Vt1 t1 0 PWL(0 0 1n 0)
 Vt2 t2 0 PWL(0 0 1n 0)
 Vt3 t3 0 PWL(0 0 1n 0)
@@ -31,23 +31,28 @@ option numdgt=9
 
 * KLU in place of the default sparse solver takes about a fifth off each transient. With KLU
 * the operating point of four groups in six at the -40 C corners needs gmin stepping after 100
-* plain Newton iterations, so noopiter goes straight to gmin stepping: about 70 iterations in
-* place of 170 there, and 10 to 40 more elsewhere.
+* plain Newton iterations, so noopiter goes straight to gmin stepping there: about 70 iterations
+* in place of 170. At the warm corners plain Newton iteration takes 10 to 40 fewer.
 option klu
-option noopiter
+if $temp < 0
+  option noopiter
+end
 
 * TIMELINE
-* clk rises through half the supply at 1.55 ns and falls through it at 6.55 ns. The edge of
+* clk rises through half the supply at 1.15 ns and falls through it at 6.15 ns. The edge of
 * t(k) is a 100 ps ramp, timed by its midpoint from the rising clk edge. The latch's decision
 * is read 100 ps before the falling edge. The ROM evaluates from the instant its foot passes
 * half the supply, read in each run.
+* Nothing moves before the earliest edge, so the clock comes as early as the edges near the
+* boundary allow: their corner times stay above 1 ns, where the six digits of $& keep the steps
+* of 10 fs that the bench has always had (Steps of the edge in doc/thermo_latch.md).
 setplot const
 let supply = @vdd[dc]
 let half_supply = supply / 2
-let clock_rise = 1.55e-9
-let clock_fall = 6.55e-9
+let clock_rise = 1.15e-9
+let clock_fall = 6.15e-9
 let ramp = 100e-12
-let judge = 6.45e-9
+let judge = 6.05e-9
 echo "latch edge edge_fs l_v vdd_v" > latch_trials.txt
 echo "latch edge delay_ns" > clk_to_w.txt
 echo "latch edge offset_fs instant vdd_v w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15" > wordline_levels.txt
@@ -79,7 +84,7 @@ foreach k 1 8 15
     * to 1 fs. The first two runs are the bracket's ends, which the post script must find on
     * both sides of the boundary.
     * The ramp's corner times reach ngspice through $&, which writes six significant digits, so
-    * near 1.5 ns the ramp moves in steps of 10 fs and the last steps of the bisection often give
+    * near 1.1 ns the ramp moves in steps of 10 fs and the last steps of the bisection often give
     * the ramp of one end of the bracket again. Such a trial is not run again but takes over
     * that end's result.
     let early_fs = -1048576
@@ -116,7 +121,7 @@ foreach k 1 8 15
       if $taken < 0
         alter @vt{$k}[pwl] = [ 0 $&before $start_text $&before $stop_text $&after ]
         save l$k
-        tran 5p 6.5n 0 50p
+        tran 5p 6.1n 0 50p
         meas tran latch_level find v(l$k) at=$&judge
         set held = "$&latch_level"
         set taken = 0
@@ -186,7 +191,7 @@ foreach k 1 8 15
     else
       save w$k
     end
-    tran 5p 8.55n 0 50p
+    tran 5p 8.15n 0 50p
     let half = supply / 2
     if $rising = 1
       meas tran word_up when v(w$k) = half rise=1 from=$&clock_fall
@@ -229,7 +234,7 @@ foreach k 1 8 15
       else
         alter @vt{$k}[pwl] = [ 0 $&before $start_text $&before $stop_text $&after ]
         save w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 xrom.foot
-        tran 5p 6.6n 0 50p
+        tran 5p 6.2n 0 50p
         meas tran evaluate when v(xrom.foot) = $&half_supply rise=1
         foreach instant 1 2
           if $instant = 1

@@ -97,7 +97,7 @@ destroy all
 * and holding the pre-pass's error and one step on either side. The rising windows are passed
 * in rising order and then the falling ones in falling order. Before each, vin moves in 1 ns and
 * runs up at the ramp's slope for at least the largest lag, with clk low.
-shell PYTHONPATH=$ROOT $ROOT/build/venv/bin/python -m addunit.checks.ramp_plan ramp . --error-lsb 0.046875
+shell PYTHONPATH=$ROOT $ROOT/build/venv/bin/python -m addunit.checks.ramp_plan ramp . --error-lsb 0.03125
 load ramp_clock.raw
 foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
   let delay = delays[$n - 1]

@@ -51,21 +51,21 @@ let supply = v(vdd)[0]
 set supply = "$&supply"
 
 * TRIANGLE
-* Two periods at the lower end, then one input period of 64 clock periods: 32 up to T15 + 2 LSB
-* and 32 back down to T1 - 2 LSB, about two samples an LSB. The mean is taken over that input
-* period.
+* Two periods at the lower end, then one input period of 48 clock periods: 24 up to T15 + 2 LSB
+* and 24 back down to T1 - 2 LSB, about four samples in three LSB. The mean is taken over that
+* input period.
 set low = "$&low"
 set high = "$&high"
-alter @vin[pwl] = [ 0 $low 20n $low 340n $high 660n $low 670n $low ]
+alter @vin[pwl] = [ 0 $low 20n $low 260n $high 500n $low 510n $low ]
 alter @vclk[pulse] = [ 0 $supply 5n 100p 100p 4.9n 10n ]
 save vin clk vdd i(vdd)
-tran 100p 670n 0 1n
+tran 100p 510n 0 1n
 wrdata supply.txt i(vdd) v(vin)
 
 setplot new
 let start_time = 20n
-let stop_time = 660n
-let input_period = 640n
+let stop_time = 500n
+let input_period = 480n
 setscale start_time
 wrdata supply_period.txt start_time stop_time input_period
 .endc

@@ -16,6 +16,13 @@ option numdgt=9
 * does that and every step in about half the time, with the same levels.
 option klu
 
+* Below 0 C plain Newton iteration from scratch rarely converges near the transitions, and going
+* straight to gmin stepping takes about 30% off the run there. At 27 C and above it makes the run
+* three times as long, so it is set only for the cold corners.
+if $temp < 0
+  option noopiter
+end
+
 * Only the vectors that the passes read are kept, which saves about a tenth of the run.
 save v(vin) v(vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 
@@ -48,9 +55,9 @@ wrdata thresholds.txt v(vdd) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t
 * TRANSITIONS
 * In the kit's HSPICE compatibility mode ngspice solves every step of a DC sweep from scratch,
 * and each sweep costs about six steps more to start. So each tk gets two short sweeps on the same
-* grid: 0.5 mV steps inside the 2 mV step in which tk rises, and 0.1 mV steps over the 0.5 mV step
-* in which it rises. The first solves only the points inside its step, whose ends the full-scale
-* sweep has solved; the second solves both ends too, so that its file holds the crossing. Each
+* grid: 0.5 mV steps inside the 2 mV step in which tk rises, and 0.1 mV steps inside the 0.5 mV
+* step in which it rises. Each solves only the points inside its step, whose ends an earlier
+* sweep has solved, and the post script reads the crossing off the points of all three. Each
 * stop lies half a step past the last point, so that rounding neither drops nor adds a point.
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   setplot dc2
@@ -60,10 +67,12 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let start = $low + 0.0005
   let stop = $low + 0.00175
   dc vin $&start $&stop 0.0005
+  wrdata thresholds_s{$k}.txt v(vdd) v(t$k)
   let below = v(t$k) lt v(vdd)[0] / 2
   let low = $low + mean(below) * length(below) * 0.0005
-  let stop = low + 0.00055
-  dc vin $&low $&stop 0.0001
+  let start = low + 0.0001
+  let stop = low + 0.00045
+  dc vin $&start $&stop 0.0001
   wrdata thresholds_t{$k}.txt v(vdd) v(t$k)
 end
 .endc

@@ -97,18 +97,31 @@ def write_table(path, vin, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_folder(folder, levels, shift=None, step=0.0001):
+FULL_START = 0.63
+FULL_STEP = 0.002
+
+
+def run_folder(folder, levels, shift=None, step=0.0001, drop=None):
     """The files of one thresholds run as the bench writes them: a full-scale sweep in 2 mV steps,
-    and for each transition a sweep of six points in 0.1 mV steps over it. shift moves a
-    transition in its fine sweep alone."""
-    vin = numpy.arange(0.63, 0.8301, 0.002)
+    and for each transition the points inside the 2 mV step that holds it at 0.5 mV, and those
+    inside the 0.5 mV step that holds it at step. shift moves a transition in its own two sweeps
+    alone; drop names (k, index) of a point of the last sweep to leave out."""
+    vin = numpy.arange(0, 101) * FULL_STEP + FULL_START
     write_table(folder / linearity.DATA_FILE, vin,
                 {f"v(t{k})": transfer(vin, level) for k, level in enumerate(levels, start=1)})
     for k, level in enumerate(levels, start=1):
         centre = level + (shift or {}).get(k, 0.0)
-        window = numpy.arange(-2, 4) * step + round(centre, 4)
-        write_table(folder / linearity.WINDOW_FILE.format(k=k), window,
-                    {f"v(t{k})": transfer(window, centre)})
+        # the last point below the crossing, as the bench finds it by counting points below
+        low = FULL_START + (numpy.ceil((centre - FULL_START) / FULL_STEP - 1e-6) - 1) * FULL_STEP
+        coarse = low + numpy.arange(1, 4) * 0.0005
+        write_table(folder / linearity.STEP_FILE.format(k=k), coarse,
+                    {f"v(t{k})": transfer(coarse, centre)})
+        low = low + (numpy.ceil((centre - low) / 0.0005 - 1e-6) - 1) * 0.0005
+        fine = low + numpy.arange(1, int(round(0.0005 / step))) * step
+        if drop and drop[0] == k:
+            fine = numpy.delete(fine, drop[1])
+        write_table(folder / linearity.WINDOW_FILE.format(k=k), fine,
+                    {f"v(t{k})": transfer(fine, centre)})
     return folder
 
 
@@ -155,11 +168,24 @@ def test_garbled_line_fails(tmp_path, capsys):
 
 def test_transition_that_never_crosses_fails(tmp_path, capsys):
     levels = series(even())
+    levels[3] = 0.95        # past the end of the full-scale sweep
     run_folder(tmp_path, levels)
-    vin = numpy.arange(-15, 16) * 0.0001 + levels[3]
-    write_table(tmp_path / linearity.WINDOW_FILE.format(k=4), vin, {"v(t4)": vin * 0})
     assert linearity.main([str(tmp_path)]) == 1
     assert "v(t4) does not rise through 0.9000 V" in capsys.readouterr().err
+
+
+def test_fine_sweeps_that_never_cross_fail(tmp_path, capsys):
+    # t4 rises in the full-scale sweep, but its own sweeps stay below half the supply, so only
+    # the 0.5 mV between the last of them and the step's upper end holds the crossing
+    levels = series(even())
+    run_folder(tmp_path, levels, shift={4: 0.0013})
+    for name in (linearity.STEP_FILE, linearity.WINDOW_FILE):
+        path = tmp_path / name.format(k=4)
+        lines = path.read_text().splitlines()
+        rows = [line.split() for line in lines[1:]]
+        path.write_text("\n".join([lines[0]] + [" ".join(row[:2] + ["0"]) for row in rows]) + "\n")
+    assert linearity.main([str(tmp_path)]) == 1
+    assert "crossing of t4 lie 0.5000 mV apart" in capsys.readouterr().err
 
 
 def test_missing_column_fails(tmp_path, capsys):
@@ -171,15 +197,44 @@ def test_missing_column_fails(tmp_path, capsys):
     assert "no column v(t5)" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("shift, passes", [(0.00199, True), (0.00201, False)])
+@pytest.mark.parametrize("shift, passes", [(0.00175, True), (0.00225, False)])
 def test_fine_sweep_off_the_full_scale_sweep_fails(tmp_path, capsys, shift, passes):
+    # t11 rises 1.75 mV or 2.25 mV past its level in the full-scale sweep; only the second is
+    # more than one 2 mV step from it
     run_folder(tmp_path, series(even()), shift={11: shift})
     assert linearity.main([str(tmp_path)]) == (0 if passes else 1)
     assert ("t11 crosses at" in capsys.readouterr().err) != passes
 
 
 @pytest.mark.parametrize("step, passes", [(0.0001, True), (0.000101, False)])
-def test_fine_sweep_coarser_than_0p1_mv_fails(tmp_path, capsys, step, passes):
-    run_folder(tmp_path, series(even()), step=step)
+def test_points_around_the_crossing_wider_than_0p1_mv_fail(tmp_path, capsys, step, passes):
+    # the crossing 0.15 mV into its 0.5 mV step, between the first two points of the last sweep
+    levels = [level - level % 0.0005 + 0.00015 for level in series(even())]
+    run_folder(tmp_path, levels, step=step)
     assert linearity.main([str(tmp_path)]) == (0 if passes else 1)
-    assert ("steps by 0.1010 mV, more than 0.1 mV" in capsys.readouterr().err) != passes
+    assert ("lie 0.1010 mV apart, more than 0.1 mV" in capsys.readouterr().err) != passes
+
+
+@pytest.mark.parametrize("offset, passes", [(0.00015, True), (0.00025, False)])
+def test_missing_point_next_to_the_crossing_fails(tmp_path, capsys, offset, passes):
+    # the last sweep of t6 lacks its third point, 0.3 mV into the step; a crossing 0.15 mV in
+    # lies between its first two points, one 0.25 mV in between the second and the fourth
+    levels = [level - level % 0.0005 + offset for level in series(even())]
+    run_folder(tmp_path, levels, drop=(6, 2))
+    assert linearity.main([str(tmp_path)]) == (0 if passes else 1)
+    assert ("crossing of t6 lie 0.2000 mV apart" in capsys.readouterr().err) != passes
+
+
+def test_missing_step_file_fails(tmp_path, capsys):
+    run_folder(tmp_path, series(even()))
+    (tmp_path / linearity.STEP_FILE.format(k=3)).unlink()
+    assert linearity.main([str(tmp_path)]) == 1
+    assert "thresholds_s3.txt: ngspice wrote no data" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("position", [0.0001, 0.00035, 0.00065, 0.00185])
+def test_crossing_anywhere_in_its_2_mv_step_reads_back(tmp_path, capsys, position):
+    levels = [level - (level - FULL_START) % FULL_STEP + position for level in series(even())]
+    assert linearity.main([str(run_folder(tmp_path, levels))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert [float(printed[f"t{k:02d}"]) for k in range(1, 16)] == pytest.approx(levels, abs=1e-7)

@@ -10,7 +10,7 @@ VDD = 1.8
 LSB = 0.01
 STEP = LSB / 32
 SLOPE = STEP / PERIOD
-ERROR = 1.5 / 32
+ERROR = 1 / 32
 
 
 def levels(steps=None, start=0.65):

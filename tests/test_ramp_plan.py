@@ -8,7 +8,7 @@ from addunit.spice import SimulationError
 LSB = 0.01
 STEP = LSB / 32
 SLOPE = STEP / ramp_plan.PERIOD
-ERROR = 1.5 / 32
+ERROR = 1 / 32
 
 
 def flat(levels_v, lag=0.0, slope=SLOPE):
@@ -118,10 +118,13 @@ def test_window_holds_the_error_and_a_step_either_side():
     for window in plan.windows:
         low, high = window.bounds(plan.step)
         assert high - low == pytest.approx(2 * (ERROR * LSB + STEP))
-        assert window.samples == 6
-    # the samples lie on a grid through the predicted crossing
+        assert window.samples == 5
+    # the predicted crossing lies halfway between two samples, and the sample past it in the
+    # middle of the window
     first = rising(plan)[0]
-    assert (0.65 - first.start) / STEP == pytest.approx(2)
+    assert (0.65 - first.start) / STEP == pytest.approx(1.5)
+    last = falling(plan)[-1]
+    assert (last.start - 0.65) / STEP == pytest.approx(1.5)
 
 
 @pytest.mark.parametrize("lags", [(8e-9, 23e-9), (23e-9, 8e-9)])

@@ -10,8 +10,10 @@ import numpy
 from ..spice import SimulationError, crossing, post_main, table
 
 DATA_FILE = "thresholds.txt"            # full-scale sweep
-WINDOW_FILE = "thresholds_t{k}.txt"     # fine sweep around transition k
-FINE_STEP = 1e-4                        # the fine sweeps' largest step, in volts
+STEP_FILE = "thresholds_s{k}.txt"       # 0.5 mV sweep inside the 2 mV step that holds transition k
+WINDOW_FILE = "thresholds_t{k}.txt"     # 0.1 mV sweep inside the 0.5 mV step that holds it
+FINE_STEP = 1e-4                        # the widest step around a crossing, in volts
+SAME_POINT = 1e-9                       # sweep points of two files closer than this are one
 # ngspice writes each sweep point with 10 digits, so a 0.1 mV step may read a little long.
 STEP_ROUNDING = 1e-9
 SWEEP = "v-sweep"
@@ -77,23 +79,55 @@ def _levels(columns, names, source):
     return levels, float(numpy.max(numpy.diff(vin)))
 
 
+def _column(path, name):
+    """vin and one column of a sweep file, checked as the full-scale sweep is."""
+    columns = table(path)
+    _levels(columns, [], path)
+    if name not in columns:
+        raise SimulationError(f"{path}: no column {name}")
+    return columns[SWEEP], columns[name]
+
+
 def transfer_levels(folder, count):
-    """T1 to T(count) from the fine sweep around each transition, which must step by 0.1 mV at
-    most and agree with the full-scale sweep to within one of its steps."""
+    """T1 to T(count), each from the points around its transition: the full-scale step that holds
+    it, the 0.5 mV sweep inside that step and the 0.1 mV sweep inside the 0.5 mV step that holds
+    it. The two points on either side of the crossing must lie 0.1 mV apart at most, and the
+    crossing must agree with the full-scale sweep's to within one of its steps."""
     folder = Path(folder)
     source = folder / DATA_FILE
     names = [f"v(t{k})" for k in range(1, count + 1)]
-    rough, step = _levels(table(source), names, source)
+    full = table(source)
+    rough, step = _levels(full, names, source)
+    half = float(full["v(vdd)"][0]) / 2
     levels = []
     for k, (name, estimate) in enumerate(zip(names, rough), start=1):
-        window = folder / WINDOW_FILE.format(k=k)
-        (level,), fine = _levels(table(window), [name], window)
-        if fine > FINE_STEP + STEP_ROUNDING:
-            raise SimulationError(f"{window}: the sweep steps by {fine * 1e3:.4f} mV, more than "
-                                  f"{FINE_STEP * 1e3:.1f} mV")
+        coarse_path = folder / STEP_FILE.format(k=k)
+        fine_path = folder / WINDOW_FILE.format(k=k)
+        coarse_vin, coarse_wave = _column(coarse_path, name)
+        fine_vin, fine_wave = _column(fine_path, name)
+
+        # the full-scale points on either side of the 0.5 mV sweep
+        below = int(numpy.searchsorted(full[SWEEP], coarse_vin[0] - SAME_POINT)) - 1
+        above = int(numpy.searchsorted(full[SWEEP], coarse_vin[-1] + SAME_POINT))
+        ends = [index for index in (below, above) if 0 <= index < len(full[SWEEP])]
+        vin = numpy.concatenate([full[SWEEP][ends], coarse_vin, fine_vin])
+        wave = numpy.concatenate([full[name][ends], coarse_wave, fine_wave])
+        order = numpy.argsort(vin, kind="stable")
+        vin, wave = vin[order], wave[order]
+        keep = numpy.concatenate([[True], numpy.diff(vin) > SAME_POINT])
+        vin, wave = vin[keep], wave[keep]
+
+        where = f"{fine_path} with {coarse_path.name} and {source.name}"
+        level = crossing(vin, wave, half, True, f"{where}: {name}")
+        high = wave >= half
+        first = int(numpy.nonzero(~high[:-1] & high[1:])[0][0])
+        gap = vin[first + 1] - vin[first]
+        if gap > FINE_STEP + STEP_ROUNDING:
+            raise SimulationError(f"{where}: the points around the crossing of t{k} lie "
+                                  f"{gap * 1e3:.4f} mV apart, more than {FINE_STEP * 1e3:.1f} mV")
         if abs(level - estimate) > step:
-            raise SimulationError(f"{window}: t{k} crosses at {level:.6f} V, but at {estimate:.6f} V "
-                                  f"in {source}")
+            raise SimulationError(f"{where}: t{k} crosses at {level:.6f} V, but at "
+                                  f"{estimate:.6f} V in {source}")
         levels.append(level)
     return levels
 

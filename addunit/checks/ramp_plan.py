@@ -38,8 +38,8 @@ INPUT = "v(vin)"
 PROBES = [f"v(xdut.t{k})" for k in range(1, TRANSITIONS + 1)]
 
 # The coarse pre-pass in the deck: 0.50 V to 1.10 V and back, 1.2 us each way. Its levels come
-# within about 5 mV, enough to place the fine pre-pass, which starts this far outside them.
-COARSE_MARGIN = 10e-3
+# within about 3 mV of the fine pre-pass's, which starts this far and half an LSB outside them.
+COARSE_MARGIN = 6e-3
 
 
 # PRE-PASS RECORDS
@@ -103,11 +103,11 @@ def lsb_of(found):
 
 def prepass_points(coarse):
     """vin of the fine pre-pass: a triangle at 1/32 LSB a clock period from COARSE_MARGIN and
-    one LSB below the lowest coarse level to as far above the highest."""
+    half an LSB below the lowest coarse level to as far above the highest."""
     lsb = lsb_of(coarse)
     middle = [level.level for level in coarse]
-    low = min(middle) - lsb - COARSE_MARGIN
-    high = max(middle) + lsb + COARSE_MARGIN
+    low = min(middle) - lsb / 2 - COARSE_MARGIN
+    high = max(middle) + lsb / 2 + COARSE_MARGIN
     slope = lsb * STEP_LSB / PERIOD
     start = 100e-9
     turn = start + (high - low) / slope
