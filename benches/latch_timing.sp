@@ -2,7 +2,7 @@
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vclk clk 0 PULSE(0 {vdd} 1.1n 100p 100p 4.9n 10n)
+Vclk clk 0 PULSE(0 {vdd} 50p 100p 100p 4.9n 10n)
 Vt1 t1 0 PWL(0 0 1n 0)
 Vt2 t2 0 PWL(0 0 1n 0)
 Vt3 t3 0 PWL(0 0 1n 0)
@@ -39,20 +39,20 @@ if $temp < 0
 end
 
 * TIMELINE
-* clk rises through half the supply at 1.15 ns and falls through it at 6.15 ns. The edge of
-* t(k) is a 100 ps ramp, timed by its midpoint from the rising clk edge. The latch's decision
-* is read 100 ps before the falling edge. The ROM evaluates from the instant its foot passes
-* half the supply, read in each run.
-* Nothing moves before the earliest edge, so the clock comes as early as the edges near the
-* boundary allow: their corner times stay above 1 ns, where the six digits of $& keep the steps
-* of 10 fs that the bench has always had (Steps of the edge in doc/thermo_latch.md).
+* In every run clk rises through half the supply at clock_rise and falls through it 5 ns later.
+* The edge of t(k) is a 100 ps ramp, timed by its midpoint from the rising clk edge. The latch's
+* decision is read 100 ps before the falling edge. The ROM evaluates from the instant its foot
+* passes half the supply, read in each run. Nothing moves before the earlier of the clk edge and
+* the ramp, so each run starts the earlier one 100 ps in.
+* The edge is applied on a grid of 10 fs, to the nearest step. Until 491cc32 the corner times of
+* the ramp reached ngspice through the six digits of $& near 1.1 ns to 1.6 ns, which gave the
+* same grid (Steps of the edge in doc/thermo_latch.md); the bisection and the offsets stay in
+* whole femtoseconds.
 setplot const
 let supply = @vdd[dc]
 let half_supply = supply / 2
-let clock_rise = 1.15e-9
-let clock_fall = 6.15e-9
+let lead = 100e-12
 let ramp = 100e-12
-let judge = 6.05e-9
 echo "latch edge edge_fs l_v vdd_v" > latch_trials.txt
 echo "latch edge delay_ns" > clk_to_w.txt
 echo "latch edge offset_fs instant vdd_v w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15" > wordline_levels.txt
@@ -62,9 +62,9 @@ echo "latch edge offset_fs instant vdd_v w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 
 foreach k 1 8 15
   foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if $j < $k
-      alter @vt{$j}[pwl] = [ 0 $&supply 1e-9 $&supply ]
+      alter @vt{$j}[pwl] = [ 0 $&supply 1 $&supply ]
     else
-      alter @vt{$j}[pwl] = [ 0 0 1e-9 0 ]
+      alter @vt{$j}[pwl] = [ 0 0 1 0 ]
     end
   end
   foreach rising 1 0
@@ -82,11 +82,9 @@ foreach k 1 8 15
     * SET-UP BOUNDARY
     * Bisection of the edge time in whole femtoseconds, from a bracket of 2^21 fs (+-1,048.576 ps)
     * to 1 fs. The first two runs are the bracket's ends, which the post script must find on
-    * both sides of the boundary.
-    * The ramp's corner times reach ngspice through $&, which writes six significant digits, so
-    * near 1.1 ns the ramp moves in steps of 10 fs and the last steps of the bisection often give
-    * the ramp of one end of the bracket again. Such a trial is not run again but takes over
-    * that end's result.
+    * both sides of the boundary. The last steps of the bisection often give the applied edge of
+    * one end of the bracket again. Such a trial is not run again but takes over that end's
+    * result.
     let early_fs = -1048576
     let late_fs = 1048576
     let step = 0
@@ -101,27 +99,32 @@ foreach k 1 8 15
           let edge_fs = (early_fs + late_fs) / 2
         end
       end
-      let start = clock_rise + edge_fs * 1e-15 - ramp / 2
-      let stop = start + ramp
-      set start_text = "$&start"
-      set stop_text = "$&stop"
-      let ramp_start = $start_text
-      let ramp_stop = $stop_text
+      let applied = floor(edge_fs / 10 + 0.5) * 10
       set taken = -1
       if step >= 2
-        if (ramp_start = early_start) & (ramp_stop = early_stop)
+        if applied = early_applied
           set taken = 1
           set held = "$early_held"
         end
-        if (ramp_start = late_start) & (ramp_stop = late_stop)
+        if applied = late_applied
           set taken = 0
           set held = "$late_held"
         end
       end
       if $taken < 0
-        alter @vt{$k}[pwl] = [ 0 $&before $start_text $&before $stop_text $&after ]
+        let clock_rise = lead + ramp / 2
+        if applied < 0
+          let clock_rise = clock_rise - applied * 1e-15
+        end
+        let clock_delay = clock_rise - ramp / 2
+        alter @vclk[pulse] = [ 0 $&supply $&clock_delay 100p 100p 4.9n 10n ]
+        let start = clock_rise + applied * 1e-15 - ramp / 2
+        let stop = start + ramp
+        alter @vt{$k}[pwl] = [ 0 $&before $&start $&before $&stop $&after ]
+        let judge = clock_rise + 4.9e-9
+        let tstop = judge + 50e-12
         save l$k
-        tran 5p 6.1n 0 50p
+        tran 5p $&tstop 0 50p
         meas tran latch_level find v(l$k) at=$&judge
         set held = "$&latch_level"
         set taken = 0
@@ -164,13 +167,11 @@ foreach k 1 8 15
       end
       if $taken = 1
         let early_fs = edge_fs
-        let early_start = ramp_start
-        let early_stop = ramp_stop
+        let early_applied = applied
         set early_held = "$held"
       else
         let late_fs = edge_fs
-        let late_start = ramp_start
-        let late_stop = ramp_stop
+        let late_applied = applied
         set late_held = "$held"
       end
       let step = step + 1
@@ -182,6 +183,10 @@ foreach k 1 8 15
     * opens at the falling clk edge. Nothing is read after the crossings, which come less than
     * 1.3 ns after that edge at every corner, so the run ends 2 ns after it.
     setplot const
+    let clock_rise = lead + ramp / 2
+    let clock_fall = clock_rise + 5e-9
+    let clock_delay = clock_rise - ramp / 2
+    alter @vclk[pulse] = [ 0 $&supply $&clock_delay 100p 100p 4.9n 10n ]
     let start = clock_rise + 2e-9
     let stop = start + ramp
     alter @vt{$k}[pwl] = [ 0 $&before $&start $&before $&stop $&after ]
@@ -191,7 +196,8 @@ foreach k 1 8 15
     else
       save w$k
     end
-    tran 5p 8.15n 0 50p
+    let tstop = clock_fall + 2e-9
+    tran 5p $&tstop 0 50p
     let half = supply / 2
     if $rising = 1
       meas tran word_up when v(w$k) = half rise=1 from=$&clock_fall
@@ -217,24 +223,28 @@ foreach k 1 8 15
     * WORD LINES AROUND THE BOUNDARY
     * The edge at the latest time taken and at offsets from it, with all 15 word lines read at
     * the ROM's evaluate instant and at the falling clk edge. The offsets run in order, so an
-    * offset whose ramp repeats the one before takes over its levels.
-    let last_start = 0
-    let last_stop = 0
+    * offset whose applied edge repeats the one before takes over its levels.
+    let last_applied = 1
     foreach offset -10000 -1000 -100 -10 -1 0 1 10 100 1000 10000
       setplot const
-      let start = clock_rise + (early_fs + $offset) * 1e-15 - ramp / 2
-      let stop = start + ramp
-      set start_text = "$&start"
-      set stop_text = "$&stop"
-      let ramp_start = $start_text
-      let ramp_stop = $stop_text
-      if (ramp_start = last_start) & (ramp_stop = last_stop)
+      let applied = floor((early_fs + $offset) / 10 + 0.5) * 10
+      if applied = last_applied
         echo "$k $edge $offset evaluate $&supply $levels_evaluate" >> wordline_levels.txt
         echo "$k $edge $offset clk_fall $&supply $levels_clk_fall" >> wordline_levels.txt
       else
-        alter @vt{$k}[pwl] = [ 0 $&before $start_text $&before $stop_text $&after ]
+        let clock_rise = lead + ramp / 2
+        if applied < 0
+          let clock_rise = clock_rise - applied * 1e-15
+        end
+        let clock_fall = clock_rise + 5e-9
+        let clock_delay = clock_rise - ramp / 2
+        alter @vclk[pulse] = [ 0 $&supply $&clock_delay 100p 100p 4.9n 10n ]
+        let start = clock_rise + applied * 1e-15 - ramp / 2
+        let stop = start + ramp
+        alter @vt{$k}[pwl] = [ 0 $&before $&start $&before $&stop $&after ]
         save w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 xrom.foot
-        tran 5p 6.2n 0 50p
+        let tstop = clock_fall + 50e-12
+        tran 5p $&tstop 0 50p
         meas tran evaluate when v(xrom.foot) = $&half_supply rise=1
         foreach instant 1 2
           if $instant = 1
@@ -252,8 +262,7 @@ foreach k 1 8 15
         echo "$k $edge $offset evaluate $&supply $levels_evaluate" >> wordline_levels.txt
         echo "$k $edge $offset clk_fall $&supply $levels_clk_fall" >> wordline_levels.txt
         setplot const
-        let last_start = ramp_start
-        let last_stop = ramp_stop
+        let last_applied = applied
         destroy all
       end
     end
