@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R9 come from the document Design review of the architecture (section Findings), and R10 to R12 from its section Third review of the cells. Its three passes looked for faults in ordinary operation, in limits and mode changes, and in budgets before any design work, and R9 came from a review of the first cells. A second review of the plan and the specification added the cases S1 and S2 below. Each finding has a row here with the case that failed, its severity, the fix and what now covers it. A row whose part is not built yet says so and names its row in ``signoff/pending``.
+The findings R1 to R9 come from the document Design review of the architecture (section Findings), R10 to R12 from its section Third review of the cells, and R13 to R17 from its section Fourth review of the cells. Its three passes looked for faults in ordinary operation, in limits and mode changes, and in budgets before any design work, and R9 came from a review of the first cells. A second review of the plan and the specification added the cases S1 and S2 below. Each finding has a row here with the case that failed, its severity, the fix and what now covers it. A row whose part is not built yet says so and names its row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -88,6 +88,44 @@ Findings of the third review
      - Medium, every figure at the ss corners
      - One set of start-up lines in ``addunit/spice.py``, which ``spice.run`` writes into every run folder and which the ``.op`` search uses through it. The sizing and the unit study were run again in the mode.
      - ``tests/test_spice.py``: a deck run through ``spice.run`` finds the lines in its folder's start-up file and ngspice reports ``ngbehavior`` as hsa; the lines equal those of a start-up file taken from a signoff run folder. ``tests/test_op_search.py``: every ``.op`` point starts with the same lines. ``make threshold-dc`` (``doc/front_end.md``): T7 at ss_1v71_85 through the sizing's runner lies 0.02 mV from the thresholds bench, and 1.38 mV below it without the start-up file. ``make sizing`` and ``make study`` in the mode (``doc/sizing.md``, ``doc/unit_study.md``): the same table and the same unit.
+
+Findings of the fourth review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The plan allowed 80 minutes of CI on two cores, against the specification's 60. A two-core CI on a clean clone at 4fd0afb took 58.9 minutes with no clocked bench yet, with 112.1 CPU minutes in the signoff run, of which the ramp took 71 and the latch benches 25.5.
+     - High, every landing from the clocked bench on
+     - CI ends within 60 minutes on two cores, so one signoff run stays under 100 CPU minutes with a budget for each bench. The ramp keeps its step of 1/32 LSB and loses clocked cycles. latch_timing and undecided share one bisection.
+     - ``.ci/run`` on a clean clone at 7486466, on two cores with an empty HOME, took 1,840 s, with the signoff run at 1,731 s and 55.7 CPU minutes. Summed over their run folders, the ramp took 1,675 s of its 2,400 s, latch_timing with the word-line runs 829 s of 900 s, thresholds 7.8 s a run of 10 s, supply at most 61 s of 90 s a corner and codes at most 13 s of 20 s (``doc/tiq_flash4.md``, Run cost). The ramp keeps its step of 1/32 LSB with 151 clocked periods a corner in place of 421, and its levels lie within 0.017 LSB of 4fd0afb's at every corner.
+   * - R14
+     - One-sided ramp windows lose the slowest transition at ss_1v71_m40: one settle cycle after a move of about 1.1 LSB leaves the comparator behind its input, and the transition lands past a short window.
+     - High, four binding rows at ss_1v71_m40
+     - Each direction's window is placed where the pre-pass predicts its transition and holds the pre-pass's error and one step on either side, after a run-up of at least the corner's largest lag.
+     - The fine pre-pass runs at the ramp's own slope and places each rising and falling crossing within 1/64 LSB. Each window stands at its predicted transition with one step of error and one step on either side, after a run-up of three times the corner's largest lag with clk held low. At every corner each crossing of tk on the clocked ramp lies between 0.19 steps before and 0.30 steps after its prediction, and every transition lies 0.062 LSB inside its window. At ss_1v71_m40 a run-up of one lag left crossings up to 1.03 steps late, and three lags leave −0.10 to +0.21 steps (``doc/tiq_flash4.md``, Where the transitions lie). The levels lie within 0.011 LSB of 4fd0afb's at ss_1v71_m40 and 0.017 LSB at tt_1v80_27. The own row ramp_window_margin asks for 0.05 LSB at every corner, and ``tests/test_ramp.py`` puts a transition half a step inside and outside each end of a rising and of a falling window.
+   * - R15
+     - The clocked bench as one run of twenty ramps would hold two cores' queue at its end and pass signoff's 30 minutes for one run under load.
+     - Medium, the clocked bench
+     - The twenty ramps run side by side as one-thread ngspice runs from one command bench.
+     - Not built yet (``addunit:bench:clocked``).
+   * - R16
+     - undecided ran 198 transients a corner, and latch_timing bisected the same boundary again on the same netlist, clock and stimulus. Recounted, one signoff run came to 105 to 108 CPU minutes.
+     - High, the 60-minute limit
+     - latch_timing and undecided share one bisection from latch_timing's bracket down to 1 fs, and the word-line runs follow it.
+     - ``benches/latch_timing.sp`` bisects once for each latch and edge, from 2^21 fs to 1 fs (23 trials in place of 13 and 22), then runs clk to w and the eleven offsets, and one post entry prints the figures of both. The row undecided_wordlines reads ``latch_timing.wordline_errors``. Each run starts its edges 100 ps in and applies the edge on its grid of 10 fs. In ``.ci/run`` at 7486466 the boundaries equal those of the two benches at 4fd0afb to the femtosecond at all nine corners, set-up and hold lie within 0.994 ps and clk to w within 0.02 ps, and the error counts agree exactly; the nine corners took 829 s against 1,530 s for the two benches (``doc/thermo_latch.md``).
+   * - R17
+     - A level placed 0.03 LSB high in the clocked bench's pre-pass lets a comparator with 11.0 ns of lag and set-up give no error on rising crossings.
+     - Low, the clocked bench
+     - The clocked deck takes its levels from a DC sweep of the extracted bank and gain stage, within 0.01 LSB.
+     - Not built yet (``addunit:bench:clocked``).
 
 Notes on R7
 -----------

@@ -36,10 +36,12 @@ From `.ci/run` on a clean clone at commit 9c9b020, restricted to two cores (`sig
 
 1. 20 mV steps from 0.45 V to 1.15 V find the first and the last 20 mV step in which some tk rises.
 2. 2 mV steps cover those steps and all between them (`thresholds.txt`).
-3. For each k, 0.5 mV steps inside the 2 mV step in which tk rises.
-4. For each k, 0.1 mV steps over the 0.5 mV step in which tk rises, both ends included (`thresholds_t{k}.txt`).
+3. For each k, 0.5 mV steps inside the 2 mV step in which tk rises (`thresholds_s{k}.txt`).
+4. For each k, 0.1 mV steps inside the 0.5 mV step in which tk rises (`thresholds_t{k}.txt`).
 
-A step is found by counting the points at which tk is still below half of v(vdd), since tk rises once. The post script `python -m addunit.checks.linearity` takes each T(k) as the vin at which tk first rises through half of v(vdd), by linear interpolation in its pass-4 sweep. It refuses a pass-4 sweep that steps by more than 0.1 mV, a T(k) that lies more than one pass-2 step from the pass-2 crossing, a tk that never rises through VDD/2, and a missing, short or garbled file. From T1 to T15 it prints t01 to t15, lsb_mv = (T15 − T1)/14, the largest |DNL| and |INL| with the definitions of the architecture's Benches section, and dnl_within_0p9. An out-of-order pair of thresholds shows as a DNL below −1 and fails thresholds_dnl.
+A step is found by counting the points at which tk is still below half of v(vdd), since tk rises once. Passes 3 and 4 solve only the points inside their step, whose ends an earlier pass has solved. The post script `python -m addunit.checks.linearity` takes each T(k) as the vin at which tk first rises through half of v(vdd), by linear interpolation in the points of passes 3 and 4 and the two pass-2 points on either side of pass 3. It refuses a T(k) whose two points on either side lie more than 0.1 mV apart, a T(k) that lies more than one pass-2 step from the pass-2 crossing, a tk that never rises through VDD/2, and a missing, short or garbled file.
+
+At cd3578e and before, pass 4 solved both ends of its step again, so that its own file held the crossing. The same points now come from passes 2 and 3, which saves 30 of about 290 DC points a run, and the levels are those of the earlier deck. Below 0 C the bench also sets `option noopiter`: there a DC point from scratch rarely converges by plain Newton iteration near the transitions, and going straight to gmin stepping takes about 30% off the run, while at 27 C and above it makes the run three times as long (Run cost). From T1 to T15 it prints t01 to t15, lsb_mv = (T15 − T1)/14, the largest |DNL| and |INL| with the definitions of the architecture's Benches section, and dnl_within_0p9. An out-of-order pair of thresholds shows as a DNL below −1 and fails thresholds_dnl.
 
 The architecture plans a 0.1 mV sweep of the whole range. We sweep 0.1 mV only over the step that holds each transition, for its cost. The sign-off runs ngspice in its HSPICE compatibility mode (`ngbehavior=hsa`), in which a DC sweep solves every step from scratch: a 101-step sweep of the extracted front end took 1,221 Newton iterations in the mode and 352 without it. That run is `ngspice -b` of the sign-off's tt_1v80_27 deck at 2fb8746 with its control block cut to `dc vin 0.60 0.70 0.001` and `rusage everything`, once with and once without `ngbehavior=hsa` in the start-up file. Each new dc command orders the matrix afresh, so the passes are kept few and short, and the bench asks for the KLU solver (`option klu`), which orders and solves this matrix in about half the time of the default sparse solver (Run cost). The transition of tk is so steep (0.03 V to 1.72 V within about 10 uV of vin at T7) that the 0.1 mV sweep reads it to within half a step, 0.05 mV or 0.004 LSB at tt_1v80_27.
 
@@ -160,6 +162,8 @@ Wall times of one run, each `ngspice -b` of the sign-off's own deck and start-up
 The host's speed drifts: in the third round every run was slower, the three-pass mismatch sample by 24% over its median, and the four-pass run at fs_1v89_85 took 16.1 s, which is over the 15 s that the bench is allowed. The other eight four-pass runs took 7.1 s to 10.8 s.
 
 Where the time goes, from decks cut down from the tt_1v80_27 deck at 2fb8746 and run the same way: start-up, reading and expanding the extracted netlists, takes about 1.8 s. One dc command of 120 steps took 5.9 s with the sparse solver and 5.0 s with KLU. Twenty dc commands of 6 steps each, the same 120 steps, took 9.8 s and 6.9 s, so each dc command costs about 0.2 s to start with the sparse solver and about 0.1 s with KLU. The bench's 32 dc commands made that start the largest part of the sparse run, so the four-pass deck took 16.0 s and 17.7 s with the sparse solver against 8.9 s and 9.7 s with KLU in two interleaved runs, and the levels of the two differed by at most 2.2e-11 V.
+
+In `.ci/run` on a clean clone at 7486466, restricted to two cores, the bench's 39 runs took 305 s from deck to post script, 7.8 s a run against the 10 s that the budget allows: 7 s for each of the 30 mismatch samples and the warm corners up to 8 s, and 17 s to 18 s for the three corners at −40 C. The same 39 runs took 407 s, 10.4 s a run, in the two-core CI at cd3578e, before passes 3 and 4 stopped solving the ends of their steps and before `option noopiter` below 0 C, with 30 s to 35 s at the cold corners. One run at tt_1v71_m40, the slowest corner, took 17.2 CPU seconds alone (`ngspice -b` in a copy of the 7486466 CI run's folder, pinned to one core of an otherwise idle machine). At the nine corners and for samples 1 and 7, the deck of 491cc32, run by `ngspice -b` in copies of the cd3578e CI run's folders, gives the post script's levels of that CI run but for one level that moves by 0.1 uV (t13 at tt_1v71_m40).
 
 Agreement with the three-pass sweep, from `signoff sim signoff/tiq_flash4.toml thresholds` (nine corners and 30 mismatch samples) on the sources of 4b1e3cf and of 571b340, comparing t01 to t15 of every run's post script:
 

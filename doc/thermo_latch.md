@@ -73,7 +73,7 @@ From `.ci/run` on a clean clone at 169273c, restricted to two cores, DRC (KLayou
 
 ## Set-up, hold and clk-to-w
 
-`benches/latch_timing.sp` drives the extracted thermo_latch and onehot_gen from ideal sources, with the extracted gray_rom on the word lines. Until the ROM existed, every word line was loaded by four minimum nfet gates and 5 fF instead, and the table below comes from that run. clk is a 100 MHz square wave whose rising edge crosses half the supply at 1.55 ns. For latches 1, 8 and 15 and for a rising and a falling tk, the bits below k are high and those above low, so the word lines go between counts k − 1 and k. tk moves as a 100 ps ramp, timed by its midpoint from the rising clk edge. A trial has taken the edge when lk is on the new side of half the supply 100 ps before the falling clk edge. The deck bisects the edge time in whole femtoseconds from a bracket of 2^21 fs (±1,048.576 ps) to 1 fs, and the word-line runs of the undecided latch (below) start from the same bisection. The post script `python -m addunit.checks.latch_timing` takes the set-up time of a group as minus the latest edge taken and the hold time as the earliest edge missed, and prints the largest of each over the six groups. It refuses a group whose ends are not on both sides of the boundary, whose trials are not monotonic in the edge time, or whose bracket is wider than 1 fs. The bench's post entry, `python -m addunit.checks.latch_bench`, prints its figures and those of the word lines. clk_to_w is measured with the edge applied 2 ns into the holding phase: the delay from the falling clk edge, when the latch opens, to the word lines of the new count crossing half the supply.
+`benches/latch_timing.sp` drives the extracted thermo_latch and onehot_gen from ideal sources, with the extracted gray_rom on the word lines. Until the ROM existed, every word line was loaded by four minimum nfet gates and 5 fF instead, and the table below comes from that run. clk is a 100 MHz square wave. Each run places the earlier of its rising clk edge and the tk edge 100 ps after the start, since nothing moves before them (until cd3578e every run had the rising edge at 1.55 ns). For latches 1, 8 and 15 and for a rising and a falling tk, the bits below k are high and those above low, so the word lines go between counts k − 1 and k. tk moves as a 100 ps ramp, timed by its midpoint from the rising clk edge. A trial has taken the edge when lk is on the new side of half the supply 100 ps before the falling clk edge. The deck bisects the edge time in whole femtoseconds from a bracket of 2^21 fs (±1,048.576 ps) to 1 fs, and the word-line runs of the undecided latch (below) start from the same bisection. The post script `python -m addunit.checks.latch_timing` takes the set-up time of a group as minus the latest edge taken and the hold time as the earliest edge missed, and prints the largest of each over the six groups. It refuses a group whose ends are not on both sides of the boundary, whose trials are not monotonic in the edge time, or whose bracket is wider than 1 fs. The bench's post entry, `python -m addunit.checks.latch_bench`, prints its figures and those of the word lines. clk_to_w is measured with the edge applied 2 ns into the holding phase: the delay from the falling clk edge, when the latch opens, to the word lines of the new count crossing half the supply.
 
 From `signoff sim signoff/tiq_flash4.toml latch_timing undecided latch_balance -j 5` at 154f01a (the same cells and benches as 6f10b66), when the bisection stopped at 1 ps:
 
@@ -91,21 +91,21 @@ From `signoff sim signoff/tiq_flash4.toml latch_timing undecided latch_balance -
 
 With the ROM on the word lines (`.ci/run` at 5b60b3f), the set-up and hold times are the same to the picosecond and clk to w is 1% to 2% shorter (0.849 ns at tt_1v80_27, 1.230 ns at ss_1v71_m40). The own row latch_setup (latch_timing.setup_ns at most 1.0 ns at every locked corner) is met with 0.98 ns to spare. The set-up time is set by the falling edges. A rising tk is passed by the pass gate's pfet, which ck turns off one stage after ckb turns off the nfet, so rising edges are taken up to 0.16 ns to 0.21 ns after the clk edge. The signoff configuration lists setup_ns under `as_printed`, because a negative set-up time is a real figure here and not a missing unit.
 
-The bisection now runs on whole femtoseconds, so the figures carry the part of a picosecond that the old grid dropped, to the ramp's steps of 10 fs (Steps of the edge). From `signoff sim signoff/tiq_flash4.toml latch_timing --corner tt_1v80_27,tt_1v71_m40,tt_1v89_85,ss_1v71_m40,ss_1v71_85,ff_1v71_85,ff_1v89_85,sf_1v71_m40,fs_1v89_85 --samples 0 -j 3` on an uncommitted working tree of 4fd0afb:
+The bisection now runs on whole femtoseconds, so the figures carry the part of a picosecond that the old grid dropped, to the edge's steps of 10 fs (Steps of the edge). From `.ci/run` on a clean clone at 7486466, restricted to two cores with an empty HOME:
 
 | corner | set-up (ns) | hold (ns) | clk to w (ns) | word-line errors |
 |---|---|---|---|---|
 | tt_1v80_27 | 0.004556 | 0.085965 | 0.848882 | 0 |
 | tt_1v71_m40 | 0.014546 | 0.083365 | 1.005860 | 0 |
-| tt_1v89_85 | −0.002584 | 0.089435 | 0.762603 | 0 |
+| tt_1v89_85 | −0.002584 | 0.089435 | 0.762604 | 0 |
 | ss_1v71_m40 | 0.018886 | 0.093615 | 1.230300 | 0 |
 | ss_1v71_85 | 0.006776 | 0.115065 | 1.114740 | 0 |
-| ff_1v71_85 | −0.002544 | 0.087025 | 0.760219 | 0 |
-| ff_1v89_85 | −0.004544 | 0.078175 | 0.642103 | 0 |
+| ff_1v71_85 | −0.002534 | 0.087025 | 0.760218 | 0 |
+| ff_1v89_85 | −0.004544 | 0.078175 | 0.642102 | 0 |
 | sf_1v71_m40 | 0.014876 | 0.075995 | 1.124340 | 0 |
-| fs_1v89_85 | −0.012044 | 0.095605 | 0.757776 | 0 |
+| fs_1v89_85 | −0.012044 | 0.095605 | 0.757778 | 0 |
 
-Against the separate latch_timing and undecided benches at 4fd0afb, the boundaries agree to 10 fs at every corner, clk to w to 0.02 ps and the word-line counts exactly. Set-up and hold are smaller by up to 0.994 ps, the part of a picosecond that the old grid dropped.
+Against the separate latch_timing and undecided benches at 4fd0afb (`signoff sim` of the nine corners on its sources), the boundaries are the same to the femtosecond at every corner, clk to w agrees to 0.02 ps, and the word-line counts and instants agree exactly. Set-up and hold are smaller by up to 0.994 ps (set-up of latch 15 rising at sf_1v71_m40), the part of a picosecond that the old grid dropped.
 
 ### Checks of the figures
 
@@ -180,7 +180,7 @@ The margin is the foot delay itself. A latch whose resolution lands on the foot'
 
 ### Steps of the edge
 
-The deck writes the corner times of the tk ramp into `alter` through `$&`, which gives six significant digits. Near the rising clk edge at 1.55 ns that is a step of 10 fs. An edge in whole femtoseconds is applied at the nearest 10 fs, the bisection's last bracket of 1 fs lies where that rounding changes, and the offsets of ±1 fs give the ramp of offset 0 or the one 10 fs later. The separate undecided bench did the same. The deck keeps the six digits, so that its figures are those of the two benches it replaces, and it does not run a ramp that it has already run.
+The deck writes the corner times of the tk ramp into `alter` through `$&`, which gives six significant digits. Near the rising clk edge at 1.55 ns that is a step of 10 fs. The deck now applies the edge on that grid itself, rounded to the nearest 10 fs, so that each run can start its edges 100 ps in without changing what is applied; the bisection and the offsets stay in whole femtoseconds. The boundaries it finds are those of the deck with the clock at 1.55 ns, to the femtosecond at tt_1v80_27. An edge in whole femtoseconds is applied at the nearest 10 fs, the bisection's last bracket of 1 fs lies where that rounding changes, and the offsets of ±1 fs give the ramp of offset 0 or the one 10 fs later. The separate undecided bench did the same. The deck keeps the six digits, so that its figures are those of the two benches it replaces, and it does not run a ramp that it has already run.
 
 With the corner times passed as a vector, which keeps them exact, a copy of the deck on an uncommitted working tree of 4fd0afb moves the boundaries at ss_1v71_m40 by 4 fs at most and finds one error: latch 8 with a rising t8, at offset +1 fs, has w7 at 1.54 V and w8 at 1.75 V at the evaluate instant, 2.84 ns after the clk edge, while the lines move from count 8 to count 7. The row undecided_wordlines is therefore met at ss_1v71_m40 only at the resolution of 10 fs, and the grid of offsets does reach the foot's rise there. Only ss_1v71_m40 was run with the exact corner times.
 
@@ -222,6 +222,6 @@ The supply_current row allows 2 mA at the tt corners. The front end drew 0.93 mA
 
 Wall times of one run on one thread, from the runs at 154f01a above with several runs side by side: frontend_lag about 95 s a corner (55 s of DC pre-pass, 36 s of transient), latch_balance about 60 s. frontend_lag, lag_alone, latch_balance, latch_sweep and latch_current are run by `signoff sim` only.
 
-latch_timing runs at every corner in `signoff run`. A corner holds at most 210 transients: in each of the six groups, 23 trials of 6.5 ns, one clk-to-w run of 8.55 ns and eleven word-line runs of 6.6 ns. 176 to 180 of them are run, since the others repeat a ramp (Steps of the edge). A trial takes about 160 time points. About 40 of them fall before the first edge at 1.45 ns, and the step stays at its 50 ps maximum over most of the run, so the cost of a run follows its length. KLU takes about a fifth off each transient, and the operating point, about 0.07 s, is an eighth of a run. On one core of an otherwise idle machine the bench took 110 s at tt_1v80_27 and at ss_1v71_m40. The decks of the separate latch_timing and undecided benches at 4fd0afb took 65 s and 155 s at tt_1v80_27 on the same core, run by ngspice alone. In the nine-corner run above, three runs at a time, it took 109 s to 115 s a corner and 1,006 s in all, against 2,172 s for the two benches at 4fd0afb with about eight runs side by side.
+latch_timing runs at every corner in `signoff run`. A corner holds at most 210 transients: in each of the six groups, 23 trials, one clk-to-w run and eleven word-line runs. 176 to 180 of them are run, since the others repeat an applied edge (Steps of the edge). A trial takes about 130 time points, and the step stays at its 50 ps maximum over most of the run, so the cost of a run follows its length. Each run starts the earlier of its clk edge and its tk edge 100 ps in, where until cd3578e about 40 points came before the first edge at 1.45 ns, and ends 50 ps after the instant it reads last. KLU takes about a fifth off each transient. Below 0 C the operating point goes straight to gmin stepping (`option noopiter`), which takes about 70 iterations where plain Newton iteration fails after 100 and then needs about 70 more; at the warm corners plain Newton iteration takes 10 to 40 fewer than gmin stepping. In `.ci/run` at 7486466 on two cores the nine corners took 829 s in all, 89 s to 95 s each, against 1,530 s for the separate latch_timing and undecided benches in the two-core CI at 4fd0afb and 997 s for the merged deck of cd3578e with its clock at 1.55 ns.
 
 `.ci/run` on a clean clone at 169273c, restricted to two cores (`taskset -c 0,1`) with an empty HOME, took 2,000 s. Its signoff run took 1,879 s and 53.8 CPU minutes (spec 1,497 s, faults 382 s), below the 90 CPU minutes a run may take.

@@ -76,9 +76,9 @@ Every count gives the word of the TIQ document's Table 2, so the deck prints cod
 `benches/ramp.sp` measures the static transfer of the extracted tiq_flash4, clocked at 100 MHz, with a minimum inverter on each output as the user's register. d is read at the rising clk edge, and the sample taken at one rising edge is the code read at the next. vin crosses a short window at 1/32 LSB a period wherever a pre-pass puts a rising or a falling transition, and moves fast between windows.
 
 1. A coarse pre-pass holds clk low and moves vin from 0.50 V to 1.10 V in 1.2 us and back. The mean of the inputs at which tk rises and falls gives each level to within about 5 mV, which is enough to place the next pass.
-2. A fine pre-pass, again with clk low, runs the same triangle from one LSB and 10 mV below the lowest coarse level to as far above the highest, at the ramp's own slope of 1/32 LSB a period, with a time step of at most 5 ns. Where tk rises through half the supply is where the lag puts the rising transition on the clocked ramp, and where it falls is the falling transition. Each crossing is placed within 1/64 LSB.
-3. The plan script `python -m addunit.checks.ramp_plan`, which the deck calls, reads the fine pre-pass. The lag of comparator k is the difference of its rising and falling crossings over the sum of the two slopes, and the predicted transition is the level moved by that lag at the ramp's slope, plus half a step, where the first sample past it lies on average. Each direction's window holds the pre-pass's error, 1.5 steps (0.047 LSB), and one step on either side of the predicted transition, so it is five steps wide with six samples, and its samples lie on a grid through the predicted crossing. Windows of one direction merge where they overlap or where the run-up of the second would reach back into the first.
-4. One clocked transient passes the rising windows in rising order and then the falling windows in falling order. Before each window vin moves in 1 ns, 6 ns after the last sample of the window before, and then runs up at the ramp's slope for three times the corner's largest lag, at least 3 ns. clk is held low from the last sample of a window to the first of the next, so the run-ups cost no clocked cycles. The output register holds d over the gap, and the first edge of a window reads the code of the last sample before it. One more pulse after the last window reads the last sample.
+2. A fine pre-pass, again with clk low, runs the same triangle from half an LSB and 6 mV below the lowest coarse level to as far above the highest, at the ramp's own slope of 1/32 LSB a period, with a time step of at most 5 ns. The coarse levels lie within 3.2 mV of the fine ones at every corner. Where tk rises through half the supply is where the lag puts the rising transition on the clocked ramp, and where it falls is the falling transition. Each crossing is placed within 1/64 LSB.
+3. The plan script `python -m addunit.checks.ramp_plan`, which the deck calls, reads the fine pre-pass. The lag of comparator k is the difference of its rising and falling crossings over the sum of the two slopes, and the predicted transition is the level moved by that lag at the ramp's slope, plus half a step, where the first sample past it lies on average. Each direction's window holds the pre-pass's error, one step (0.031 LSB), and one more step on either side of the predicted transition, so it is four steps wide with five samples. The predicted crossing lies halfway between two samples, and the sample past it is the middle one of the window. A crossing of tk interpolated between time points at most 5 ns apart is off by half a step at most, and by 0.30 steps in the runs below. Windows of one direction merge where they overlap or where the run-up of the second would reach back into the first. The windows do not widen with the lag, as the plan once foresaw for the cold corners, because the fine pre-pass at the ramp's own slope measures the shift that the lag gives instead of bounding it.
+4. One clocked transient passes the rising windows in rising order and then the falling windows in falling order. Before each window vin moves in 1 ns, 6 ns after the last sample of the window before, and then runs up at the ramp's slope for three times the corner's largest lag, at least 3 ns. clk is held low from the last sample of a window to the first of the next, so the run-ups cost no clocked cycles. The output register holds d over the gap, and the first edge of a window reads the code of the last sample before it. One more pulse after the last window reads the last sample. At every corner of the CI run below, no two windows merged, so the ramp has 30 windows of five samples, 151 clocked periods with the last pulse against 421 at 4fd0afb, and run-ups of 8 ns (tt_1v89_85) to 94 ns (ss_1v71_m40).
 
 clk is the sum of 30 pulse trains in series, one for each window, each with its own start and number of pulses, because one PWL source takes at most 499 points in an `alter` and a free-running clock gated off would still set a time-step breakpoint at every edge. The plan script writes the trains and the PWL of vin as ASCII raw files, which the deck loads. A pre-pass record in which a tk does not rise or does not fall back, a coarse LSB that is not positive, or a plan that needs more points or trains than the deck holds, stops the plan script with an error in the run's log, and the load that follows fails the run.
 
@@ -86,9 +86,39 @@ The post script `python -m addunit.checks.ramp` splits the samples into windows 
 
 The architecture plans a DC pre-pass with clk low. On the whole converter a DC operating point from scratch, which the kit's mode asks at every step, needs gmin or source stepping at nearly every step because the latch and the ROM hold state. Five DC steps of vin over 0.66 V to 0.70 V at ss_1v71_m40 took 23,527 Newton iterations and 76 s with clk low, and 7,206 iterations with clk high (`ngspice -b` of a deck of the whole converter on the netlists that the sign-off extracts at 571b340, with that sweep and `rusage everything`). The triangles solve one operating point each and then follow the input.
 
+### Where the transitions lie
+
+The plan is only as good as its prediction, so a copy of the ramp deck that also saves t1 to t15 on the clocked transient was run with `ngspice -b` and signoff's start-up file at the nine corners, in copies of the run folders that `signoff sim signoff/tiq_flash4.toml ramp --corner CORNER --samples 0` made on the sources of 4fd0afb, whose extracted netlists are those of 491cc32. With the deck and plan script of 491cc32, the input at which tk crosses half the supply on each window lies between 0.19 steps before and 0.30 steps after the predicted crossing, at every corner. The crossing is where the lag puts it on a continuous ramp, so the moves, the run-ups and the gaps in the clock do not move it. Every transition is therefore read at the middle sample of its window, two steps from either end, and every margin is 0.062 LSB.
+
+The run-up was first one lag long, with the five-step windows of cd3578e. At ss_1v71_m40, where the largest lag is 33 ns, the crossings then came up to 1.03 steps late (0.36 steps on average) in the same kind of run, because a comparator had not caught up with its input after the move (review finding R14), and one falling transition kept a single step of margin. With three lags the same corner gave −0.10 to +0.21 steps. At tt_1v80_27 the longer run-up changed no crossing by more than 0.01 step.
+
+By hand at tt_1v80_27, from that run's window table and samples: the rising window of T7 spans 0.7346181 V to 0.7363393 V in five samples 0.4303 mV apart, and count 7 is first read at the third, 0.7354785 V. That is 0.8604 mV, 0.0625 LSB of 13.7691 mV, above the lower end and as far below the upper end. The falling window spans 0.7339992 V to 0.7357203 V, and count 6 is first read at its third sample, 0.7348595 V, again 0.0625 LSB from either end. T7 = (0.7354785 + 0.7348595) / 2 = 0.7351690 V, as printed.
+
+### Figures
+
+From the same runs, whose post scripts print the same figures as the ramp runs of `.ci/run` at 7486466, with the change from the ramp bench at 4fd0afb (`signoff sim` of the nine corners on its sources) in brackets. The last columns give the largest difference of a level T1 to T15 from 4fd0afb's, the largest lag that the fine pre-pass finds, and the smallest window margin.
+
+| corner | T1 (V) | T15 (V) | LSB (mV) | missing codes | non-monotonic steps | largest abs DNL (LSB) | largest abs INL (LSB) | hysteresis (LSB) | levels against 4fd0afb (LSB) | lag (ns) | margin (LSB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 0.65223 | 0.84500 | 13.77 | 0 | 0 | 0.100 (+0.002) | 0.100 (+0.002) | 0.066 | 0.017 | 5.6 | 0.062 |
+| tt_1v71_m40 | 0.62722 | 0.73793 | 7.91 | 0 | 0 | 0.150 (+0.002) | 0.321 (−0.010) | 0.157 | 0.014 | 20.2 | 0.062 |
+| tt_1v89_85 | 0.66655 | 0.96051 | 21.00 | 0 | 0 | 0.114 (+0.001) | 0.260 (−0.001) | 0.048 | 0.011 | 2.7 | 0.062 |
+| ss_1v71_m40 | 0.63396 | 0.73968 | 7.55 | 0 | 0 | 0.133 (+0.008) | 0.274 (+0.001) | 0.227 | 0.011 | 31.3 | 0.062 |
+| ss_1v71_85 | 0.63565 | 0.84382 | 14.87 | 0 | 0 | 0.114 (+0.015) | 0.114 (+0.015) | 0.083 | 0.015 | 8.2 | 0.062 |
+| ff_1v71_85 | 0.61190 | 0.84930 | 16.96 | 0 | 0 | 0.120 (−0.006) | 0.164 (+0.003) | 0.059 | 0.012 | 4.4 | 0.062 |
+| ff_1v89_85 | 0.65273 | 0.96572 | 22.36 | 0 | 0 | 0.116 (+0.007) | 0.315 (+0.001) | 0.053 | 0.013 | 3.5 | 0.062 |
+| sf_1v71_m40 | 0.57506 | 0.68249 | 7.67 | 0 | 0 | 0.139 (+0.002) | 0.288 (−0.001) | 0.169 | 0.010 | 21.9 | 0.062 |
+| fs_1v89_85 | 0.71473 | 1.02006 | 21.81 | 0 | 0 | 0.112 (−0.005) | 0.296 (−0.006) | 0.055 | 0.013 | 3.7 | 0.062 |
+
+Every level lies within 0.017 LSB of 4fd0afb's, about half a step of 1/32 LSB, and within 0.017 LSB at tt_1v80_27 and 0.011 LSB at ss_1v71_m40. The DNL and INL move by 0.015 LSB at most, at ss_1v71_85. The rows missing_codes, monotonic, dnl and inl are met at every corner, and so is the stretch row inl_stretch, with 0.321 LSB at tt_1v71_m40. The hysteresis is largest where the lag is, 0.227 LSB at ss_1v71_m40. In `.ci/run` at 7486466 the ramp's levels lie within 0.009 LSB of the thresholds bench's DC levels at every corner (T12 at tt_1v71_m40: 0.7145795 V against 0.7146500 V), 0.006 LSB at tt_1v80_27 and 0.007 LSB at ss_1v71_m40, where the architecture asks for 0.1 LSB.
+
+`benches/ramp_full.sp` is the ramp bench with 2 LSB of error either side of each transition, so that the windows of each direction merge into one over the whole range, 580 samples up and 579 down at tt_1v80_27. Its deck of 491cc32, run like the windowed ones above in a copy of the 4fd0afb run folder at tt_1v80_27, took 1,182 s on one core. Its levels differ from the windowed ramp's by 0.012 LSB at most (T2: 0.6665747 V windowed against 0.6664102 V), and it prints a largest |DNL| and |INL| of 0.094 LSB and a hysteresis of 0.063 LSB, against 0.100, 0.100 and 0.066 LSB windowed, with no missing code and no non-monotonic step. `make ramp-full` runs the same bench through signoff. On the sources of cd3578e it gave the same largest |DNL| and |INL| and a hysteresis of 0.085 LSB, since its samples fell elsewhere on the ramp.
+
+The tests of the plan script (`tests/test_ramp_plan.py`) read levels and lags back from a triangle they write, fail a pre-pass record in which a tk never rises, never falls back or is missing, take the shift from unequal rising and falling crossings in both orders, and check the window's width and grid, the run-up of three times the larger of two unequal lags in both orders, windows that merge where they overlap or where a run-up would reach back, and a schedule that samples each window on its grid and leaves at least a period between edges. The tests of the post script (`tests/test_ramp.py`) run it on records of an ideal converter written through the plan: with and without lag, unequal DNL, INL and hysteresis in both orders, a missing code, a thermometer bubble, drops on the rising ramp, across a move and on the falling ramp, a transition half a step inside and outside each end of a rising and of a falling window, the last transition past its window, d levels 1 mV inside and outside the undecided band, and missing, garbled, short, disordered and inconsistent files.
+
 ## Supply current
 
-`benches/supply.sp` finds T1 and T15 on a rising ramp with clk held low, from 0.50 V to 1.10 V in 6 us, then clocks the extracted tiq_flash4 at 100 MHz with vin held at T1 − 2 LSB for two periods and driven over one input period of 64 clock periods, 32 up to T15 + 2 LSB and 32 back. The post script `python -m addunit.checks.supply` takes the mean of the current drawn from vdd over that input period by the trapezoid rule, and refuses a span that is not a whole number of input periods, a record that does not hold it, and a missing or garbled file. It prints idd_mean_ma for the locked row supply_current (at most 2 mA), which runs at the three tt corners.
+`benches/supply.sp` finds T1 and T15 on a rising ramp with clk held low, from 0.50 V to 1.10 V in 6 us, then clocks the extracted tiq_flash4 at 100 MHz with vin held at T1 − 2 LSB for two periods and driven over one input period of 48 clock periods, 24 up to T15 + 2 LSB and 24 back (64, 32 and 32 until cd3578e). The post script `python -m addunit.checks.supply` takes the mean of the current drawn from vdd over that input period by the trapezoid rule, and refuses a span that is not a whole number of input periods, a record that does not hold it, and a missing or garbled file. It prints idd_mean_ma for the locked row supply_current (at most 2 mA), which runs at the three tt corners.
 
 From `signoff sim signoff/tiq_flash4.toml supply --corner CORNER --samples 0` on sources equal to 4a9fd70's, each run on one core beside a release run on other cores:
 
@@ -98,7 +128,7 @@ From `signoff sim signoff/tiq_flash4.toml supply --corner CORNER --samples 0` on
 | tt_1v71_m40 | 0.179 | 103 |
 | tt_1v89_85 | 1.064 | 104 |
 
-The row is met at every tt corner, with the most current at 1.89 V and 85 °C. The same deck with an input period of 96 clock periods, run before it was committed, gave 0.520 mA at tt_1v80_27 in 138 s, so the shorter period moves the figure by 0.4% and keeps the bench within its 2 CPU minutes.
+The row is met at every tt corner, with the most current at 1.89 V and 85 °C. The same deck with an input period of 96 clock periods, run before it was committed, gave 0.520 mA at tt_1v80_27 in 138 s, so the shorter period moves the figure by 0.4% and keeps the bench within its 2 CPU minutes. The shorter input period of 491cc32, which keeps the bench within its 90 s a corner, moves the figure by 1.0% at most: a copy of the deck of 491cc32, run with `ngspice -b` and signoff's start-up file in copies of the run folders of `.ci/run` at cd3578e, gives 0.525 mA at tt_1v80_27, 0.181 mA at tt_1v71_m40 and 1.065 mA at tt_1v89_85, against 0.522 mA, 0.179 mA and 1.064 mA from 64 clock periods in that CI run.
 
 The current at tt_1v89_85 by block, against the 2 mA row:
 
@@ -112,6 +142,20 @@ The current at tt_1v89_85 by block, against the 2 mA row:
 | whole converter, supply bench | 1.064 | `benches/supply.sp` |
 
 `benches/frontend_current.sp` sweeps vin from 0.50 V to 1.10 V in 1 mV steps on the extracted bank and gain stage and takes the mean of the current from vdd between T1 − 2 LSB and T15 + 2 LSB, which a triangle over that range weighs evenly. `benches/latch_current.sp` steps the thermometer through every count at 100 MHz on the three back-end cells, each on its own supply. Each ran alone with `signoff sim signoff/tiq_flash4.toml BENCH --corner tt_1v89_85 --samples 0` on sources equal to 4a9fd70's. The sum lies 0.7% above the supply bench's figure, well within the 20% asked. The front end's DC current is 88% of the total, so the converter's power follows the comparators' crowbar current, which rises with the supply.
+
+## Run cost
+
+The specification asks CI to end within 60 minutes on a machine that may have two cores, so one signoff run has a budget for each bench (architecture, section Budgets). A bench's time is the sum over its run folders of the time from the run's deck to its post script's output, in `.ci/run` on a clean clone at 7486466, restricted to two cores (`taskset -c 0,1`) with an empty HOME. The last column is one run of the bench's deck and signoff's start-up file by `ngspice -b`, in a copy of that CI run's folder at the corner where the bench took longest, pinned to one core of an otherwise idle machine (user and system time, with the plan scripts that the ramp deck calls).
+
+| bench | runs in one signoff run | summed in the two-core CI (s) | budget | one run alone, slowest corner (CPU s) |
+|---|---|---|---|---|
+| ramp | 9 corners | 1,675 | 2,400 (40 minutes) | 206.0 at sf_1v71_m40 |
+| latch_timing, with the word-line runs | 9 corners | 829 | 900 (15 minutes) | 87.3 at sf_1v71_m40 |
+| thresholds | 9 corners and 30 samples | 305, 7.8 a run | 10 a run | 17.2 at tt_1v71_m40 |
+| supply | 3 tt corners | 169, at most 61 a corner | 90 a corner | 55.9 at tt_1v71_m40 |
+| codes | 9 corners | 110, at most 13 a corner | 20 a corner | 12.1 at sf_1v71_m40 |
+
+That CI run took 1,840 s, with the signoff run at 1,731 s and 55.7 CPU minutes (spec 1,591 s, faults 140 s, 7 of 7 faults caught). The same CI at 4fd0afb took 3,535 s, with the ramp at 4,246 s, the latch_timing and undecided benches at 1,530 s, thresholds at 358 s, supply at 262 s and codes at 85 s. Between the two, cd3578e (windows of five steps, one deck for the latch benches) took 2,391 s, and 491cc32 (windows of four steps, the supply's shorter input period and the thresholds bench's shorter fine sweeps) 1,968 s. The bench times of one CI run differ from another's by up to 15% for the same deck, with what runs beside them: codes took 85 s at 4fd0afb and 110 s to 115 s since, on the same deck.
 
 ## Not done yet
 
