@@ -60,7 +60,7 @@ option klu
 
 * The latch and the ROM hold state, so an operating point from scratch rarely converges by plain
 * Newton iteration. noopiter goes straight to gmin stepping and saves about a third of the
-* iterations. Each pass is one transient, so only its first point is solved from scratch.
+* iterations. Each of the three transients solves only its first point from scratch.
 option noopiter
 
 let supply = @vdd[dc]
@@ -96,7 +96,7 @@ destroy all
 * Each transition gets a window rising and one falling, placed where the fine pre-pass puts it
 * and holding the pre-pass's error and one step on either side. The rising windows are passed
 * in rising order and then the falling ones in falling order. Before each, vin moves in 1 ns and
-* runs up at the ramp's slope for at least the largest lag, with clk low.
+* runs up at the ramp's slope for three times the largest lag, with clk low.
 shell PYTHONPATH=$ROOT $ROOT/build/venv/bin/python -m addunit.checks.ramp_plan ramp . --error-lsb 2
 load ramp_clock.raw
 foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30

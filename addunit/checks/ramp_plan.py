@@ -11,7 +11,6 @@ from ..spice import SimulationError, crossing, record
 TRANSITIONS = 15
 PERIOD = 10e-9
 EDGE = 100e-12                  # clk rise and fall
-HIGH = 4.9e-9                   # clk at the top of its pulse
 STEP_LSB = 1 / 32               # input step from one sample to the next
 TRAINS = 30                     # clk pulse trains in the deck, one for each pass
 PWL_POINTS = 499                # most points that one alter of a PWL source takes
@@ -21,7 +20,6 @@ SHORTEST_GAP = 3e-9             # from the end of a move to the next sampling ed
 # A comparator approaches its input about as e^(-t/lag) after a move, so after three lags the
 # prediction holds within a fifth of a step at ss_1v71_m40, where one lag left a step.
 RUNUP_LAGS = 3
-MAX_STEP = 5e-9                 # of the fine pre-pass, for a crossing within 1/64 LSB
 
 COARSE_FILE = "ramp_coarse.txt"
 PREPASS_FILE = "ramp_prepass.txt"
@@ -155,7 +153,7 @@ def predicted(level, direction, slope):
     return level.level + direction * (shift + slope * PERIOD / 2)
 
 
-def windows(levels_found, error_lsb, runup=None):
+def windows(levels_found, error_lsb):
     """Each direction's window around the predicted transition, holding error_lsb and one step on
     either side, on a grid of samples one step apart. Windows of one direction that overlap, or
     lie closer than the run-up before the second, merge."""
@@ -164,8 +162,7 @@ def windows(levels_found, error_lsb, runup=None):
     step = lsb * STEP_LSB
     slope = step / PERIOD
     lag = max(0.0, max(level.lag for level in ordered))
-    if runup is None:
-        runup = max(RUNUP_LAGS * lag, SHORTEST_GAP)
+    runup = max(RUNUP_LAGS * lag, SHORTEST_GAP)
     reach = error_lsb * lsb + step
     count = max(2, math.ceil(2 * reach / step - 1e-9) + 1)
     gap = slope * (JUMP_AFTER + JUMP + runup)

@@ -116,6 +116,8 @@ Every level lies within 0.017 LSB of 4fd0afb's, about half a step of 1/32 LSB, a
 
 The tests of the plan script (`tests/test_ramp_plan.py`) read levels and lags back from a triangle they write, fail a pre-pass record in which a tk never rises, never falls back or is missing, take the shift from unequal rising and falling crossings in both orders, and check the window's width and grid, the run-up of three times the larger of two unequal lags in both orders, windows that merge where they overlap or where a run-up would reach back, and a schedule that samples each window on its grid and leaves at least a period between edges. The tests of the post script (`tests/test_ramp.py`) run it on records of an ideal converter written through the plan: with and without lag, unequal DNL, INL and hysteresis in both orders, a missing code, a thermometer bubble, drops on the rising ramp, across a move and on the falling ramp, a transition half a step inside and outside each end of a rising and of a falling window, the last transition past its window, d levels 1 mV inside and outside the undecided band, and missing, garbled, short, disordered and inconsistent files.
 
+The fault entry `k7_pfet_halved_ramp` applies the k7_pfet_halved patch, which puts the level of comparator 7 between T4 and T5, and must fail spec:dnl. A fault runs its row's simulations one after another, so this entry repeats the ramp at the nine corners in turn and is left to a release run; the entry on spec:thresholds_dnl catches the same patch in every run (`doc/front_end.md`). The release run at 3c62a50 had timed it out after 60 minutes with eight corners done. `signoff run signoff/tiq_flash4.toml --release` on a clean clone at 8eac687, with `patience = 2`, after `make sizing-check` and `make views`, on eight cores, caught it: spec:dnl on the patched copy reads 1.02888 LSB at ff_1v89_85 and 1.000 LSB to 1.029 LSB at all nine corners, with one missing code at each, and its nine ramps took 25.8 minutes one after another. The whole release run took 34.2 minutes with the build, 8 of 8 faults were caught, and it ended SIGNOFF FAIL, as a release run must while clocked_ramp waits for its bench.
+
 ## Supply current
 
 `benches/supply.sp` finds T1 and T15 on a rising ramp with clk held low, from 0.50 V to 1.10 V in 6 us, then clocks the extracted tiq_flash4 at 100 MHz with vin held at T1 − 2 LSB for two periods and driven over one input period of 48 clock periods, 24 up to T15 + 2 LSB and 24 back (64, 32 and 32 until cd3578e). The post script `python -m addunit.checks.supply` takes the mean of the current drawn from vdd over that input period by the trapezoid rule, and refuses a span that is not a whole number of input periods, a record that does not hold it, and a missing or garbled file. It prints idd_mean_ma for the locked row supply_current (at most 2 mA), which runs at the three tt corners.
