@@ -129,8 +129,8 @@ def record(path, names):
     return columns
 
 
-def crossing(x, y, level, rising, what):
-    """First x at which y crosses level in the given sense, by linear interpolation."""
+def crossing_step(x, y, level, rising, what):
+    """Index of the first step of y across level in the given sense."""
     above = y >= level
     if rising:
         steps = numpy.nonzero(~above[:-1] & above[1:])[0]
@@ -140,7 +140,12 @@ def crossing(x, y, level, rising, what):
         sense = "rise" if rising else "fall"
         raise SimulationError(f"{what} does not {sense} through {level:.4f} V in "
                               f"{x[0]:.4f} to {x[-1]:.4f}")
-    i = steps[0]
+    return int(steps[0])
+
+
+def crossing(x, y, level, rising, what):
+    """First x at which y crosses level in the given sense, by linear interpolation."""
+    i = crossing_step(x, y, level, rising, what)
     return float(x[i] + (level - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
 
 

@@ -329,26 +329,27 @@ def test_record_with_one_clk_edge_fails(tmp_path):
         figures(tmp_path)
 
 
+def edit_window(folder, line, fields):
+    """The window table with the fields of one line, by column, replaced."""
+    path = folder / ramp_plan.WINDOW_FILE
+    lines = path.read_text().splitlines()
+    values = lines[line].split()
+    for column, value in fields.items():
+        values[column] = value
+    lines[line] = " ".join(values)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_window_with_no_level_fails(tmp_path):
     bench(tmp_path, levels())
-    path = tmp_path / ramp_plan.WINDOW_FILE
-    lines = path.read_text().splitlines()
-    fields = lines[3].split()
-    fields[2], fields[3] = "4", "3"
-    lines[3] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
+    edit_window(tmp_path, 3, {2: "4", 3: "3"})
     with pytest.raises(SimulationError, match="window 3 holds levels 4 to 3"):
         figures(tmp_path)
 
 
 def test_windows_out_of_order_fail(tmp_path):
     bench(tmp_path, levels())
-    path = tmp_path / ramp_plan.WINDOW_FILE
-    lines = path.read_text().splitlines()
-    fields = lines[2].split()
-    fields[1] = "-1"
-    lines[2] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
+    edit_window(tmp_path, 2, {1: "-1"})
     with pytest.raises(SimulationError, match="not every rising one and then every falling one"):
         figures(tmp_path)
 

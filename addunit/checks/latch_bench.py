@@ -5,7 +5,9 @@ from . import latch_timing, wordlines
 
 
 def figures(folder, args):
-    return latch_timing.figures(folder, args) + wordlines.figures(folder, args)
+    result = latch_timing.timing(folder)
+    return (latch_timing.report(result)
+            + wordlines.report(wordlines.wordlines(folder, result.boundaries)))
 
 
 def main(argv=None):

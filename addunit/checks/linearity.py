@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from ..spice import SimulationError, crossing, post_main, table
+from ..spice import SimulationError, crossing, crossing_step, post_main, table
 
 DATA_FILE = "thresholds.txt"            # full-scale sweep
 STEP_FILE = "thresholds_s{k}.txt"       # 0.5 mV sweep inside the 2 mV step that holds transition k
@@ -118,9 +118,8 @@ def transfer_levels(folder, count):
         vin, wave = vin[keep], wave[keep]
 
         where = f"{fine_path} with {coarse_path.name} and {source.name}"
-        level = crossing(vin, wave, half, True, f"{where}: {name}")
-        high = wave >= half
-        first = int(numpy.nonzero(~high[:-1] & high[1:])[0][0])
+        first = crossing_step(vin, wave, half, True, f"{where}: {name}")
+        level = crossing(vin[first:first + 2], wave[first:first + 2], half, True, where)
         gap = vin[first + 1] - vin[first]
         if gap > FINE_STEP + STEP_ROUNDING:
             raise SimulationError(f"{where}: the points around the crossing of t{k} lie "

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..spice import SimulationError, post_main
-from .latch_timing import EDGES, LATCHES, TRIALS_FILE, boundaries, group_order, real, rows, whole, word
+from .latch_timing import (EDGES, LATCHES, TRIALS_FILE, boundaries, group_order, real, rows,
+                           whole, word)
 
 LEVELS_FILE = "wordline_levels.txt"
 LEVELS_HEADER = ("latch", "edge", "offset_fs", "instant", "vdd_v") + tuple(
@@ -103,11 +104,14 @@ def _groups(keys):
     return ", ".join(f"latch {latch} {edge}" for latch, edge in sorted(keys, key=group_order))
 
 
-def wordlines(folder):
+def wordlines(folder, bounds=None):
+    """The word-line samples of a run folder against its bisection's boundaries, which are read
+    from its trials file unless given."""
     folder = Path(folder)
     levels_path, trials_path = folder / LEVELS_FILE, folder / TRIALS_FILE
     found = samples(levels_path)
-    bounds = boundaries(trials_path)
+    if bounds is None:
+        bounds = boundaries(trials_path)
 
     groups = {(sample.latch, sample.edge) for sample in found}
     if groups != set(bounds):
