@@ -35,7 +35,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 | `addunit/cells/gray_rom.py` | Gray ROM layout generator, four precharged bit lines with their pull-downs, feet, keepers and output flip-flops, and the clock delay line (`python -m addunit.cells.gray_rom DESIGN FOLDER`) |
 | `addunit/cells/tiq_flash4.py` | the converter's layout generator, the five blocks abutted in signal order with the supply straps, the clock and the pins (`python -m addunit.cells.tiq_flash4 DESIGN FOLDER`) |
 | `addunit/logic.py` | rows of small logic gates for the digital cells: devices on shared diffusions, met1 tracks, met2 columns |
-| `addunit/checks/` | layout checks on GDS files: common centroid and end dummies (`centroid.py`), closed and contacted guard rings (`guard_ring.py`); post scripts of the benches: DNL and INL of the thresholds (`linearity.py`), set-up, hold and clk-to-w of the latch (`latch_timing.py`), word lines at the set-up boundary (`wordlines.py`), both for the latch_timing bench (`latch_bench.py`), the front end's lag (`lag.py`), codes, t_cq and precharge gap of the codes bench (`codes.py`), missing codes, monotonicity, DNL, INL, hysteresis and window margins of the ramp bench (`ramp.py`) and its windows, planned from its pre-passes (`ramp_plan.py`), the mean supply current over whole input periods (`supply.py`); the ROM's pull-downs against the TIQ document's Gray table and the QV document's encoder equations (`gray_code.py`) |
+| `addunit/checks/` | layout checks on GDS files: common centroid and end dummies (`centroid.py`), closed and contacted guard rings (`guard_ring.py`); post scripts of the benches: DNL and INL of the thresholds (`linearity.py`), set-up, hold and clk-to-w of the latch (`latch_timing.py`), word lines at the set-up boundary (`wordlines.py`), both for the latch_timing bench (`latch_bench.py`), the front end's lag (`lag.py`), codes, t_cq and precharge gap of the codes bench (`codes.py`), missing codes, monotonicity, DNL, INL, hysteresis and window margins of the ramp bench (`ramp.py`) and its windows, planned from its pre-passes (`ramp_plan.py`), the mean supply current over whole input periods (`supply.py`), code errors and the slowest crossing of the clocked ramps (`clocked.py`) and the command that runs the clocked bench's DC levels and twenty ramps side by side (`clocked_run.py`); the ROM's pull-downs against the TIQ document's Gray table and the QV document's encoder equations (`gray_code.py`) |
 | `addunit/montecarlo.py` | report and histogram of a Monte Carlo run of the thresholds bench (`make mc`) |
 | `addunit/op_search.py` | one transition level by a bisection of `.op` points on the extracted cells (`make threshold-op`) |
 | `addunit/dc_level.py` | one transition level by a plain DC sweep of vin on the extracted cells (`make threshold-dc`) |
