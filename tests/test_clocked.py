@@ -4,22 +4,19 @@ import pytest
 from addunit.checks import clocked, clocked_run
 from addunit.checks.gray_code import TABLE_2
 from addunit.spice import SimulationError
-from test_linearity import run_folder
+from test_linearity import LSB, run_folder
+from test_linearity import series as even_series
 
 VDD = 1.8
-LSB = 0.01
 PERIOD = 10e-9
 STOP = 656e-9
 EDGES = numpy.arange(5.05e-9, STOP, PERIOD)
 RAMP = 64 * PERIOD
 
 
-def series(steps=None, start=0.65):
-    steps = steps or [1.0] * 14
-    levels = [start]
-    for step in steps:
-        levels.append(levels[-1] + step * LSB)
-    return levels
+def series():
+    """T1 to T15 1 LSB apart."""
+    return even_series([1.0] * 14)
 
 
 def word(count):

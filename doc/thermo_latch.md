@@ -132,7 +132,7 @@ From `signoff sim signoff/tiq_flash4.toml frontend_lag -j 3` at 154f01a:
 
 The falling times are printed to 0.01 ns, since they lie above 1,000 ns and the deck prints six digits. The second simulation, `benches/lag_alone.sp`, uses the same cells and pre-pass but moves one comparator at a time: for each k a short ramp from T(k) − 0.75 LSB to T(k) + 0.75 LSB at the same slope, reading tk alone. At ss_1v71_85 (`signoff sim signoff/tiq_flash4.toml lag_alone frontend_lag --corner ss_1v71_85 -j 2`, on sources equal to 154f01a) its largest lag is 5.43 ns, and the 30 lags of the two runs differ by 0.009 ns at most (t2, falling), within the 0.2 ns asked.
 
-The clocked budget at ss_1v71_85, the corner of the clocked_ramp row, is the largest lag plus the set-up time: 5.43 ns + 0.007 ns = 5.44 ns against the 10 ns period. The 4.56 ns left still has to hold the ramp's phase against clk (second review, case S1), which the clocked bench will sweep. At ss_1v71_m40 (22.24 ns), sf_1v71_m40 (15.91 ns) and tt_1v71_m40 (13.78 ns) the front end alone is slower than one period, as the architecture expected. The specification asks for the clocked ramp at ss_1v71_85 only.
+The clocked budget at ss_1v71_85, the corner of the clocked_ramp row, is the largest lag plus the set-up time: 5.43 ns + 0.007 ns = 5.44 ns against the 10 ns period. The 4.56 ns left still has to hold the ramp's phase against clk (second review, case S1), which the clocked bench sweeps in steps of 1 ns (`doc/tiq_flash4.md`, Clocked ramp at 100 MS/s). At ss_1v71_m40 (22.24 ns), sf_1v71_m40 (15.91 ns) and tt_1v71_m40 (13.78 ns) the front end alone is slower than one period, as the architecture expected. The specification asks for the clocked ramp at ss_1v71_85 only.
 
 ## The undecided latch (second review, case S2)
 

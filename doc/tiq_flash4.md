@@ -118,6 +118,20 @@ The tests of the plan script (`tests/test_ramp_plan.py`) read levels and lags ba
 
 The fault entry `k7_pfet_halved_ramp` applies the k7_pfet_halved patch, which puts the level of comparator 7 between T4 and T5, and must fail spec:dnl. A fault runs its row's simulations one after another, so this entry repeats the ramp at the nine corners in turn and is left to a release run; the entry on spec:thresholds_dnl catches the same patch in every run (`doc/front_end.md`). The release run at 3c62a50 had timed it out after 60 minutes with eight corners done. `signoff run signoff/tiq_flash4.toml --release` on a clean clone at 8eac687, with `patience = 2`, after `make sizing-check` and `make views`, on eight cores, caught it: spec:dnl on the patched copy reads 1.02888 LSB at ff_1v89_85 and 1.000 LSB to 1.029 LSB at all nine corners, with one missing code at each, and its nine ramps took 25.8 minutes one after another. The whole release run took 34.2 minutes with the build, 8 of 8 faults were caught, and it ended SIGNOFF FAIL, as a release run must while clocked_ramp waits for its bench.
 
+## Clocked ramp at 100 MS/s
+
+The clocked bench runs the extracted tiq_flash4 at 100 MHz on a rising and a falling ramp from T1 − 1 LSB to T15 + 1 LSB, 16 LSB in 64 periods, so four samples an LSB, with a minimum inverter on each output as the user's register. Each ramp runs at ten start phases 1 ns apart, and the twenty ramps run side by side. The row clocked_ramp asks that no sample reads a code that is not the static code of some input seen in the clock period that ends at its sampling edge, at ss_1v71_85.
+
+- The command `python -m addunit.checks.clocked_run` is a command bench of signoff, which gives it the extracted tiq_flash4, tiq_bank and gain_stage. It first runs `benches/thresholds.sp` on the bank and the gain stage, in its own folder, and reads T1 to T15 with the thresholds bench's own reader, within the 0.1 mV step of its last sweep: 0.007 LSB at ss_1v71_85, the corner of the row, and 0.013 LSB at ss_1v71_m40, whose LSB of 7.55 mV is the smallest. Then it writes `benches/clocked.sp` into twenty folders with the levels and start time of each ramp, and runs them as one-thread ngspice runs, as many at once as the cores it may use.
+- The ramp of phase j starts at 4.95 + j ns. At phase 0 the input crosses its first level 40 ns later, 0.1 ns before the sampling edge at 45.05 ns, and its last level 560 ns after that, again 0.1 ns before an edge. So the phases put every crossing of T1 and T15 between 0.1 ns before an edge and 8.9 ns after one, in steps of 1 ns. The run ends at 656 ns, just past the capture of the sample taken at 645.05 ns, which gives 65 samples a ramp and 1,300 in all.
+- The post script `python -m addunit.checks.clocked` reads each sample's code at the next rising edge, as the user's register would. It finds the least and greatest input of the period from the record of vin, and the static codes over that span from the DC levels by the back end's own rule: tk high from T(k) up, word line k high where tk is and t(k+1) is not, and d the OR of the selected words. A level list that is not rising, as under the k7 fault, is judged by the same rule. A sample whose code is none of these, or with a d bit between 0.2 and 0.8 of the supply at its capture, is an error, and code_errors sums them over the twenty ramps.
+- The delay of a crossing is the time from the input's crossing of T(k) to the first sampling edge whose code is that of an input past T(k). The shortest delay over the ten phases places the front end's lag plus the latch's set-up time to within the 1 ns step of the phases, and the script prints the slowest such crossing of each direction with its level, and the slowest of the two. A crossing that no phase shows is counted in unshown_crossings. The script writes every error and every delay to the run folder.
+- A failed ramp fails the command, and a missing or garbled record, a level that the DC sweep or a ramp does not cross, and phases that do not put T1 and T15 within 0.5 ns before an edge fail the post script.
+
+The tests of the post script and the command (`tests/test_clocked.py`) run them on records of an ideal converter with lag: no error with 5 ns of lag, the old code in a period that holds the crossing, the code of an input 0.1 ns before the period with a lag of 10.2 ns against 9.8 ns, an undecided bit, errors in three samples of two ramps counted once each, a lag of 10.5 ns on T1 caught only at phase 0 in both directions (two errors by hand), a bubble of comparator 7 below comparator 5 judged by the back end's rule, the slowest of two unequal lags in both orders, a crossing that is never shown, and a missing ramp, missing levels, a garbled line, a ramp that stops short of T13, a DC level that does not cross, phases off by 0.3 ns, a missing folder, the plan's phases, the deck's assembly, a missing environment and a failed ramp.
+
+The ramp deck sets `reltol=2e-3`. Against the default of 1e-3, the twenty ramps of a run at ss_1v71_85 (the extracted netlists of 078cbe0) read the same code at all 1,300 samples and gave the same delay at every one of the 300 crossings, in 932 CPU s against 1,169 CPU s, five at once on a machine shared with other runs.
+
 ## Supply current
 
 `benches/supply.sp` finds T1 and T15 on a rising ramp with clk held low, from 0.50 V to 1.10 V in 6 us, then clocks the extracted tiq_flash4 at 100 MHz with vin held at T1 − 2 LSB for two periods and driven over one input period of 48 clock periods, 24 up to T15 + 2 LSB and 24 back (64, 32 and 32 until cd3578e). The post script `python -m addunit.checks.supply` takes the mean of the current drawn from vdd over that input period by the trapezoid rule, and refuses a span that is not a whole number of input periods, a record that does not hold it, and a missing or garbled file. It prints idd_mean_ma for the locked row supply_current (at most 2 mA), which runs at the three tt corners.
