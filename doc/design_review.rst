@@ -19,7 +19,7 @@ Findings of the first review
      - At ss_1v71_85 on a ramp of LSB/4 a cycle, 1 um long units let the front end lag vin by 10.6 ns to 32 ns, and the ROM read the OR of every code seen during evaluate, so 12 to 17 samples failed a limit of 0.
      - High, binding row clocked_ramp
      - A thermometer latch closes at the rising edge of clk. A clocked code error is a code that no input of the period ending at the sampling edge would give, so the front end must resolve within 10 ns. The unit size is chosen by a study of lag, current, matching and INL.
-     - The lag column of ``make study`` (``doc/unit_study.md``, run at 183769e in the kit's mode): the chosen unit, W = 1 um, L = 0.35 um with a minimum second stage, lags at most 7.3 ns at ss_1v71_85 on the extracted bounding comparators with the gain-stage inverters, which leaves 2.7 ns of the period for the latch. The latch is built (``doc/thermo_latch.md``). The clocked bench is not built yet: ``addunit:bench:clocked``.
+     - The lag column of ``make study`` (``doc/unit_study.md``, run at 183769e in the kit's mode): the chosen unit, W = 1 um, L = 0.35 um with a minimum second stage, lags at most 7.3 ns at ss_1v71_85 on the extracted bounding comparators with the gain-stage inverters, which leaves 2.7 ns of the period for the latch. The latch is built (``doc/thermo_latch.md``). The clocked bench runs the extracted converter on twenty ramps at 100 MS/s, and the row clocked_ramp reads no error in 1,300 samples at ss_1v71_85, with a slowest crossing of 6.33 ns (``doc/tiq_flash4.md``, Clocked ramp at 100 MS/s).
    * - R2
      - W = 4 um, L = 0.25 um lags 2.6 ns to 4.4 ns but draws 1.28 mA at tt_1v89_85 for 160 first-stage units before mismatch scaling. W = 1 um, L = 1 um draws 31 uA but fails R1.
      - High, binding rows clocked_ramp and supply_current
@@ -59,7 +59,7 @@ Findings of the first review
      - Review of the first cells: at ss_1v71_85 on a ramp of 0.42 mV/ns, the extracted tiq_comp_n16p1 (W = 3 um, L = 0.35 um, single-unit second stage) with the two gain-stage inverters lags 9.8 ns, against 7.0 ns as a schematic, which leaves nothing of the 10 ns for the latch's set-up time.
      - High, binding row clocked_ramp
      - The unit study judges the lag on extracted comparators, and the second stage's size is one of its levers.
-     - ``make study`` at 183769e (``doc/unit_study.md``): the same cell lags 10.1 ns there (3% above the review's figure), and the minimum second stage cuts the lag by 30% to 38% at L = 0.35 um and shorter. The chosen cells use it (7.3 ns at most). The clocked bench with its phase sweep is not built yet: ``addunit:bench:clocked``.
+     - ``make study`` at 183769e (``doc/unit_study.md``): the same cell lags 10.1 ns there (3% above the review's figure), and the minimum second stage cuts the lag by 30% to 38% at L = 0.35 um and shorter. The chosen cells use it (7.3 ns at most). On the extracted bank the largest lag at ss_1v71_85 is 5.43 ns, and the clocked bench with its phase sweep reads no error there (``doc/tiq_flash4.md``, Clocked ramp at 100 MS/s).
 
 Findings of the third review
 ----------------------------
@@ -115,7 +115,7 @@ Findings of the fourth review
      - The clocked bench as one run of twenty ramps would hold two cores' queue at its end and pass signoff's 30 minutes for one run under load.
      - Medium, the clocked bench
      - The twenty ramps run side by side as one-thread ngspice runs from one command bench.
-     - Not built yet (``addunit:bench:clocked``).
+     - ``python -m addunit.checks.clocked_run`` runs the DC levels and then the twenty ramps, as many at once as the cores it may use, each in its own folder, and the bench's time-out is 30 minutes. One ramp costs 46.2 CPU s alone at ss_1v71_85 (``doc/tiq_flash4.md``, Run cost).
    * - R16
      - undecided ran 198 transients a corner, and latch_timing bisected the same boundary again on the same netlist, clock and stimulus. Recounted, one signoff run came to 105 to 108 CPU minutes.
      - High, the 60-minute limit
@@ -125,7 +125,7 @@ Findings of the fourth review
      - A level placed 0.03 LSB high in the clocked bench's pre-pass lets a comparator with 11.0 ns of lag and set-up give no error on rising crossings.
      - Low, the clocked bench
      - The clocked deck takes its levels from a DC sweep of the extracted bank and gain stage, within 0.01 LSB.
-     - Not built yet (``addunit:bench:clocked``).
+     - The command runs ``benches/thresholds.sp`` on the extracted bank and gain stage and reads the levels with the thresholds bench's reader, within 0.1 mV, 0.007 LSB at ss_1v71_85. There the slowest crossing on the clocked ramps, 6.329 ns, lies 0.892 ns above frontend_lag's largest lag plus the latch's set-up time, 5.437 ns (``doc/tiq_flash4.md``, Budget at ss_1v71_85).
 
 Notes on R7
 -----------
@@ -148,10 +148,10 @@ Cases of the second review
    * - S1
      - The clocked ramp starts at T1 − 2 LSB and rises 1 LSB in four clocks, so it crosses T1 at one fixed clock phase, 80 ns after its start. With sampling edges at 85 ns and 95 ns, a T1 lag just under 15 ns still reads 1 at 95 ns and gives no error. Started 4.9 ns later, the same lag fails. T15 is locked the same way.
      - The clocked bench repeats the ramp with its start shifted against clk in 1 ns steps over one period, including shifts that put the T1 and T15 crossings just before a sampling edge, and sums the errors of all shifts.
-     - Not built yet, listed as ``addunit:miss:clocked_ramp_phase`` beside ``addunit:bench:clocked``.
+     - Built (``doc/tiq_flash4.md``, Clocked ramp at 100 MS/s). The clocked bench runs each ramp at ten start phases 1 ns apart, and at phase 0 the input crosses T1 and T15 0.1 ns before a sampling edge. The planted fault ``clocked_slow_end`` gives comparator 1 a lag of 11.44 ns rising and 12.09 ns falling at ss_1v71_85, and the release run at 01165ed caught it with 5 code errors on the row clocked_ramp, from phases 0, 8 and 9.
    * - S2
      - With vin held near T(8), l8 can sit near the latch's balance point when clk rises. A NAND2 with its other input high switches above an inverter of like devices, so both NAND2 outputs can stay high and neither w(7) nor w(8) fires. No bit line discharges and the flip-flops capture 0000, an error of 7 or 8 counts, most likely at ss_1v71_m40, where regeneration is slowest. The ramps cross each threshold once each way and can miss it.
      - Each latch output drives an inverter whose threshold is skewed clear of the latch's balance point, and both neighbouring word lines are derived from that inverter, so an undecided latch still selects one of them. A bench holds vin at each threshold across the sampling edge.
      - Built (``doc/thermo_latch.md``). Each latch node's one reader is an inverter skewed low, 136 mV to 277 mV below the latch's balance point over the nine corners, and both word lines beside a latch take its output. ``benches/latch_timing.sp`` puts t(k) at the set-up boundary of latches 1, 8 and 15 and at offsets down to 1 fs, and reads the word lines when the extracted ROM's foot turns on and at the falling clk edge. The own row undecided_wordlines, clean lines of count k − 1 or k at both instants, is met at every corner. With the evaluate instant first taken at 1 ns, before the ROM existed, 49 of 1,188 instants failed, from latches resolving on that instant. The planted plain inverter ``wordline_from_latch_node`` is caught by the netlist test of the single reader, not by the bench (``addunit:miss:wordline_from_latch_node``).
 
-Both cases were first worked through on the plan's definitions and hold for the plan. S2 has since been simulated on the extracted cells; S1 waits for the clocked bench.
+Both cases were first worked through on the plan's definitions and hold for the plan. Both have since been simulated on the extracted cells.

@@ -130,6 +130,38 @@ The clocked bench runs the extracted tiq_flash4 at 100 MHz on a rising and a fal
 
 The tests of the post script and the command (`tests/test_clocked.py`) run them on records of an ideal converter with lag: no error with 5 ns of lag, the old code in a period that holds the crossing, the code of an input 0.1 ns before the period with a lag of 10.2 ns against 9.8 ns, an undecided bit, errors in three samples of two ramps counted once each, a lag of 10.5 ns on T1 caught only at phase 0 in both directions (two errors by hand), a bubble of comparator 7 below comparator 5 judged by the back end's rule, the slowest of two unequal lags in both orders, a crossing that is never shown, and a missing ramp, missing levels, a garbled line, a ramp that stops short of T13, a DC level that does not cross, phases off by 0.3 ns, a missing folder, the plan's phases, the deck's assembly, a missing environment and a failed ramp.
 
+### Budget at ss_1v71_85
+
+| part | ns | from |
+|---|---|---|
+| largest lag of the front end, t1 falling | 5.430 | `benches/frontend_lag.sp` |
+| set-up time of the latch, latch 15 falling | 0.007 | `benches/latch_timing.sp` |
+| sum | 5.437 | |
+| left of the 10 ns period | 4.563 | |
+| slowest crossing on the clocked ramps, T2 falling | 6.329 | `benches/clocked.sp` |
+
+The lag is from `signoff sim signoff/tiq_flash4.toml frontend_lag --corner ss_1v71_85 --samples 0` on a clean clone at 450ebf5, and the set-up time from the release run at 01165ed below. The clocked bench's slowest crossing lies 0.892 ns above the sum, within the 1 ns asked of this second simulation, and within the 1 ns step of its phases. Level by level, the shortest delay over the phases lies 0.10 ns to 1.15 ns above the lag of that comparator and edge plus the set-up time, and above 1 ns for four of the 30 (T2, T12 and T15 falling, T10 rising). Two things differ from frontend_lag: the clocked ramps are slower (14.87 mV in 40 ns, 0.372 mV/ns, against 0.41 mV/ns), and each crossing passes the latch, the ROM and the register, which frontend_lag leaves out. Neither has been measured apart.
+
+### Figures
+
+From `signoff sim signoff/tiq_flash4.toml clocked --corner CORNER --samples 0 -j 1` over the nine corners on a clean clone at 450ebf5, six ramps at once on six cores of a machine that also ran a release run. ss_1v71_85 is the row's corner, and the other corners are figures only. The delays are the shortest over the phases, with the level, and the CPU times are those of the levels run and of the twenty ramps.
+
+| corner | LSB (mV) | code errors | slowest rising crossing (ns) | slowest falling crossing (ns) | crossings not shown | levels (CPU s) | ramps (CPU s) |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 13.77 | 0 | 5.10 (T15) | 5.24 (T14) | 0 | 6.5 | 1,112 |
+| tt_1v71_m40 | 7.91 | 32 | 14.10 (T15) | 14.10 (T14) | 0 | 17.1 | 1,387 |
+| tt_1v89_85 | 21.00 | 0 | 3.10 (T15) | 3.10 (T1) | 0 | 7.6 | 1,416 |
+| ss_1v71_m40 | 7.55 | 211 | 22.10 (T1) | 23.10 (T1) | 0 | 16.5 | 1,151 |
+| ss_1v71_85 | 14.87 | 0 | 6.10 (T1) | 6.33 (T2) | 0 | 7.5 | 1,265 |
+| ff_1v71_85 | 16.95 | 0 | 3.75 (T2) | 3.50 (T14) | 0 | 6.6 | 1,042 |
+| ff_1v89_85 | 22.35 | 0 | 2.58 (T2) | 2.71 (T14) | 0 | 7.5 | 1,050 |
+| sf_1v71_m40 | 7.68 | 72 | 16.34 (T14) | 16.86 (T14) | 0 | 16.8 | 1,262 |
+| fs_1v89_85 | 21.79 | 0 | 3.21 (T2) | 3.10 (T1) | 0 | 7.3 | 1,000 |
+
+The row clocked_ramp is met at ss_1v71_85, with no error in 1,300 samples. At the phase that crosses a level 0.1 ns before an edge, the sample 10.1 ns after the crossing must show it, so the slowest crossing there, 6.33 ns, leaves at least 3.7 ns. At the three cold corners the front end lags by more than a period, as the lag table of `doc/thermo_latch.md` gives (13.78 ns at tt_1v71_m40, 15.91 ns at sf_1v71_m40 and 22.24 ns at ss_1v71_m40), and samples read a code from before their period: 32, 72 and 211 of 1,300. The specification asks for the clocked ramp at ss_1v71_85 only. At the six warm corners no sample is in error.
+
+The planted fault `clocked_slow_end` (`tests/faults/clocked_slow_end.patch`) gives comparator 1, (13, 2), a minimum second stage of 15 units in place of one, in the layout and the netlist alike, so LVS still matches (`signoff run signoff/tiq_flash4.toml --only lvs` on the patched copy). Their gates load the first stage's output. At ss_1v71_85, frontend_lag on a patched clone at 450ebf5 gives t1 a lag of 11.44 ns rising and 12.09 ns falling, against 5.27 ns and 5.43 ns on the clean one, and the thresholds bench reads the same T1, 0.63565 V. The entry has fails = "spec:clocked_ramp" and is left to a release run, since it repeats the clocked bench. `signoff run signoff/tiq_flash4.toml --release` on a clean clone at 01165ed caught it: clocked_ramp on the patched copy reads 5 samples (at most 0), from the rising ramps at phases 0 and 9 and the falling ramps at phases 0, 8 and 9, each the code of count 0 or 1 from before its period, and its slowest crossings are 12.10 ns rising and 13.10 ns falling, both at T1. The patched copy's run of the row took 337 s. The release run took 47.9 minutes on eight cores after `make sizing-check` and `make views` (spec 1,038 s, faults 1,835 s), caught 9 of 9 faults, k7_pfet_halved_ramp again with spec:dnl at 1.02888 LSB at ff_1v89_85, and ended SIGNOFF PASS for tiq_flash4. The rows still in `signoff/pending` are the project's own, which signoff does not judge.
+
 The ramp deck sets `reltol=2e-3`. Against the default of 1e-3, the twenty ramps of a run at ss_1v71_85 (the extracted netlists of 078cbe0) read the same code at all 1,300 samples and gave the same delay at every one of the 300 crossings, in 932 CPU s against 1,169 CPU s, five at once on a machine shared with other runs.
 
 ## Supply current
@@ -175,6 +207,6 @@ That CI run took 1,840 s, with the signoff run at 1,731 s and 55.7 CPU minutes (
 
 ## Not done yet
 
-- The clocked ramp at 100 MS/s waits for its bench (`addunit:bench:clocked`).
 - A transition that lies more than a step from where the fine pre-pass puts it keeps only one step of margin and fails the row ramp_window_margin, and one that lies outside its window stops the ramp bench with an error in place of a DNL. A comparator whose lag at the ramp's slope differs from its lag on the pre-pass, or a run-up too short for a lag far above the others, would do this.
+- The clocked bench samples the phase of the ramp against clk in steps of 1 ns. At phase 0 T1 and T15 are crossed 0.1 ns before an edge, so a lag of T1 or T15 plus set-up between 10.0 ns and 10.1 ns gives no error, and the other levels fall wherever their DNL puts them, so for them a lag up to about 1 ns past the 10 ns gives none either. A finer step or more phases would cost a ramp each.
 - The drop along the supply straps has not been estimated or simulated. The extraction is capacitive only (`parasitics = "c"`), so no bench sees it yet.

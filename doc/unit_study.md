@@ -54,7 +54,7 @@ The choice was made on the run at 0656670 and stands on the run in the kit's mod
 | 2/0.5, minimum | 13.3 ns | 1.03 mA | lag too long |
 | 1/1 | 25 ns or more | about 0.32 mA | lag too long |
 
-The chosen unit leaves 2.7 ns of the period for the latch's set-up time at ss_1v71_85, and 0.95 mA of the supply row for the gain stage, the latch and the encoder at tt_1v89_85. Both margins are still to be measured on the whole converter (`addunit:bench:clocked`, `addunit:bench:supply`).
+The chosen unit leaves 2.7 ns of the period for the latch's set-up time at ss_1v71_85, and 0.95 mA of the supply row for the gain stage, the latch and the encoder at tt_1v89_85. Both have since been measured on the whole converter: the clocked bench's slowest crossing at ss_1v71_85 is 6.33 ns, and the supply bench reads 1.064 mA at tt_1v89_85 (`doc/tiq_flash4.md`, sections Clocked ramp at 100 MS/s and Supply current).
 
 Its cost is matching. A 0.35 um² gate leaves six comparators of its table above the 0.15 LSB sigma target within the 16-unit limit, as `doc/sizing.md` shows. The estimated share of samples with a DNL above 0.9 LSB is still 0.54%.
 
