@@ -20,6 +20,7 @@ FIRST_EDGE = 5.05e-9                # of clk at half the supply
 RUN_UP = 4 * PERIOD                 # 1 LSB at 4 samples per LSB, before T1 or T15
 LEAD = 0.1e-9                       # T1 and T15 crossed this long before an edge at phase 0
 PHASE_STEP = 1e-9
+NICENESS = 10                       # of the ramps against signoff's own runs
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
 
@@ -93,6 +94,9 @@ def main(argv=None):
             (folder / name).mkdir(parents=True, exist_ok=True)
             (folder / name / RAMP_PARAMETERS).write_text(
                 "\n".join(parameters(v_start, v_stop, t_start)) + "\n")
+        # The ramps run at a lower priority than the decks that signoff runs beside them, so that
+        # those keep their cores and their run times, and the ramps take the cores left over.
+        os.nice(NICENESS)
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             futures = {name: pool.submit(run, body, folder / name, "run")
                        for name, *_ in ramps}
