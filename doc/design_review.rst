@@ -115,7 +115,7 @@ Findings of the fourth review
      - The clocked bench as one run of twenty ramps would hold two cores' queue at its end and pass signoff's 30 minutes for one run under load.
      - Medium, the clocked bench
      - The twenty ramps run side by side as one-thread ngspice runs from one command bench.
-     - ``python -m addunit.checks.clocked_run`` runs the DC levels and then the twenty ramps, as many at once as the cores it may use, each in its own folder, and the bench's time-out is 30 minutes. One ramp costs 46.2 CPU s alone at ss_1v71_85 (``doc/tiq_flash4.md``, Run cost).
+     - ``python -m addunit.checks.clocked_run`` runs the DC levels and then the twenty ramps, each in its own folder, one fewer at once than the cores it may use, since signoff counts the command as one of its runs, and the bench's time-out is 30 minutes. One ramp costs 46.2 CPU s alone at ss_1v71_85 (``doc/tiq_flash4.md``, Run cost).
    * - R16
      - undecided ran 198 transients a corner, and latch_timing bisected the same boundary again on the same netlist, clock and stimulus. Recounted, one signoff run came to 105 to 108 CPU minutes.
      - High, the 60-minute limit

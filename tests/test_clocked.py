@@ -335,10 +335,13 @@ def test_failed_ramp_fails_the_command(tmp_path, monkeypatch, capsys):
         if folder.name == "fall_8":
             raise SimulationError(f"{folder}/run.sp: ngspice failed (exit 1): timestep too small")
 
-    niceness = []
     monkeypatch.setattr(clocked_run, "run", fake_run)
-    monkeypatch.setattr(clocked_run.os, "nice", niceness.append)
     assert clocked_run.main(["--jobs", "2"]) == 1
-    assert niceness == [clocked_run.NICENESS]
     err = capsys.readouterr().err
     assert "1 of 20 ramps failed" in err and "fall_8" in err
+
+
+@pytest.mark.parametrize("usable, ramps", [(1, 1), (2, 1), (8, 7)])
+def test_one_core_is_left_to_signoff(monkeypatch, usable, ramps):
+    monkeypatch.setattr(clocked_run.os, "sched_getaffinity", lambda pid: set(range(usable)))
+    assert clocked_run.cores() == ramps

@@ -20,7 +20,6 @@ FIRST_EDGE = 5.05e-9                # of clk at half the supply
 RUN_UP = 4 * PERIOD                 # 1 LSB at 4 samples per LSB, before T1 or T15
 LEAD = 0.1e-9                       # T1 and T15 crossed this long before an edge at phase 0
 PHASE_STEP = 1e-9
-NICENESS = 10                       # of the ramps against signoff's own runs
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
 
@@ -59,7 +58,9 @@ def parameters(v_start, v_stop, t_start):
 
 
 def cores():
-    return len(os.sched_getaffinity(0))
+    """Ramps at once: signoff gives every core a run of its own and counts this command as one, so
+    one core is left to the deck that it runs beside the ramps."""
+    return max(1, len(os.sched_getaffinity(0)) - 1)
 
 
 def children_cpu():
@@ -70,7 +71,7 @@ def children_cpu():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m addunit.checks.clocked_run")
     parser.add_argument("--jobs", type=int, default=None,
-                        help="ngspice runs at once (default: the cores this process may use)")
+                        help="ngspice runs at once (default: one less than the cores this process may use)")
     args = parser.parse_args(argv)
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
     if missing:
@@ -94,9 +95,6 @@ def main(argv=None):
             (folder / name).mkdir(parents=True, exist_ok=True)
             (folder / name / RAMP_PARAMETERS).write_text(
                 "\n".join(parameters(v_start, v_stop, t_start)) + "\n")
-        # The ramps run at a lower priority than the decks that signoff runs beside them, so that
-        # those keep their cores and their run times, and the ramps take the cores left over.
-        os.nice(NICENESS)
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             futures = {name: pool.submit(run, body, folder / name, "run")
                        for name, *_ in ramps}
