@@ -105,7 +105,7 @@ Findings of the fourth review
      - The plan allowed 80 minutes of CI on two cores, against the specification's 60. A two-core CI on a clean clone at 4fd0afb took 58.9 minutes with no clocked bench yet, with 112.1 CPU minutes in the signoff run, of which the ramp took 71 and the latch benches 25.5.
      - High, every landing from the clocked bench on
      - CI ends within 60 minutes on two cores, so one signoff run stays under 100 CPU minutes with a budget for each bench. The ramp keeps its step of 1/32 LSB and loses clocked cycles. latch_timing and undecided share one bisection.
-     - ``.ci/run`` on a clean clone at 7486466, on two cores with an empty HOME, took 1,840 s, with the signoff run at 1,731 s and 55.7 CPU minutes. Summed over their run folders, the ramp took 1,675 s of its 2,400 s, latch_timing with the word-line runs 829 s of 900 s, thresholds 7.8 s a run of 10 s, supply at most 61 s of 90 s a corner and codes at most 13 s of 20 s (``doc/tiq_flash4.md``, Run cost). The ramp keeps its step of 1/32 LSB with 151 clocked periods a corner in place of 421, and its levels lie within 0.017 LSB of 4fd0afb's at every corner.
+     - ``.ci/run`` on a clean clone at 7486466, on two cores with an empty HOME, took 1,840 s, with the signoff run at 1,731 s and 55.7 CPU minutes. Summed over their run folders, the ramp took 1,675 s of its 2,400 s, latch_timing with the word-line runs 829 s of 900 s, thresholds 7.8 s a run of 10 s, supply at most 61 s of 90 s a corner and codes at most 13 s of 20 s (``doc/tiq_flash4.md``, Run cost). The ramp keeps its step of 1/32 LSB with 151 clocked periods a corner in place of 421, and its levels lie within 0.017 LSB of 4fd0afb's at every corner. With the clocked bench, ``.ci/run`` at c889c05 on two cores took 2,519 s, with the signoff run at 2,401 s and 79.1 CPU minutes, and the clocked bench's twenty ramps took 1,131 CPU s of their 1,260 s.
    * - R14
      - One-sided ramp windows lose the slowest transition at ss_1v71_m40: one settle cycle after a move of about 1.1 LSB leaves the comparator behind its input, and the transition lands past a short window.
      - High, four binding rows at ss_1v71_m40

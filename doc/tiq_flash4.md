@@ -193,17 +193,18 @@ The current at tt_1v89_85 by block, against the 2 mA row:
 
 ## Run cost
 
-The specification asks CI to end within 60 minutes on a machine that may have two cores, so one signoff run has a budget for each bench (architecture, section Budgets). A bench's time is the sum over its run folders of the time from the run's deck to its post script's output, in `.ci/run` on a clean clone at 7486466, restricted to two cores (`taskset -c 0,1`) with an empty HOME. The last column is one run of the bench's deck and signoff's start-up file by `ngspice -b`, in a copy of that CI run's folder at the corner where the bench took longest, pinned to one core of an otherwise idle machine (user and system time, with the plan scripts that the ramp deck calls).
+The specification asks CI to end within 60 minutes on a machine that may have two cores, so one signoff run has a budget for each bench (architecture, section Budgets). A bench's time is the sum over its run folders of the time from the run's deck to its post script's output, in `.ci/run` on a clean clone at c889c05, restricted to two cores (`taskset -c 0,1`) with an empty HOME. The clocked bench's ramps are timed from each ramp's deck to its record, and the command also prints their CPU time. The last column is one run of the bench's deck and signoff's start-up file by `ngspice -b`, in a copy of a CI run's folder at the corner where the bench took longest, pinned to one core of an otherwise idle machine (user and system time, with the plan scripts that the ramp deck calls). It was taken at 7486466 for the benches whose decks have not changed since, and for the clocked bench on the folder of the first rising ramp of the `signoff sim` run at 450ebf5.
 
 | bench | runs in one signoff run | summed in the two-core CI (s) | budget | one run alone, slowest corner (CPU s) |
 |---|---|---|---|---|
-| ramp | 9 corners | 1,675 | 2,400 (40 minutes) | 206.0 at sf_1v71_m40 |
-| latch_timing, with the word-line runs | 9 corners | 829 | 900 (15 minutes) | 87.3 at sf_1v71_m40 |
-| thresholds | 9 corners and 30 samples | 305, 7.8 a run | 10 a run | 17.2 at tt_1v71_m40 |
-| supply | 3 tt corners | 169, at most 61 a corner | 90 a corner | 55.9 at tt_1v71_m40 |
-| codes | 9 corners | 110, at most 13 a corner | 20 a corner | 12.1 at sf_1v71_m40 |
+| ramp | 9 corners | 1,899 | 2,400 (40 minutes) | 206.0 at sf_1v71_m40 |
+| clocked | ss_1v71_85, the levels run and then 20 ramps one at a time | 1,129 for the ramps (1,131 CPU s), and 6.7 CPU s for the levels | 1,260 (21 minutes) for the ramps | 46.2 a ramp at ss_1v71_85 |
+| latch_timing, with the word-line runs | 9 corners | 831 | 900 (15 minutes) | 87.3 at sf_1v71_m40 |
+| thresholds | 9 corners and 30 samples | 321, 8.2 a run | 10 a run | 17.2 at tt_1v71_m40 |
+| supply | 3 tt corners | 181, at most 66 a corner | 90 a corner | 55.9 at tt_1v71_m40 |
+| codes | 9 corners | 115, at most 13 a corner | 20 a corner | 12.1 at sf_1v71_m40 |
 
-That CI run took 1,840 s, with the signoff run at 1,731 s and 55.7 CPU minutes (spec 1,591 s, faults 140 s, 7 of 7 faults caught). The same CI at 4fd0afb took 3,535 s, with the ramp at 4,246 s, the latch_timing and undecided benches at 1,530 s, thresholds at 358 s, supply at 262 s and codes at 85 s. Between the two, cd3578e (windows of five steps, one deck for the latch benches) took 2,391 s, and 491cc32 (windows of four steps, the supply's shorter input period and the thresholds bench's shorter fine sweeps) 1,968 s. The bench times of one CI run differ from another's by up to 15% for the same deck, with what runs beside them: codes took 85 s at 4fd0afb and 110 s to 115 s since, on the same deck.
+That CI run took 2,519 s, with the signoff run at 2,401 s and 79.1 CPU minutes (spec 2,258 s, faults 142 s, 7 of 7 faults caught and 2 left to a release run), and ended SIGNOFF PASS tiq_flash4. The clocked bench ran from minute 17 to minute 36 of the spec check, beside the supply, thresholds and latch_timing runs. With two ramps at once (467c5c4) the same CI took 2,347 s and 72.6 CPU minutes, and with the ramps at niceness 10 (a292af0) 2,517 s and 79.3 CPU minutes (see Clocked ramp at 100 MS/s). Before the clocked bench, at 7486466, it took 1,840 s, with the signoff run at 55.7 CPU minutes, the ramp at 1,675 s, latch_timing at 829 s, thresholds at 7.8 s a run, supply at most 61 s a corner and codes at most 13 s. At 4fd0afb, before the budget repair, it took 3,535 s. The bench times of one CI run differ from another's by up to 18% for the same deck, with what runs beside them and on the host: the ramp took 1,609 s at 467c5c4 and 1,899 s at c889c05, on the same deck.
 
 ## Not done yet
 
