@@ -120,7 +120,7 @@ The fault entry `k7_pfet_halved_ramp` applies the k7_pfet_halved patch, which pu
 
 ## Clocked ramp at 100 MS/s
 
-The clocked bench runs the extracted tiq_flash4 at 100 MHz on a rising and a falling ramp from T1 − 1 LSB to T15 + 1 LSB, 16 LSB in 64 periods, so four samples an LSB, with a minimum inverter on each output as the user's register. Each ramp runs at ten start phases 1 ns apart, and the twenty ramps run side by side. The row clocked_ramp asks that no sample reads a code that is not the static code of some input seen in the clock period that ends at its sampling edge, at ss_1v71_85.
+The clocked bench runs the extracted tiq_flash4 at 100 MHz on a rising and a falling ramp from T1 − 1 LSB to T15 + 1 LSB, 16 LSB in 64 periods, so four samples an LSB, with a minimum inverter on each output as the user's register. Each ramp runs at ten start phases 1 ns apart, and the twenty ramps run side by side where there are cores for them. The row clocked_ramp asks that no sample reads a code that is not the static code of some input seen in the clock period that ends at its sampling edge, at ss_1v71_85.
 
 - The command `python -m addunit.checks.clocked_run` is a command bench of signoff, which gives it the extracted tiq_flash4, tiq_bank and gain_stage. It first runs `benches/thresholds.sp` on the bank and the gain stage, in its own folder, and reads T1 to T15 with the thresholds bench's own reader, within the 0.1 mV step of its last sweep: 0.007 LSB at ss_1v71_85, the corner of the row, and 0.013 LSB at ss_1v71_m40, whose LSB of 7.55 mV is the smallest. Then it writes `benches/clocked.sp` into twenty folders with the levels and start time of each ramp, and runs them as one-thread ngspice runs, one fewer at once than the cores it may use. signoff gives every core a run of its own and counts the command as one, so the deck that it runs beside the ramps keeps a core. With two ramps at once on two cores (`.ci/run` at 467c5c4), the supply runs beside them took 145 s to 170 s a corner and the thresholds runs at tt_1v80_27 beside them 14 s to 18 s, against 6 s to 7 s for those after them, and the twenty ramps' run times summed to 1,376 s for 1,034 CPU s. With the ramps at niceness 10 in place of one fewer (`.ci/run` at a292af0), the supply runs took 54 s to 59 s and those thresholds runs 6 s to 8 s, but the ramps took 1,366 CPU s and 2,621 s of run time.
 - The ramp of phase j starts at 4.95 + j ns. At phase 0 the input crosses its first level 40 ns later, 0.1 ns before the sampling edge at 45.05 ns, and its last level 560 ns after that, again 0.1 ns before an edge. So the phases put every crossing of T1 and T15 between 0.1 ns before an edge and 8.9 ns after one, in steps of 1 ns. The run ends at 656 ns, just past the capture of the sample taken at 645.05 ns, which gives 65 samples a ramp and 1,300 in all.
