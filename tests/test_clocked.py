@@ -4,10 +4,10 @@ import pytest
 from addunit.checks import clocked, clocked_run
 from addunit.checks.gray_code import TABLE_2
 from addunit.spice import SimulationError
+from records import VDD, converter_record
 from test_linearity import LSB, run_folder
 from test_linearity import series as even_series
 
-VDD = 1.8
 PERIOD = 10e-9
 STOP = 656e-9
 EDGES = numpy.arange(5.05e-9, STOP, PERIOD)
@@ -38,7 +38,6 @@ def ramp_record(path, levels, direction, phase, lag=0.0, lags=None, words=None, 
     maps (sample, j) to the level of d(j) at its capture."""
     lags = lags or {}
     words = words or {}
-    bits = bits or {}
     times, values = vin_of(levels, direction, phase)
     edges = EDGES[EDGES < stop]
     latched = []
@@ -48,40 +47,18 @@ def ramp_record(path, levels, direction, phase, lag=0.0, lags=None, words=None, 
         count = sum(thermometer)
         latched.append(words.get(n, word(count)))
 
-    corners = []
-    for edge in edges:
-        corners += [edge - 50e-12, edge + 50e-12, edge + 4.95e-9, edge + 5.05e-9]
-    clk_times = [0.0] + corners + [stop]
-    clk_values = [0.0] + [0.0, VDD, VDD, 0.0] * len(edges) + [0.0]
-    changes = edges + 6e-9
-    grid = numpy.unique(numpy.round(numpy.concatenate([
-        numpy.arange(0, stop, 1e-9), [t for t in times if t < stop], clk_times,
-        changes - 5e-12, changes + 5e-12, [stop]]), 14))
-    grid = grid[grid <= stop]
-    columns = {"time": grid, "v(vdd)": numpy.full_like(grid, VDD),
-               "v(vin)": numpy.interp(grid, times, values),
-               "v(clk)": numpy.interp(grid, clk_times, clk_values)}
-    for j in range(4):
-        wave = numpy.zeros_like(grid)
-        for n, value in enumerate(latched):
-            wave[grid > changes[n]] = bits.get((n, j), (value >> j & 1) * VDD)
-        columns[f"v(d{j})"] = wave
-    path.parent.mkdir(parents=True, exist_ok=True)
-    names = list(columns)
-    numpy.savetxt(path, numpy.column_stack([columns[name] for name in names]), fmt="% .10e",
-                  header=" ".join(names), comments="")
+    converter_record(path, times, values, edges, latched, stop, bits)
     return latched
 
 
-def bench(folder, levels, dc_levels=None, only=None, **kwargs):
-    """The levels run and twenty ramps; kwargs by (direction, phase) where only names them."""
+def bench(folder, levels, dc_levels=None, **kwargs):
+    """The levels run and twenty ramps, each made with kwargs."""
     (folder / clocked.LEVELS_FOLDER).mkdir(parents=True, exist_ok=True)
     run_folder(folder / clocked.LEVELS_FOLDER, dc_levels or levels)
     for direction in clocked.DIRECTIONS:
         for phase in range(clocked.PHASES):
             name = clocked.ramp_name(direction, phase)
-            extra = kwargs if only is None or (direction, phase) in only else {}
-            ramp_record(folder / name / clocked.RECORD_FILE, levels, direction, phase, **extra)
+            ramp_record(folder / name / clocked.RECORD_FILE, levels, direction, phase, **kwargs)
     return folder
 
 

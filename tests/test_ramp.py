@@ -5,8 +5,8 @@ from addunit.checks import ramp, ramp_plan
 from addunit.checks.gray_code import TABLE_2
 from addunit.checks.ramp_plan import EDGE, PERIOD, Level
 from addunit.spice import SimulationError
+from records import VDD, converter_record
 
-VDD = 1.8
 LSB = 0.01
 STEP = LSB / 32
 SLOPE = STEP / PERIOD
@@ -46,7 +46,6 @@ def bench(folder, thresholds, lag=0.0, up=None, down=None, codes=None, levels_at
     up = up or [level + lag * SLOPE for level in thresholds]
     down = down or [level - lag * SLOPE for level in thresholds]
     codes = codes or {}
-    levels_at = levels_at or {}
     times, values = timing.points[0::2], timing.points[1::2]
 
     edges, counts = [], []
@@ -58,37 +57,11 @@ def bench(folder, thresholds, lag=0.0, up=None, down=None, codes=None, levels_at
             counts.append(count(vin, up if window.direction > 0 else down))
     counts = [codes.get(n, value) for n, value in enumerate(counts)]
 
-    corners = []
-    for edge in edges:
-        corners += [edge - EDGE / 2, edge + EDGE / 2, edge + 5e-9 - EDGE / 2,
-                    edge + 5e-9 + EDGE / 2]
-    clk_times = [0.0] + corners + [timing.stop]
-    clk_values = [0.0] + [0.0, VDD, VDD, 0.0] * len(edges) + [0.0]
-    changes = [edge + 6e-9 for edge in edges]
-    grid = numpy.unique(numpy.round(numpy.concatenate([
-        numpy.arange(0, timing.stop, 1e-9), times, clk_times,
-        numpy.array(changes) - 5e-12, numpy.array(changes) + 5e-12, [timing.stop]]), 14))
-    grid = grid[grid <= timing.stop]
-
-    columns = {"time": grid, "v(vdd)": numpy.full_like(grid, VDD),
-               "v(vin)": numpy.interp(grid, times, values),
-               "v(clk)": numpy.interp(grid, clk_times, clk_values)}
-    for j in range(4):
-        wave = numpy.zeros_like(grid)
-        for n, value in enumerate(counts):
-            bit = int(TABLE_2[value], 2) >> j & 1
-            later = grid > changes[n]
-            wave[later] = levels_at.get((n, j), bit * VDD)
-        columns[f"v(d{j})"] = wave
-    write(folder / ramp.RECORD_FILE, columns)
+    words = [int(TABLE_2[value], 2) for value in counts]
+    converter_record(folder / ramp.RECORD_FILE, times, values, edges, words, timing.stop,
+                     levels_at)
     ramp_plan.write_plan(folder, plan, timing)
     return plan
-
-
-def write(path, columns):
-    names = list(columns)
-    rows = numpy.column_stack([columns[name] for name in names])
-    numpy.savetxt(path, rows, fmt="% .10e", header=" ".join(names), comments="")
 
 
 def figures(folder):

@@ -12,17 +12,12 @@ from ..spice import SimulationError, crossing, post_main, record
 from .codes import crossings
 from .gray_code import TABLE_2
 from .linearity import transfer_levels
+from .ramp import CLOCK, INPUT, RECORD_COLUMNS, SUPPLY, captured
 
 LEVELS_FOLDER = "levels"
 RECORD_FILE = "clocked.txt"
 ERRORS_FILE = "clocked_errors.txt"
 DELAYS_FILE = "clocked_delays.txt"
-SUPPLY = "v(vdd)"
-INPUT = "v(vin)"
-CLOCK = "v(clk)"
-OUTPUTS = [f"v(d{j})" for j in range(4)]
-RECORD_COLUMNS = [SUPPLY, INPUT, CLOCK] + OUTPUTS
-BAND = (0.2, 0.8)                   # of the supply, undecided at a capture instant
 LEVELS = 15
 PHASES = 10
 DIRECTIONS = ("rise", "fall")
@@ -64,11 +59,6 @@ class Sample:
     vin: float                      # at the edge
     word: object                    # d at the next rising edge, None where a bit is undecided
 
-    def describe(self):
-        read = "undecided" if self.word is None else f"{self.word:04b}"
-        return (f"{self.edge * 1e9:.2f} ns, vin {self.low:.6f} V to {self.high:.6f} V, "
-                f"d {read}")
-
 
 def samples(columns, source):
     """Every rising clk edge but the last, with the input range of the period that ends there
@@ -88,14 +78,9 @@ def samples(columns, source):
         inside = vin[(time > start) & (time < edge)]
         ends = numpy.interp([start, edge], time, vin)
         seen = numpy.concatenate([inside, ends])
-        word = 0
-        for j, name in enumerate(OUTPUTS):
-            level = float(numpy.interp(capture, time, columns[name]))
-            if BAND[0] * vdd < level < BAND[1] * vdd:
-                word = None
-                break
-            if level >= BAND[1] * vdd:
-                word |= 1 << j
+        word, undecided = captured(columns, capture, vdd)
+        if undecided:
+            word = None
         result.append(Sample(float(edge), float(seen.min()), float(seen.max()), float(ends[1]),
                              word))
     return result

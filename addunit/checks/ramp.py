@@ -98,18 +98,27 @@ def samples(columns, source):
         raise SimulationError(f"{source}: {len(edges)} rising clk edges; a sample needs two")
     result = []
     for edge, capture in zip(edges, edges[1:]):
-        word = 0
-        for j, name in enumerate(OUTPUTS):
-            level = float(numpy.interp(capture, time, columns[name]))
-            if BAND[0] * vdd < level < BAND[1] * vdd:
-                raise SimulationError(f"{source}: d{j} is {level:.3f} V at the capture edge "
-                                      f"{capture * 1e9:.2f} ns, between {BAND[0]} and {BAND[1]} "
-                                      f"of the supply")
-            if level >= BAND[1] * vdd:
-                word |= 1 << j
+        word, undecided = captured(columns, capture, vdd)
+        if undecided:
+            j, level = undecided[0]
+            raise SimulationError(f"{source}: d{j} is {level:.3f} V at the capture edge "
+                                  f"{capture * 1e9:.2f} ns, between {BAND[0]} and {BAND[1]} "
+                                  f"of the supply")
         result.append(Sample(float(edge), float(numpy.interp(edge, time, columns[INPUT])),
                              COUNT[word]))
     return result
+
+
+def captured(columns, instant, vdd):
+    """d at the instant as a word, bit j from d(j), and (j, level) of each bit inside the band."""
+    word, undecided = 0, []
+    for j, name in enumerate(OUTPUTS):
+        level = float(numpy.interp(instant, columns["time"], columns[name]))
+        if BAND[0] * vdd < level < BAND[1] * vdd:
+            undecided.append((j, level))
+        elif level >= BAND[1] * vdd:
+            word |= 1 << j
+    return word, undecided
 
 
 # TRANSITIONS
