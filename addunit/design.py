@@ -26,7 +26,7 @@ MAX_SUPPLY = 1.95
 # The minimum second stage is one two-gate unit at the kit's smallest width and length, so
 # its row ends on source strips like every other row.
 SECOND_STAGES = ("unit", "minimum")
-SIZING_COLUMNS = ["k", "mn", "mp", "threshold_v", "sigma_mv"]
+SIZING_COLUMNS = ["k", "mn", "mp", "threshold_v", "sigma_mv", "sigma_lsb"]
 
 
 class DesignError(ValueError):
@@ -63,6 +63,7 @@ class Design:
     vdd: float
     bits: int
     max_units: int
+    ratio_units: int
     units: dict
     second_stage_size: str
     second_stage: dict
@@ -167,17 +168,17 @@ def read_sizing(path, bits, max_units):
             raise DesignError(f"{path}: row {number} has {len(fields)} fields: {fields!r}")
         try:
             k, mn, mp = (int(value) for value in fields[:3])
-            threshold, sigma = (float(value) for value in fields[3:])
+            threshold, sigma, share = (float(value) for value in fields[3:])
         except ValueError:
             raise DesignError(f"{path}: row {number} is not numbers: {fields!r}") from None
         if k != number:
             raise DesignError(f"{path}: row {number} has k = {k}")
         if not (1 <= mn <= max_units and 1 <= mp <= max_units):
             raise DesignError(f"{path}: k = {k} has ({mn}, {mp}), outside 1 to {max_units} units")
-        rows.append((k, mn, mp, threshold, sigma))
+        rows.append((k, mn, mp, threshold, sigma, share))
     if len(rows) != 2 ** bits - 1:
         raise DesignError(f"{path}: {len(rows)} comparators, not {2 ** bits - 1}")
-    pairs = [(mn, mp) for _, mn, mp, _, _ in rows]
+    pairs = [(mn, mp) for _, mn, mp, *_ in rows]
     if len(set(pairs)) != len(pairs):
         raise DesignError(f"{path}: a comparator size is listed twice")
     return rows
@@ -232,6 +233,10 @@ def load(path):
         raise DesignError(f"{where} [converter]: bits = {bits} is not built; only "
                           f"{', '.join(map(str, BUILT_BITS))} bits can be generated")
     max_units = _number(converter, "max_units", where, int)
+    ratio_units = _number(converter, "ratio_units", where, int) if "ratio_units" in converter else max_units
+    if ratio_units > max_units:
+        raise DesignError(f"{where} [converter]: ratio_units = {ratio_units} is above "
+                          f"max_units = {max_units}")
 
     unit_table = _table(data, "unit", where)
     units = {}
@@ -261,7 +266,7 @@ def load(path):
     table = sizing_path(path)
     if table.exists():
         rows = read_sizing(table, bits, max_units)
-        comparators = tuple((mn, mp) for _, mn, mp, _, _ in rows)
+        comparators = tuple((mn, mp) for _, mn, mp, *_ in rows)
 
     names = _table(data, "corners", where).get("names")
     if not isinstance(names, list) or not names:
@@ -278,7 +283,7 @@ def load(path):
     study = data.get("study", {})
     if not isinstance(study, dict):
         raise DesignError(f"{where}: [study] is not a table")
-    return Design(path, kit, vdd, bits, max_units, units, stage_size, second_stage, comparators,
+    return Design(path, kit, vdd, bits, max_units, ratio_units, units, stage_size, second_stage, comparators,
                   tuple(names), study)
 
 

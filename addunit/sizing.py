@@ -1,6 +1,7 @@
 """Sizing of the TIQ comparators, from ngspice runs of the unit devices and of whole chains."""
 
 import argparse
+import functools
 import json
 import math
 import os
@@ -23,7 +24,8 @@ CHAIN_WINDOW = 6e-3      # V, either side of each chain's predicted threshold
 UNIT_STEP = 1e-4         # V, gate step of the unit-device sweeps
 MID_STEP = 5e-4          # V, step of the second-stage sweep
 ACCEPT_LSB = 0.1         # DNL and INL of the series at tt must stay below this
-SIGMA_LSB = 0.15         # threshold sigma that scaling must reach
+INL_SLACK = 0.05         # LSB of worst INL that the search gives up for fewer units
+SIGMA_LSB = 0.2          # threshold sigma that scaling must reach, in the LSB of each tt corner
 DNL_FAIL_LSB = 0.9       # a Monte Carlo sample fails above this |DNL|
 LSB_STEP = 5e-5          # V, grid of the series search
 CENTRE_STEP = 1e-4       # V
@@ -100,8 +102,8 @@ def references(vmin, lsb, count):
 
 def diagonal_seed(design, mobility_ratio, vtn, vtp, targets):
     """For each reference, the pair of the equation's table nearest to it; among equally near
-    pairs, the one nearest the diagonal mn + mp = max_units + 1."""
-    limit = design.max_units
+    pairs, the one nearest the diagonal mn + mp = ratio_units + 1."""
+    limit = design.ratio_units
     table = [(switching_threshold(design.vdd, vtn, vtp, beta_ratio(design, mobility_ratio, mn, mp)),
               abs(mn + mp - limit - 1), mn, mp)
              for mn in range(1, limit + 1) for mp in range(1, limit + 1)]
@@ -206,31 +208,34 @@ def corner_inl(table, thresholds_by_corner):
     return max(result)
 
 
-def choose(tables, thresholds_by_corner, sizes):
-    """The table of lowest worst INL over the corners; then fewer units; then the lower indices."""
+def choose(tables, thresholds_by_corner, sizes, units_of=None):
+    """Among the tables whose worst INL over the corners lies within INL_SLACK of the lowest, the
+    one of fewest units (units_of(table), or the sum of the pairs); then the lower worst INL; then
+    the lower indices."""
     if not tables:
         raise SimulationError("no series of the candidates meets DNL and INL below "
                               f"{ACCEPT_LSB} LSB at tt")
     scored = []
     for table in tables:
         inl, where = corner_inl(table, thresholds_by_corner)
-        units = sum(sum(sizes[i]) for i in table)
+        units = units_of(table) if units_of else sum(sum(sizes[i]) for i in table)
         scored.append((inl, units, table, where))
-    scored.sort()
-    inl, _, table, where = scored[0]
+    lowest = min(row[0] for row in scored)
+    near = [row for row in scored if row[0] <= lowest + INL_SLACK]
+    units, inl, table, where = min((units, inl, table, where) for inl, units, table, where in near)
     return table, inl, where
 
 
-def scale(pair, sigma_of, lsb, limit, bound=SIGMA_LSB):
-    """Smallest whole factor that brings sigma below bound LSB within the unit limit; the
-    largest allowed factor when none does."""
+def scale(pair, share_of, limit, bound=SIGMA_LSB):
+    """Smallest whole factor that brings the threshold sigma, in LSB, below bound within the unit
+    limit; the largest allowed factor when none does."""
     mn, mp = pair
     largest = limit // max(mn, mp)
     for factor in range(1, largest + 1):
-        sigma = sigma_of(factor * mn, factor * mp)
-        if sigma < bound * lsb:
-            return factor, sigma, True
-    return largest, sigma_of(largest * mn, largest * mp), False
+        share = share_of(factor * mn, factor * mp)
+        if share < bound:
+            return factor, share, True
+    return largest, share_of(largest * mn, largest * mp), False
 
 
 def dnl_failure_share(thresholds, sigmas, draws=MC_DRAWS, seed=MC_SEED, limit=DNL_FAIL_LSB):
@@ -392,12 +397,43 @@ def size(design, folder, jobs=1, log=print):
 
     # unit curves at every corner give every ratio's threshold
     curves = run_corners(lambda c: unit_curves(design, c, folder / c.name / "unit_curves"), corners, jobs)
-    candidates = ratios(design.max_units)
+    candidates = ratios(design.ratio_units)
     predictions = {name: [predicted(curves[name], mn, mp)[0] for mn, mp in candidates] for name in curves}
     order = numpy.argsort(predictions[typical.name])
     sizes = [candidates[i] for i in order]
     by_corner = {name: numpy.asarray(values)[order] for name, values in predictions.items()}
-    first_table, _, _ = choose(series_tables(by_corner[typical.name], count, first_lsb), by_corner, sizes)
+
+    # mismatch scaling, judged at every tt corner against that corner's own LSB: the range shrinks
+    # in the cold while a threshold's spread in mV stays about the same
+    sigma_gate = {kind: gate_sigma(design.kit, kind, design.units[kind]) for kind in ("nfet", "pfet")}
+    typicals = [c.name for c in corners if c.process == "tt"]
+
+    @functools.lru_cache(maxsize=None)
+    def sigma_at(name, mn, mp):
+        _, gn, gp = predicted(curves[name], mn, mp)
+        variance = (mn * (gn * sigma_gate["nfet"]) ** 2 + mp * (gp * sigma_gate["pfet"]) ** 2) / 2
+        return math.sqrt(variance) / (mn * gn + mp * gp)
+
+    def scaled(table, values, sizes):
+        """(mn, mp, sigma in LSB, its corner, met) of each pair of a table, scaled by the smallest
+        whole factor that meets the bound at every tt corner."""
+        lsb = {name: linearity(values[name][list(table)])[0] for name in typicals}
+
+        def shares(mn, mp):
+            return {name: sigma_at(name, mn, mp) / lsb[name] for name in typicals}
+
+        rows = []
+        for mn, mp in (sizes[i] for i in table):
+            factor, share, met = scale((mn, mp), lambda a, b: max(shares(a, b).values()), design.max_units)
+            by_name = shares(factor * mn, factor * mp)
+            rows.append((factor * mn, factor * mp, share, max(by_name, key=by_name.get), met))
+        return rows
+
+    def scaled_units(values, sizes):
+        return lambda table: sum(mn + mp for mn, mp, *_ in scaled(table, values, sizes))
+
+    first_table, _, _ = choose(series_tables(by_corner[typical.name], count, first_lsb), by_corner, sizes,
+                               scaled_units(by_corner, sizes))
 
     # whole chains of the candidates near that series, swept at tt; the series is fitted again on them
     near = sorted({j for i in first_table for j in range(i - NEIGHBOURS, i + NEIGHBOURS + 1)
@@ -421,28 +457,16 @@ def size(design, folder, jobs=1, log=print):
     by_corner = {name: values[near] for name, values in by_corner.items()}
     by_corner[typical.name] = numpy.asarray(swept)[resort]
     tables = series_tables(by_corner[typical.name], count, first_lsb)
-    table, worst_inl, worst_corner = choose(tables, by_corner, sizes)
-    chosen = [sizes[i] for i in table]
-    tt_values = by_corner[typical.name][list(table)]
-    lsb, _, _ = linearity(tt_values)
-
-    # mismatch scaling
-    sigma_gate = {kind: gate_sigma(design.kit, kind, design.units[kind]) for kind in ("nfet", "pfet")}
-
-    def sigma_of(mn, mp):
-        _, gn, gp = predicted(curves[typical.name], mn, mp)
-        variance = (mn * (gn * sigma_gate["nfet"]) ** 2 + mp * (gp * sigma_gate["pfet"]) ** 2) / 2
-        return math.sqrt(variance) / (mn * gn + mp * gp)
+    table, worst_inl, worst_corner = choose(tables, by_corner, sizes, scaled_units(by_corner, sizes))
 
     rows, weak = [], []
-    for pair in chosen:
-        factor, sigma, met = scale(pair, sigma_of, lsb, design.max_units)
-        rows.append((pair[0] * factor, pair[1] * factor, sigma))
+    for (mn, mp, share, where, met), i in zip(scaled(table, by_corner, sizes), table):
+        rows.append((mn, mp, sigma_at(typical.name, mn, mp), share, where))
         if not met:
-            weak.append(pair)
+            weak.append(sizes[i])
 
     # confirming sweep of the chosen pairs
-    final = [(mn, mp) for mn, mp, _ in rows]
+    final = [(mn, mp) for mn, mp, *_ in rows]
     hint = {name: [float(by_corner[name][i]) for i in table] for name in by_corner}
     confirmed = run_corners(lambda c: chain_sweep(design, c, final, hint[c.name], folder / c.name / "confirm",
                                                   "confirm"), corners, jobs)
@@ -455,8 +479,9 @@ def size(design, folder, jobs=1, log=print):
     require_accepted(tt, f"{folder}/{typical.name}/confirm")
     lsb, dnl, inl = linearity(tt)
     fit_vmin, fit_lsb = fitted_series(tt)
-    sigmas = [sigma for _, _, sigma in rows]
-    failures = dnl_failure_share(tt, sigmas)
+    failures = {name: dnl_failure_share(confirmed[name], [sigma_at(name, mn, mp) for mn, mp in final])
+                for name in typicals}
+    failure_corner = max(failures, key=failures.get)
     inl_worst = max(per_corner, key=lambda name: abs(per_corner[name]["inl_lsb"]))
 
     result = {
@@ -469,22 +494,27 @@ def size(design, folder, jobs=1, log=print):
         "candidates_swept": len(near),
         "prediction_error_mv": prediction_error * 1e3,
         "tables_accepted": len(tables),
-        "table": [{"k": k + 1, "mn": mn, "mp": mp, "threshold_v": float(tt[k]), "sigma_mv": sigma * 1e3}
-                  for k, (mn, mp, sigma) in enumerate(rows)],
+        "table": [{"k": k + 1, "mn": mn, "mp": mp, "threshold_v": float(tt[k]), "sigma_mv": sigma * 1e3,
+                   "sigma_lsb": share, "sigma_corner": where}
+                  for k, (mn, mp, sigma, share, where) in enumerate(rows)],
+        "sigma_corners": typicals,
         "weak_pairs": weak,
         "fitted": {"vmin_v": fit_vmin, "lsb_mv": fit_lsb * 1e3},
         "tt": {"corner": typical.name, "lsb_mv": lsb * 1e3, "dnl_lsb": worst(dnl), "inl_lsb": worst(inl)},
         "corners": per_corner,
         "worst_inl": {"corner": inl_worst, "inl_lsb": per_corner[inl_worst]["inl_lsb"]},
         "search_worst_inl": {"corner": worst_corner, "inl_lsb": worst_inl},
-        "dnl_failure_share": failures,
+        "dnl_failure_share": failures[failure_corner],
+        "dnl_failure_corner": failure_corner,
+        "dnl_failure_shares": failures,
         "mc_draws": MC_DRAWS,
         "mc_seed": MC_SEED,
     }
     (folder / "sizing.json").write_text(json.dumps(result, indent=1) + "\n")
     log(f"table: {len(tables)} series accepted at tt; fitted LSB {fit_lsb * 1e3:.2f} mV against the first "
         f"pass's {first_lsb * 1e3:.2f} mV; worst INL {per_corner[inl_worst]['inl_lsb']:+.3f} LSB at "
-        f"{inl_worst}; estimated share with |DNL| > {DNL_FAIL_LSB} LSB {failures:.4f}")
+        f"{inl_worst}; estimated share with |DNL| > {DNL_FAIL_LSB} LSB {failures[failure_corner]:.4f} at "
+        f"{failure_corner}")
     return result
 
 
@@ -492,11 +522,13 @@ def write_table(result, path, command):
     lines = [f"# written by {command}",
              f"# unit nfet {result['units']['nfet']['w']:g}/{result['units']['nfet']['l']:g} um, "
              f"pfet {result['units']['pfet']['w']:g}/{result['units']['pfet']['l']:g} um, "
-             f"second stage {result['second_stage']}; threshold at {result['tt']['corner']}, "
-             f"sigma from the kit's mismatch coefficients",
+             f"second stage {result['second_stage']}; threshold and sigma at {result['tt']['corner']}, "
+             f"sigma from the kit's mismatch coefficients; sigma_lsb the largest over "
+             f"{', '.join(result['sigma_corners'])}, each in its own LSB",
              ",".join(design_module.SIZING_COLUMNS)]
     for row in result["table"]:
-        lines.append(f"{row['k']},{row['mn']},{row['mp']},{row['threshold_v']:.5f},{row['sigma_mv']:.3f}")
+        lines.append(f"{row['k']},{row['mn']},{row['mp']},{row['threshold_v']:.5f},{row['sigma_mv']:.3f},"
+                     f"{row['sigma_lsb']:.3f}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -526,11 +558,11 @@ def write_benches(design, result, folder, command):
                        max(everything) + BENCH_MARGIN, command,
                        "thresholds of the sized comparators with the gain-stage inverters")
     (folder / "bank_dc.sp").write_text("\n".join(bank) + "\n")
-    weakest = max(result["table"], key=lambda row: (row["sigma_mv"], -row["k"]))
+    weakest = max(result["table"], key=lambda row: (row["sigma_lsb"], -row["k"]))
     k = weakest["k"] - 1
     values = [corner["thresholds_v"][k] for corner in result["corners"].values()]
     single = bench_lines(design, result, [weakest], min(values) - MC_MARGIN, max(values) + MC_MARGIN,
-                         command, f"threshold of comparator {weakest['k']}, the largest estimated sigma")
+                         command, f"threshold of comparator {weakest['k']}, the largest estimated sigma in LSB")
     (folder / "comparator_mc.sp").write_text("\n".join(single) + "\n")
 
 
@@ -554,7 +586,7 @@ def main(argv=None):
     write_benches(design, result, args.benches, command)
     for row in result["table"]:
         print(f"k {row['k']:2d}  ({row['mn']:2d}, {row['mp']:2d})  {row['threshold_v']:.4f} V  "
-              f"sigma {row['sigma_mv']:.2f} mV")
+              f"sigma {row['sigma_mv']:.2f} mV, at most {row['sigma_lsb']:.3f} LSB ({row['sigma_corner']})")
     print(target)
     return 0
 

@@ -253,7 +253,8 @@ def left_diffusion_edge(path):
     return diffusion.bbox().left * layout.dbu
 
 
-# Hand figures for tiq_comp_n13p2. The nfet first-stage row holds 13 units, so 28 gates with
+# Hand figures for tiq_comp_n13p2 drawn with a unit of W = 1 um, L = 0.35 um, whatever unit the
+# design takes. The nfet first-stage row holds 13 units, so 28 gates with
 # dummies, and gate j sits (j + 0.5) x 0.63 um from the row's first strip. The row's placement
 # offset is read from the GDS: the nfet diffusion's left edge is at x = 0.740 um and reaches
 # 0.265 um (licon.11 + licon.1 + licon.5) beyond gate 0, whose left edge is 0.315 - 0.175 =
@@ -277,8 +278,8 @@ HAND = {
 
 @pytest.mark.parametrize("stage", ["minimum", "unit"])
 def test_hand_centroids_of_n13p2(tmp_path, stage):
-    design = design_module.load(DESIGN)
-    design = design.with_units(design.units["nfet"], design.units["pfet"], stage)
+    unit = design_module.Unit(1.0, 0.35)
+    design = design_module.load(DESIGN).with_units(unit, unit, stage)
     path = write(tmp_path, stage, comparator.draw_comparator(design, 13, 2))
     assert left_diffusion_edge(path) == pytest.approx(0.740)
 

@@ -70,6 +70,21 @@ def test_past_bound_is_refused(tmp_path, old, new, says):
         design_module.load(edited(tmp_path, old, new))
 
 
+@pytest.mark.parametrize("units, expected", [("", 16), ("\nratio_units = 16", 16), ("\nratio_units = 15", 15)])
+def test_ratio_units_default_to_the_unit_limit_and_may_not_pass_it(tmp_path, units, expected):
+    assert design_module.load(edited(tmp_path, "max_units = 16", "max_units = 16" + units)).ratio_units == expected
+
+
+@pytest.mark.parametrize("units, says", [
+    ("\nratio_units = 17", "ratio_units = 17 is above max_units = 16"),
+    ("\nratio_units = 0", "'ratio_units' must be positive"),
+    ('\nratio_units = "16"', "'ratio_units' is not a number"),
+])
+def test_bad_ratio_units_fail(tmp_path, units, says):
+    with pytest.raises(design_module.DesignError, match=re.escape(says)):
+        design_module.load(edited(tmp_path, "max_units = 16", "max_units = 16" + units))
+
+
 def test_kit_bounds_are_the_rule_values():
     assert (design_module.MIN_LENGTH, design_module.MIN_WIDTH) == (0.15, 0.42)
 
@@ -93,9 +108,10 @@ def test_largest_unit_count_is_accepted(tmp_path):
     ("1,16,1,", "1,0,4,", "outside 1 to 16"),
     ("2,12,1,", "2,16,1,", "listed twice"),
     ("2,12,1,0.5810", "2,12,1,0.58x", "not numbers"),
-    ("2,12,1,0.5810,0.85", "2,12,1,0.5810", "has 4 fields"),
+    ("2,12,1,0.5810,0.85,0.094", "2,12,1,0.5810,0.85", "has 5 fields"),
+    ("2,12,1,0.5810,0.85,0.094", "2,12,1,0.5810,0.85,0.O94", "not numbers"),
     ("3,8,1,", "4,8,1,", "row 3 has k = 4"),
-    ("15,1,16,0.7950,1.40\n", "", "14 comparators, not 15"),
+    ("15,1,16,0.7950,1.40,0.156\n", "", "14 comparators, not 15"),
     ("k,mn,mp", "k,mp,mn", "header is"),
 ])
 def test_bad_sizing_table_fails(tmp_path, table_old, table_new, says):

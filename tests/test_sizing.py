@@ -13,7 +13,7 @@ from addunit.design import DesignError, Unit
 from addunit.spice import SimulationError
 
 # Equal units, so the beta ratio is mp / mn over the mobility ratio
-SMALL = SimpleNamespace(vdd=1.8, max_units=3, units={"nfet": Unit(1.0, 0.5), "pfet": Unit(1.0, 0.5)})
+SMALL = SimpleNamespace(vdd=1.8, max_units=3, ratio_units=3, units={"nfet": Unit(1.0, 0.5), "pfet": Unit(1.0, 0.5)})
 
 
 def series(errors, lsb=0.1, start=1.0):
@@ -89,15 +89,27 @@ def test_acceptance_limit(errors, dnl, inl, passes):
     ((16, 1), 16, 0.999, 1, True),
 ])
 def test_scale(pair, limit, sigma, factor, met):
-    # sigma of the pair in units of the 0.15 LSB bound, falling as one over the root of the factor
-    lsb = 0.02
-    base = sigma * 0.15 * lsb
+    # sigma of the pair in units of the bound, falling as one over the root of the factor
+    base = sigma * sizing.SIGMA_LSB
 
-    def sigma_of(mn, mp):
+    def share_of(mn, mp):
         return base * math.sqrt(sum(pair) / (mn + mp))
 
-    found = sizing.scale(pair, sigma_of, lsb, limit)
-    assert found == (factor, pytest.approx(sigma_of(factor * pair[0], factor * pair[1])), met)
+    found = sizing.scale(pair, share_of, limit)
+    assert found == (factor, pytest.approx(share_of(factor * pair[0], factor * pair[1])), met)
+
+
+@pytest.mark.parametrize("order", [("cold", "warm"), ("warm", "cold")])
+def test_scale_takes_the_worst_corner(order):
+    # the cold corner's LSB is half the warm one's, so it alone sets the factor in either order
+    lsb = {"cold": 0.008, "warm": 0.016}
+    sigma = 0.0019
+
+    def share_of(mn, mp):
+        return max(sigma / math.sqrt(mn + mp) * math.sqrt(2) / lsb[name] for name in order)
+
+    assert sizing.scale((1, 1), share_of, 16)[0] == 2
+    assert sizing.scale((1, 1), share_of, 1) == (1, pytest.approx(0.2375), False)
 
 
 # CANDIDATES
@@ -188,6 +200,19 @@ def test_choose_takes_the_lowest_worst_inl(tables):
 def test_choose_takes_fewer_units_on_equal_inl(tables):
     corners = {"tt_1v80_27": numpy.array([0.90, 0.92, 0.92, 0.94])}
     assert sizing.choose(tables, corners, SIZES)[0] == (0, 2, 3)
+
+
+@pytest.mark.parametrize("order", [list, reversed], ids=["low_inl_first", "few_units_first"])
+@pytest.mark.parametrize("gap, expected", [(0.049, (0, 1, 2)), (0.051, (1, 2, 3))])
+def test_choose_gives_up_inl_within_the_slack_for_fewer_units(monkeypatch, order, gap, expected):
+    # (1, 2, 3) has the lower INL and 40 units; (0, 1, 2) is gap LSB worse with 30
+    corners = {"tt_1v80_27": numpy.array([0.90, 0.92, 0.94, 0.96])}
+    inl = {(0, 1, 2): 0.1 + gap, (1, 2, 3): 0.1}
+    units = {(0, 1, 2): 30, (1, 2, 3): 40}
+    tables = list(order([(0, 1, 2), (1, 2, 3)]))
+
+    monkeypatch.setattr(sizing, "corner_inl", lambda table, thresholds_by_corner: (inl[table], "tt_1v80_27"))
+    assert sizing.choose(tables, corners, SIZES, units.get)[0] == expected
 
 
 def test_choose_without_tables_fails():
@@ -403,3 +428,16 @@ def test_chain_sweeps_of_one_level_agree(monkeypatch, tmp_path, first, second):
         for line in (line for line in lines if line.startswith("Vin")):
             guess = float(line.split()[-1])
             assert guess == pytest.approx(round(guess / sizing.CHAIN_STEP) * sizing.CHAIN_STEP, abs=1e-12)
+
+
+def test_written_table_reads_back_with_its_worst_corner_sigma(tmp_path):
+    rows = [{"k": k, "mn": k, "mp": 16 - k, "threshold_v": 0.6 + k / 100, "sigma_mv": 1.0 + k / 10,
+             "sigma_lsb": 0.1 + k / 100} for k in range(1, 16)]
+    result = {"units": {"nfet": {"w": 2.0, "l": 0.42}, "pfet": {"w": 2.0, "l": 0.42}}, "second_stage": "minimum",
+              "tt": {"corner": "tt_1v80_27"}, "sigma_corners": ["tt_1v80_27", "tt_1v71_m40"], "table": rows}
+    path = tmp_path / "design.sizing.csv"
+    sizing.write_table(result, path, "a test")
+    found = design_module.read_sizing(path, 4, 16)
+    assert found[0] == (1, 1, 15, 0.61, 1.1, 0.11)
+    assert found[-1][5] == pytest.approx(0.25)
+    assert "tt_1v80_27, tt_1v71_m40" in path.read_text().splitlines()[1]

@@ -27,8 +27,8 @@ def test_candidate_folder_names(unit, stage, name):
 def test_candidates_of_the_design():
     design = load(Path(__file__).parent.parent / "designs" / "tiq_flash4.toml")
     candidates, bounding = study.variants(design)
-    assert len(candidates) == 14
-    assert (Unit(1.0, 0.35), "minimum") in candidates
+    assert len(candidates) == 16
+    assert (Unit(2.0, 0.42), "minimum") in candidates
     assert bounding == [(16, 1), (4, 4), (1, 16)]
 
 
