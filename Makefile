@@ -120,13 +120,13 @@ check: gds spice
 picture: gds
 	$(PYTHON) doc/layout_png.py build/gds/tiq_bank.gds doc/tiq_bank.png --width 560 --height 1400
 	$(PYTHON) doc/layout_png.py build/gds/gain_stage.gds doc/gain_stage.png --width 420 --height 900 \
-		--box=-0.3,-0.4,3.7,16.6
+		--box=-0.3,-0.4,3.7,20.6
 	$(PYTHON) doc/layout_png.py build/gds/thermo_latch.gds doc/thermo_latch.png --width 760 --height 1000 \
-		--box=-0.3,-8.7,10.1,8.5
+		--box=-0.3,-10.5,10.1,10.5
 	$(PYTHON) doc/layout_png.py build/gds/onehot_gen.gds doc/onehot_gen.png --width 660 --height 1000 \
-		--box=-0.3,-0.4,8.7,16.6
+		--box=-0.3,-0.4,8.7,20.6
 	$(PYTHON) doc/layout_png.py build/gds/gray_rom.gds doc/gray_rom.png --width 1000 --height 760 \
-		--box=-0.3,-41.6,28.3,-15.9
+		--box=-0.3,-51.6,28.3,-19.7
 	$(PYTHON) doc/layout_png.py build/gds/tiq_flash4.gds doc/tiq_flash4.png --width 640 --height 1300
 
 # Wiring and input capacitance of the bank's vin, on its extracted netlist
@@ -146,7 +146,7 @@ threshold-op: views
 	signoff extract $(CONFIG) tiq_bank gain_stage
 	rm -rf build/op_search
 	$(PYTHON) -m addunit.op_search build/extracted/tiq_bank.spice build/extracted/gain_stage.spice \
-		--corner tt_1v80_27 --k 7 --low 0.7300 --high 0.7400 --folder build/op_search
+		--corner tt_1v80_27 --k 7 --low 0.7070 --high 0.7170 --folder build/op_search
 
 # T7 at ss_1v71_85 by a plain DC sweep through the sizing's ngspice runner, to compare with the
 # thresholds bench there
@@ -154,7 +154,7 @@ threshold-dc: views
 	signoff extract $(CONFIG) tiq_bank gain_stage
 	rm -rf build/dc_level
 	$(PYTHON) -m addunit.dc_level build/extracted/tiq_bank.spice build/extracted/gain_stage.spice \
-		--corner ss_1v71_85 --k 7 --low 0.7200 --high 0.7300 --folder build/dc_level
+		--corner ss_1v71_85 --k 7 --low 0.6960 --high 0.7060 --folder build/dc_level
 
 # MONTE CARLO
 # The thresholds bench with mismatch at tt_1v80_27, samples 1 to SAMPLES with the sample number

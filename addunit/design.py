@@ -126,7 +126,7 @@ KEEPER = Gate(MIN_WIDTH, MIN_WIDTH, lp=1.0)   # pfet only
 SENSE = Gate(MIN_WIDTH, 0.84)
 DELAY = Gate(MIN_WIDTH, MIN_WIDTH, ln=0.5, lp=0.5)
 ROM_GATE = Gate(MIN_WIDTH, 0.84)     # the NOR2 and NAND2 of the precharge and foot
-DELAY_STAGES = (2, 6)                # taps of the delay line for the precharge and the foot
+DELAY_STAGES = (2, 8)                # taps of the delay line for the precharge and the foot
 
 
 def gray(count):

@@ -11,8 +11,10 @@ from ..logic import TRACK_PITCH, Island, Row
 from ..primitives import Canvas, write_cells
 
 BITS = 4
-COLUMNS = ("vss", "vdd", "ck", "ckb", "pre", "foot") + tuple(f"bl{j}" for j in range(BITS)) + \
-    tuple(f"f{j}" for j in range(BITS))
+# The bit lines run the height of the cell, and a neighbour that discharges pulls a held line
+# down through their coupling. So each bit line has only a supply strap or its own foot beside it.
+COLUMNS = ("ck", "ckb", "pre", "foot", "f0", "bl0", "vss", "bl1", "f1", "f2", "bl2", "vdd", "bl3", "f3")
+SIGNALS = tuple(name for name in COLUMNS if name not in ("vss", "vdd"))
 # The bit rows sit under word 1, bit 0 nearest, and the clock row under them.
 CONTROL_ROWS = BITS + 1
 # track steps of each bit line and foot in a word row, clear of w at the input height
@@ -102,10 +104,10 @@ def draw_gray_rom(design):
     width = logic.cell_width(rows, start, top)
 
     # rows, the clock row at the bottom, with the supply straps and the other columns
-    reach = logic.draw_cell(canvas, slots, rows, places, start, width, words[0], joined=COLUMNS[2:])
+    reach = logic.draw_cell(canvas, slots, rows, places, start, width, words[0], joined=SIGNALS)
     # The bit lines and the flip-flops' clock are probed by the codes bench, also under a layout
     # fault, so they carry labels.
-    for name in COLUMNS[2:]:
+    for name in SIGNALS:
         if name.startswith("bl") or name == "ck":
             canvas.label(lay.MET2, name, places[name], min(reach[places[name]]))
     return cell
