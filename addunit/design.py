@@ -124,9 +124,9 @@ FOOT = Gate(1.68, MIN_WIDTH)         # nfet only
 PRECHARGE = Gate(MIN_WIDTH, 0.84)    # pfet only
 KEEPER = Gate(MIN_WIDTH, MIN_WIDTH, lp=1.0)   # pfet only
 SENSE = Gate(MIN_WIDTH, 0.84)
-DELAY = Gate(MIN_WIDTH, MIN_WIDTH, ln=0.5, lp=0.5)
+DELAY = Gate(MIN_WIDTH, MIN_WIDTH, ln=0.55, lp=0.55)
 ROM_GATE = Gate(MIN_WIDTH, 0.84)     # the NOR2 and NAND2 of the precharge and foot
-DELAY_STAGES = (2, 8)                # taps of the delay line for the precharge and the foot
+DELAY_STAGES = (2, 6)                # taps of the delay line for the precharge and the foot
 
 
 def gray(count):

@@ -18,8 +18,8 @@ DROPPED = re.compile(r"ignored!|no such command", re.IGNORECASE)
 CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
 
 # Start-up lines of every run, as signoff writes them into .spiceinit for sky130. The kit's
-# HSPICE mode must be set before the netlist is read, so a control line is too late; it moves the
-# ss thresholds by up to 2 mV and reads the models three times faster.
+# HSPICE mode must be set before the netlist is read, so a control line is too late; it reads the
+# models three times faster.
 KIT_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
             "set ngbehavior=hsa"]
 

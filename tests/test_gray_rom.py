@@ -48,14 +48,14 @@ def feet(devices, node):
 def test_device_count_and_ports(design):
     ports, devices = rom(design)
     count = len(design.comparators)
-    assert len(devices) == 160
+    assert len(devices) == 156
     assert ports == (["clk"] + [f"w{k}" for k in range(1, count + 1)]
                      + [f"d{j}" for j in range(BITS)] + ["vdd", "vss"])
 
 
 def test_every_device_is_one_kit_device(design):
     lines = [line for line in netlist.gray_rom_lines(design) if line.startswith("X")]
-    assert len(lines) == 160
+    assert len(lines) == 156
     for line in lines:
         fields = line.split()
         assert fields[5] in netlist.MODEL.values(), line
