@@ -1,10 +1,10 @@
 * codes_top: one DC level in each of the 16 code bins through the extracted tiq_flash4 at 100 MHz
 
-* Transition levels at tt_1v80_27 from the thresholds bench (signoff run at 4b1e3cf). Count m is
-* held at the middle of its bin, and counts 0 and 15 half an LSB outside T1 and T15.
-.param t01=0.6521570 t02=0.6665570 t03=0.6801570 t04=0.6943480 t05=0.7077570
-.param t06=0.7215570 t07=0.7352567 t08=0.7489570 t09=0.7631570 t10=0.7758530
-.param t11=0.7886570 t12=0.8029570 t13=0.8168570 t14=0.8298570 t15=0.8449570
+* Transition levels at tt_1v80_27 from the thresholds bench (.ci/run on a clean clone at b13050c).
+* Count m is held at the middle of its bin, and counts 0 and 15 half an LSB outside T1 and T15.
+.param t01=0.6370500 t02=0.6488500 t03=0.6622500 t04=0.6746502 t05=0.6880500
+.param t06=0.6998500 t07=0.7120500 t08=0.7243500 t09=0.7364500 t10=0.7496500
+.param t11=0.7611500 t12=0.7742500 t13=0.7859500 t14=0.7988500 t15=0.8115500
 .param lsb={(t15 - t01) / 14}
 .param v00={t01 - lsb / 2} v15={t15 + lsb / 2}
 .param v01={(t01 + t02) / 2} v02={(t02 + t03) / 2} v03={(t03 + t04) / 2} v04={(t04 + t05) / 2}

@@ -61,18 +61,18 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 | `make venv` | `build/venv` with the package and its test extra installed |
 | `make sizing` | `designs/tiq_flash4.sizing.csv` and the decks `benches/bank_dc.sp` and `benches/comparator_mc.sp`, written again when the sizing code or the design changes (run folders under `build/sizing/`) |
 | `make sizing-check` | the sizing run again under `build/sizing/check/`, compared with the committed table and decks, which it marks current when they agree; `.ci/run` runs it |
-| `make study` | the unit study under `build/study/`, with its table in `build/study/table.md` (28 minutes on 8 cores; not run in CI) |
+| `make study` | the unit study under `build/study/`, with its table in `build/study/table.md` (about 44 minutes with `JOBS=6` on six cores of a host about 2.3 times slower than the one the architecture's budgets were set on, on the sources of 2687178; not run in CI) |
 | `make views` | `build/gds/{cell}.gds` and `build/spice/{cell}.spice` of every cell, and the converter's LEF abstract, xschem symbol and behavioural model (`make lef`, `make symbol`, `make model`; see Views) |
 | `make check` | the centroid and guard-ring checks on the comparators in every GDS that holds them (`build/gds/tiq_*.gds`: each comparator, the bank and the converter), the Gray-code check on the ROM's schematic and extracted netlists, and a comparison of `benches/ramp_full.sp` with the ramp bench it is written from; `.ci/run` runs it |
 | `make picture` | the layout pictures in `doc/` drawn again from the built GDS |
 | `make vin-capacitance` | the bank's extracted netlist, then the wiring and input capacitance of vin (run folder `build/capacitance/`) |
 | `make signoff` | `signoff run signoff/tiq_flash4.toml` |
 | `make extract` | `signoff extract` netlists under `build/extracted/` |
-| `make mc SAMPLES=300` | the thresholds bench at tt_1v80_27 with mismatch, samples 1 to SAMPLES (seed = sample number), then `build/mc/mc_report.md` and `build/mc/dnl_histogram.png` (about 40 minutes on 6 cores for 300; not run in CI) |
+| `make mc SAMPLES=300` | the thresholds bench with mismatch at tt_1v80_27, or at the corner `MC_CORNER` names, samples 1 to SAMPLES (seed = sample number), then `build/mc/mc_report.md` and `build/mc/dnl_histogram.png` (`make mc SAMPLES=300 MC_CORNER=tt_1v71_m40 JOBS=2` took about 85 minutes on two cores of that host, on the sources of 2687178; not run in CI) |
 | `make threshold-op` | T7 at tt_1v80_27 by a bisection of `.op` points on the extracted bank and gain stage (run folders under `build/op_search/`) |
 | `make threshold-dc` | T7 at ss_1v71_85 by a DC sweep of vin in 0.02 mV steps on the extracted bank and gain stage (run folder `build/dc_level/`) |
 | `make benches/ramp_full.sp` | the ramp bench with one window each way over the whole range, from about T1 − 2 LSB to T15 + 2 LSB, written from `benches/ramp.sp` |
-| `make ramp-full` | that bench at tt_1v80_27 on the extracted converter (run folder `build/ramp_full/`; about 20 CPU minutes, not run in CI) |
+| `make ramp-full` | that bench at tt_1v80_27 on the extracted converter (run folder `build/ramp_full/`; 53 CPU minutes at b13050c on that host, not run in CI) |
 | `make model-check` | the behavioural model in Icarus Verilog on the vin and clk of the last signoff run's ramp bench at tt_1v80_27, read sample by sample like the extracted converter, whose codes it must give except where vin lies within 1/32 LSB of the transition between the two (run folder `build/verilog/ramp_check/`; needs `make signoff` first; `.ci/run` runs it after signoff) |
 | `make test` | `make venv`, then pytest |
 
@@ -88,7 +88,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/tiq_flash4.toml` is
 
 Every view has the ports of the subcircuit, in its order: `vin clk d0 d1 d2 d3 vdd vss`. The output code d[3:0] of the port table is the four ports d3 to d0.
 
-The LEF abstract is a CLASS BLOCK macro of the cell's size, 80.03 um by 164.505 um, with its origin at the layout's lower-left corner. Each port is a PIN with its direction and use on the metal under its labels: vin on met2, clk and d0 to d3 on met1, and vdd and vss on every met3 strap. OBS holds the rest of the drawn li1, met1 and met2 exactly. In a floorplan it is read after the kit's technology LEF, for example `read_lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef` and then `read_lef build/lef/tiq_flash4.lef` in OpenROAD, and placed as a fixed macro. The converter's GDS goes into the final stream in its place. Since the comparators' first-stage outputs are high-impedance nodes, keep other wires off the block below met4 with a routing blockage over its outline, although the abstract itself only blocks the drawn metal. signoff's lef check judges the abstract against the layout in every run.
+The LEF abstract is a CLASS BLOCK macro of the cell's size, 91.11 um by 204.505 um, with its origin at the layout's lower-left corner. Each port is a PIN with its direction and use on the metal under its labels: vin on met2, clk and d0 to d3 on met1, and vdd and vss on every met3 strap. OBS holds the rest of the drawn li1, met1 and met2 exactly. In a floorplan it is read after the kit's technology LEF, for example `read_lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef` and then `read_lef build/lef/tiq_flash4.lef` in OpenROAD, and placed as a fixed macro. The converter's GDS goes into the final stream in its place. Since the comparators' first-stage outputs are high-impedance nodes, keep other wires off the block below met4 with a routing blockage over its outline, although the abstract itself only blocks the drawn metal. signoff's lef check judges the abstract against the layout in every run.
 
 The xschem symbol is found by adding `build/xschem` to xschem's library path (`append XSCHEM_LIBRARY_PATH :<repository>/build/xschem` in a user xschemrc, or `XSCHEM_USER_LIBRARY_PATH` with the kit's xschemrc), and is then placed like any other symbol. vin and clk are on the left, d0 to d3 on the right, vdd on top and vss at the bottom. It netlists as a call only, for example `x1 ain ck q0 q1 q2 q3 avdd avss tiq_flash4`, so the testbench includes `tiq_flash4.spice`, `tiq_bank.spice`, `gain_stage.spice`, `thermo_latch.spice`, `onehot_gen.spice` and `gray_rom.spice` from `build/spice/` (the bank's file holds the comparators), or the extracted netlist from `signoff extract`.
 

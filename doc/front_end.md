@@ -9,7 +9,7 @@ The front end is the comparator bank tiq_bank (`doc/tiq_bank.md`) followed by th
 The picture shows the two lowest rows of `build/gds/gain_stage.gds`, drawn by `doc/layout_png.py` (`make picture`).
 
 - Each row holds the two inverters of one comparator. Both are W = 0.42 um, L = 0.15 um for the nfet and the pfet, one gate each, and each inverter has its own diffusion. The nfets sit above the vss rail and the pfets below the vdd rail in an n-well of their own.
-- The rows stand at the bank's pitch of 8.24 um, with the rails at the same heights as the comparators' rails (vss 0.17 um and vdd 7.47 um above each slot). The generator reads these heights and the ck heights from the bank as drawn.
+- The rows stand at the bank's pitch of 10.24 um, with the rails at the same heights as the comparators' rails (vss 0.17 um and vdd 9.47 um above each slot). The generator reads these heights and the ck heights from the bank's floorplan.
 - Every row has its own taps: a p-tap strip with contacts under the vss rail and an n-tap strip in the n-well under the vdd rail.
 - One vertical poly gate serves the nfet and the pfet of each inverter, with its contact in the channel between them. ck enters on met1 at the left edge at the height of the bank's ck wire and runs to the first gate contact. A met1 column joins the two drains of each inverter, gk runs on met1 to the second gate, and tk leaves on met1 at the right edge at the same height as ck.
 - vdd and vss run in vertical met2 straps over the diffusions, with one via1 onto each row's rail.
@@ -17,17 +17,19 @@ The picture shows the two lowest rows of `build/gds/gain_stage.gds`, drawn by `d
 
 | port | direction | layer | place |
 |---|---|---|---|
-| c1 … c15 | in | met1 | left edge, x = 0, ck at y = 3.82 + 8.24 (k − 1) um |
+| c1 … c15 | in | met1 | left edge, x = 0, ck at y = 4.82 + 10.24 (k − 1) um |
 | t1 … t15 | out | met1 | right edge, x = 3.395 um, tk at the height of ck |
 | vdd, vss | supply | met2 | vertical straps over the diffusions |
 
+The heights are read from `build/gds/gain_stage.gds` and `build/gds/tiq_bank.gds` as built from b13050c, where the bank's c1 and c15 labels stand at y = 4.82 um and 148.18 um, as in the gain stage.
+
 The netlister writes `build/spice/gain_stage.spice`, with ports `c1 … c15 t1 … t15 vdd vss` and four kit instances a row (Xn1_k, Xp1_k from ck to gk, Xn2_k, Xp2_k from gk to tk).
 
-From `.ci/run` on a clean clone at commit 9c9b020, restricted to two cores (`signoff run signoff/tiq_flash4.toml`). DRC (KLayout and Magic), LVS and extraction pass on gain_stage.
+From `.ci/run` on a clean clone at b13050c, on four cores (`signoff run signoff/tiq_flash4.toml`). DRC (KLayout and Magic), LVS and extraction pass on gain_stage.
 
 | figure | gain_stage |
 |---|---|
-| area (bounding box) | 3.395 um × 123.305 um = 418.62 um² |
+| area (bounding box) | 3.395 um × 153.305 um = 520.47 um² |
 | devices matched in LVS | 60 (30 nfet, 30 pfet); 32 ports |
 
 ## Thresholds bench
@@ -41,29 +43,29 @@ From `.ci/run` on a clean clone at commit 9c9b020, restricted to two cores (`sig
 
 A step is found by counting the points at which tk is still below half of v(vdd), since tk rises once. Passes 3 and 4 solve only the points inside their step, whose ends an earlier pass has solved. The post script `python -m addunit.checks.linearity` takes each T(k) as the vin at which tk first rises through half of v(vdd), by linear interpolation in the points of passes 3 and 4 and the two pass-2 points on either side of pass 3. It refuses a T(k) whose two points on either side lie more than 0.1 mV apart, a T(k) that lies more than one pass-2 step from the pass-2 crossing, a tk that never rises through VDD/2, and a missing, short or garbled file.
 
-At cd3578e and before, pass 4 solved both ends of its step again, so that its own file held the crossing. The same points now come from passes 2 and 3, which saves 30 of about 290 DC points a run, and the levels are those of the earlier deck. Below 0 C the bench also sets `option noopiter`: there a DC point from scratch rarely converges by plain Newton iteration near the transitions, and going straight to gmin stepping takes about 30% off the run, while at 27 C and above it makes the run three times as long (Run cost). From T1 to T15 it prints t01 to t15, lsb_mv = (T15 − T1)/14, the largest |DNL| and |INL| with the definitions of the architecture's Benches section, and dnl_within_0p9. An out-of-order pair of thresholds shows as a DNL below −1 and fails thresholds_dnl.
+Below 0 C the bench also sets `option noopiter`. There a DC point from scratch rarely converges by plain Newton iteration near the transitions, and going straight to gmin stepping takes half to two thirds off the run at tt_1v71_m40, while at tt_1v80_27 it makes the run two to three times as long (Run cost). From T1 to T15 the post script prints t01 to t15, lsb_mv = (T15 − T1)/14, the largest |DNL| and |INL| with the definitions of the architecture's Benches section, and dnl_within_0p9. An out-of-order pair of thresholds shows as a DNL below −1 and fails thresholds_dnl.
 
-The architecture plans a 0.1 mV sweep of the whole range. We sweep 0.1 mV only over the step that holds each transition, for its cost. The sign-off runs ngspice in its HSPICE compatibility mode (`ngbehavior=hsa`), in which a DC sweep solves every step from scratch: a 101-step sweep of the extracted front end took 1,221 Newton iterations in the mode and 352 without it. That run is `ngspice -b` of the sign-off's tt_1v80_27 deck at 2fb8746 with its control block cut to `dc vin 0.60 0.70 0.001` and `rusage everything`, once with and once without `ngbehavior=hsa` in the start-up file. Each new dc command orders the matrix afresh, so the passes are kept few and short, and the bench asks for the KLU solver (`option klu`), which orders and solves this matrix in about half the time of the default sparse solver (Run cost). The transition of tk is so steep (0.03 V to 1.72 V within about 10 uV of vin at T7) that the 0.1 mV sweep reads it to within half a step, 0.05 mV or 0.004 LSB at tt_1v80_27.
+The architecture plans a 0.1 mV sweep of the whole range. We sweep 0.1 mV only over the step that holds each transition, for its cost. The sign-off runs ngspice in its HSPICE compatibility mode (`ngbehavior=hsa`), in which a DC sweep solves every step from scratch: a 101-step sweep of the extracted front end took 1,365 Newton iterations in the mode and 398 without it. That run is `ngspice -b` of the tt_1v80_27 deck of `.ci/run` at b13050c (Transition levels at every corner), in a copy of its folder, with its control block cut to `dc vin 0.60 0.70 0.001` and `rusage everything`, once with and once without `ngbehavior=hsa` in the start-up file. Each new dc command orders the matrix afresh, so the passes are kept few and short, and the bench asks for the KLU solver (`option klu`), which runs the whole deck in about two thirds of the time of the default sparse solver (Run cost). The transition of tk is so steep (0.03 V to 1.79 V within 10 uV of vin at T7) that the 0.1 mV sweep reads it to within half a step, 0.05 mV or 0.004 LSB at tt_1v80_27.
 
-Two rows of our own in `signoff/tiq_flash4.toml` hold the front end's DC linearity at every locked corner until the ramp bench measures the converter's: thresholds_dnl (largest |DNL| at most 0.5 LSB) and thresholds_inl (largest |INL| at most 1.0 LSB). The locked row mc_dnl runs the same bench with the kit's mismatch models for 30 samples at tt_1v80_27, seeds 1 to 30.
+Two rows of our own in `signoff/tiq_flash4.toml` hold the front end's DC linearity at every locked corner until the ramp bench measures the converter's: thresholds_dnl (largest |DNL| at most 0.5 LSB) and thresholds_inl (largest |INL| at most 1.0 LSB). The locked row mc_dnl runs the same bench with the kit's mismatch models for 30 samples, seeds 1 to 30, at each of tt_1v80_27, tt_1v71_m40 and tt_1v89_85, and asks a mean of dnl_within_0p9 of at least 0.9 at each, that is 27 of 30 samples within 0.9 LSB.
 
 ## Transition levels at every corner
 
-From the same run at 9c9b020, which runs the bench at the nine locked corners. The tables and the plot are written by `python doc/thresholds_plot.py build/signoff/tiq_flash4/spec/thresholds doc/front_end_thresholds.png CORNERS`, from the post script's output of each corner.
+From `.ci/run` on a clean clone at b13050c, on four cores, which runs the bench at the nine locked corners. The tables and the plot are written by `python doc/thresholds_plot.py build/signoff/tiq_flash4/spec/thresholds doc/front_end_thresholds.png CORNERS`, from the post script's output of each corner.
 
 | corner | T1 (V) | T15 (V) | LSB (mV) | largest abs DNL (LSB) | largest abs INL (LSB) |
 |---|---|---|---|---|---|
-| tt_1v80_27 | 0.65216 | 0.84496 | 13.77 | 0.096 | 0.096 |
-| tt_1v71_m40 | 0.62719 | 0.73799 | 7.91 | 0.150 | 0.319 |
-| tt_1v89_85 | 0.66656 | 0.96056 | 21.00 | 0.114 | 0.262 |
-| ss_1v71_m40 | 0.63400 | 0.73970 | 7.55 | 0.126 | 0.272 |
-| ss_1v71_85 | 0.63561 | 0.84381 | 14.87 | 0.110 | 0.110 |
-| ff_1v71_85 | 0.61196 | 0.84923 | 16.95 | 0.115 | 0.160 |
-| ff_1v89_85 | 0.65280 | 0.96580 | 22.36 | 0.114 | 0.312 |
-| sf_1v71_m40 | 0.57510 | 0.68250 | 7.67 | 0.134 | 0.292 |
-| fs_1v89_85 | 0.71483 | 1.01992 | 21.79 | 0.110 | 0.292 |
+| tt_1v80_27 | 0.63705 | 0.81155 | 12.46 | 0.077 | 0.092 |
+| tt_1v71_m40 | 0.60625 | 0.70655 | 7.16 | 0.131 | 0.271 |
+| tt_1v89_85 | 0.65415 | 0.92685 | 19.48 | 0.153 | 0.265 |
+| ss_1v71_m40 | 0.61085 | 0.70795 | 6.94 | 0.125 | 0.239 |
+| ss_1v71_85 | 0.61795 | 0.81075 | 13.77 | 0.082 | 0.103 |
+| ff_1v71_85 | 0.60025 | 0.81615 | 15.42 | 0.079 | 0.108 |
+| ff_1v89_85 | 0.64355 | 0.93178 | 20.59 | 0.169 | 0.308 |
+| sf_1v71_m40 | 0.56315 | 0.66145 | 7.02 | 0.125 | 0.230 |
+| fs_1v89_85 | 0.69365 | 0.97575 | 20.15 | 0.161 | 0.293 |
 
-Both rows pass at every corner. The worst corner is tt_1v71_m40, with a largest |DNL| of 0.150 LSB and a largest |INL| of 0.319 LSB, where the LSB is only 7.9 mV. At the three cold corners at 1.71 V the range from T1 to T15 shrinks to 106 mV to 111 mV, with the front end in weak inversion (architecture, Operating point on sky130), and at the three corners at 1.89 V it grows to 294 mV to 313 mV. T1 and T15 lie within 2 mV, and the DNL and INL within 0.02 LSB, of the second review's figures for the extracted bank with kit inverters behind it (architecture, Operating point on sky130).
+Both rows pass at every corner. The worst corner is ff_1v89_85, with a largest |DNL| of 0.169 LSB and a largest |INL| of 0.308 LSB. The smallest LSB is 6.94 mV at ss_1v71_m40. At the three cold corners at 1.71 V the range from T1 to T15 shrinks to 97 mV to 100 mV, with the front end in weak inversion (architecture, Operating point on sky130), and at the three corners at 1.89 V it grows to 273 mV to 288 mV. At every corner T1, T15, the LSB and the largest |DNL| and |INL| agree, to the digits printed there, with the sizing's confirming sweeps of the schematic chains (`doc/sizing.md`, Results).
 
 ![T(k) against k at every corner](front_end_thresholds.png)
 
@@ -71,123 +73,125 @@ T(k) in volts:
 
 | k | tt_1v80_27 | tt_1v71_m40 | tt_1v89_85 | ss_1v71_m40 | ss_1v71_85 | ff_1v71_85 | ff_1v89_85 | sf_1v71_m40 | fs_1v89_85 |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.6522 | 0.6272 | 0.6666 | 0.6340 | 0.6356 | 0.6120 | 0.6528 | 0.5751 | 0.7148 |
-| 2 | 0.6666 | 0.6363 | 0.6863 | 0.6425 | 0.6513 | 0.6290 | 0.6733 | 0.5838 | 0.7349 |
-| 3 | 0.6802 | 0.6447 | 0.7052 | 0.6504 | 0.6660 | 0.6452 | 0.6931 | 0.5919 | 0.7544 |
-| 4 | 0.6943 | 0.6533 | 0.7257 | 0.6586 | 0.6814 | 0.6623 | 0.7146 | 0.6002 | 0.7755 |
-| 5 | 0.7078 | 0.6612 | 0.7453 | 0.6661 | 0.6959 | 0.6785 | 0.7354 | 0.6079 | 0.7958 |
-| 6 | 0.7216 | 0.6693 | 0.7662 | 0.6738 | 0.7107 | 0.6954 | 0.7576 | 0.6157 | 0.8174 |
-| 7 | 0.7353 | 0.6771 | 0.7871 | 0.6812 | 0.7254 | 0.7122 | 0.7800 | 0.6232 | 0.8392 |
-| 8 | 0.7490 | 0.6849 | 0.8086 | 0.6886 | 0.7401 | 0.7291 | 0.8030 | 0.6307 | 0.8616 |
-| 9 | 0.7632 | 0.6928 | 0.8311 | 0.6962 | 0.7553 | 0.7468 | 0.8272 | 0.6384 | 0.8851 |
-| 10 | 0.7759 | 0.6998 | 0.8515 | 0.7029 | 0.7690 | 0.7627 | 0.8490 | 0.6452 | 0.9063 |
-| 11 | 0.7887 | 0.7068 | 0.8720 | 0.7097 | 0.7827 | 0.7787 | 0.8711 | 0.6521 | 0.9277 |
-| 12 | 0.8030 | 0.7146 | 0.8948 | 0.7172 | 0.7981 | 0.7966 | 0.8955 | 0.6597 | 0.9515 |
-| 13 | 0.8169 | 0.7223 | 0.9169 | 0.7246 | 0.8132 | 0.8141 | 0.9192 | 0.6672 | 0.9745 |
-| 14 | 0.8299 | 0.7295 | 0.9372 | 0.7315 | 0.8273 | 0.8303 | 0.9409 | 0.6742 | 0.9957 |
-| 15 | 0.8450 | 0.7380 | 0.9606 | 0.7397 | 0.8438 | 0.8492 | 0.9658 | 0.6825 | 1.0199 |
+| 1 | 0.6371 | 0.6062 | 0.6542 | 0.6109 | 0.6179 | 0.6002 | 0.6435 | 0.5631 | 0.6936 |
+| 2 | 0.6489 | 0.6135 | 0.6706 | 0.6178 | 0.6310 | 0.6144 | 0.6606 | 0.5702 | 0.7105 |
+| 3 | 0.6623 | 0.6216 | 0.6899 | 0.6256 | 0.6460 | 0.6306 | 0.6807 | 0.5780 | 0.7302 |
+| 4 | 0.6747 | 0.6290 | 0.7082 | 0.6327 | 0.6597 | 0.6457 | 0.6998 | 0.5853 | 0.7490 |
+| 5 | 0.6881 | 0.6369 | 0.7284 | 0.6402 | 0.6744 | 0.6621 | 0.7210 | 0.5929 | 0.7698 |
+| 6 | 0.6998 | 0.6437 | 0.7466 | 0.6469 | 0.6875 | 0.6765 | 0.7402 | 0.5996 | 0.7886 |
+| 7 | 0.7120 | 0.6506 | 0.7659 | 0.6535 | 0.7008 | 0.6916 | 0.7607 | 0.6065 | 0.8086 |
+| 8 | 0.7244 | 0.6575 | 0.7855 | 0.6603 | 0.7144 | 0.7069 | 0.7816 | 0.6132 | 0.8290 |
+| 9 | 0.7365 | 0.6644 | 0.8053 | 0.6670 | 0.7277 | 0.7220 | 0.8026 | 0.6200 | 0.8496 |
+| 10 | 0.7497 | 0.6717 | 0.8268 | 0.6742 | 0.7421 | 0.7385 | 0.8256 | 0.6271 | 0.8720 |
+| 11 | 0.7611 | 0.6782 | 0.8458 | 0.6804 | 0.7549 | 0.7529 | 0.8458 | 0.6334 | 0.8917 |
+| 12 | 0.7742 | 0.6855 | 0.8672 | 0.6875 | 0.7693 | 0.7694 | 0.8687 | 0.6407 | 0.9140 |
+| 13 | 0.7860 | 0.6921 | 0.8861 | 0.6938 | 0.7823 | 0.7841 | 0.8888 | 0.6472 | 0.9336 |
+| 14 | 0.7988 | 0.6994 | 0.9069 | 0.7009 | 0.7966 | 0.8003 | 0.9108 | 0.6543 | 0.9551 |
+| 15 | 0.8115 | 0.7066 | 0.9268 | 0.7079 | 0.8107 | 0.8162 | 0.9318 | 0.6614 | 0.9757 |
 
 ## Monte Carlo
 
-The locked row mc_dnl passed in the same run at 9c9b020: all 30 samples (seeds 1 to 30) have a largest |DNL| of 0.9 LSB or less, so the mean of dnl_within_0p9 is 1 against the required 0.9. `python -m addunit.montecarlo` on that run's sample folders gives the spread.
+The locked row mc_dnl passed in the same run at b13050c: at each of the three tt corners all 30 samples (seeds 1 to 30) have a largest |DNL| of 0.9 LSB or less, so the mean of dnl_within_0p9 is 1 against the required 0.9. `python -m addunit.montecarlo <run>/spec/thresholds <out> --samples 30 --corner <corner>` on that run's sample folders gives the spread. The same bench was also run at the binding corner with 300 samples, and at two tt crossings outside the locked corners with 30 samples each. No row bounds the INL with mismatch. The largest |INL| of the 30 samples at tt_1v71_m40 reaches 1.008 LSB (sample 29), just above the 1.0 LSB that thresholds_inl asks without mismatch, and at the other two corners it stays below 0.50 LSB.
 
-| samples | within 0.9 LSB | median | 95th percentile | worst | mean LSB (standard deviation) |
-|---|---|---|---|---|---|
-| 30, seeds 1 to 30 (CI at 9c9b020) | 30 (100%) | 0.403 LSB | 0.646 LSB | 0.673 LSB (sample 29) | 13.81 mV (0.20 mV) |
-| 300, seeds 1 to 300 (`make mc SAMPLES=300 JOBS=6`) | 298 (99.3%) | 0.418 LSB | 0.673 LSB | 1.015 LSB (sample 78) | 13.84 mV (0.26 mV) |
+| corner | samples | within 0.9 LSB | median | 95th percentile | worst | mean LSB (standard deviation) |
+|---|---|---|---|---|---|---|
+| tt_1v80_27 | 30, seeds 1 to 30 (CI at b13050c) | 30 (100%) | 0.292 LSB | 0.485 LSB | 0.507 LSB (sample 15) | 12.51 mV (0.19 mV) |
+| tt_1v71_m40 | 30, seeds 1 to 30 (CI at b13050c) | 30 (100%) | 0.533 LSB | 0.830 LSB | 0.849 LSB (sample 15) | 7.21 mV (0.23 mV) |
+| tt_1v89_85 | 30, seeds 1 to 30 (CI at b13050c) | 30 (100%) | 0.228 LSB | 0.309 LSB | 0.339 LSB (sample 4) | 19.51 mV (0.17 mV) |
+| tt_1v71_m40 | 300, seeds 1 to 300 (`make mc`) | 296 (98.7%) | 0.472 LSB | 0.781 LSB | 1.059 LSB (sample 134) | 7.18 mV (0.17 mV) |
+| tt, 1.89 V, −40 C | 30, seeds 1 to 30 | 30 (100%) | 0.382 LSB | 0.607 LSB | 0.641 LSB (sample 15) | 9.69 mV (0.19 mV) |
+| tt, 1.71 V, 85 C | 30, seeds 1 to 30 | 30 (100%) | 0.258 LSB | 0.431 LSB | 0.448 LSB (sample 15) | 14.61 mV (0.18 mV) |
 
-The 300-sample run was made on sources equal to commit 69f2611 for the bench, the cells, the post script and the report module. It took 39 minutes on 6 cores, 226 CPU minutes, about 45 s a sample. Samples 55 and 78 have a largest |DNL| above 0.9 LSB. Its 90th and 99th percentiles are 0.621 LSB and 0.789 LSB, and the largest |INL| has a median of 0.397 LSB. The report is `build/mc/mc_report.md` with the histogram `build/mc/dnl_histogram.png`, which is not kept in the repository.
+The 300-sample run is `make mc SAMPLES=300 MC_CORNER=tt_1v71_m40 JOBS=2` on the sources of 2687178, whose bank, gain stage, bench and post script are those of b13050c, and its samples 1 to 30 give the post script's figures of the final CI's. It took 85 minutes on this host with two runs at once, 301 runs in all. Samples 134, 164, 177 and 245 have a largest |DNL| above 0.9 LSB. Its 90th and 99th percentiles are 0.682 LSB and 0.901 LSB, and the largest |INL| has a median of 0.487 LSB and reaches 1.209 LSB (sample 232). The report is `build/mc/mc_report.md` with the histogram `build/mc/dnl_histogram.png`, which is not kept in the repository.
 
-The architecture's estimate of about 2% of samples above 0.9 LSB is met with room, at 2 of 300 (0.7%). Both failures sit at the top of the series. Sample 55's worst step is DNL(13) = −0.90 LSB, between T13 and T14, and sample 78's is DNL(14) = −1.02 LSB, so its T15 fell below T14. Both involve comparator 14, (1, 10), which has the largest estimated threshold sigma of the sizing table, 3.08 mV (`addunit:miss:sigma_scaling`, `doc/sizing.md`).
+The two crossings are `signoff sim signoff/tiq_flash4.toml thresholds --corner tt_1v71_m40 --at vdd=1.89 --samples 30 -j 3` and the same with `--corner tt_1v89_85 --at vdd=1.71`, on the sources of 2687178. Without mismatch they give an LSB of 9.64 mV and 14.56 mV, a largest |DNL| of 0.121 LSB and 0.071 LSB and a largest |INL| of 0.224 LSB and 0.078 LSB.
+
+The sizing estimates that 0.81% of samples lie above 0.9 LSB at tt_1v71_m40 (`doc/sizing.md`), and the 300-sample run has 4 (1.3%). The 95% interval of a share of 4 in 300 runs from 0.36% to 3.4%, which holds the estimate, and at 0.81% about one 300-sample run in four would show 4 or more. All four failures sit on the top step of the series, from T14 to T15. DNL(14) is −1.059 LSB in sample 134, whose T15 fell below T14, −0.956 LSB in sample 245, −0.942 LSB in sample 164 and −0.900 LSB in sample 177, which misses the bound by 0.0002 LSB. That step involves comparator 15, (1, 15), whose estimated threshold sigma of 0.254 LSB at tt_1v71_m40 is the one above the sizing's bound of 0.2 LSB (`addunit:miss:sigma_scaling`, `doc/sizing.md`), and comparator 14, (2, 22), at 0.185 LSB. In the 30-sample runs the worst sample is sample 15 at four of the five tt points. There T7 lies high, close to T8 (DNL(7) = −0.849 LSB at tt_1v71_m40), and comparator 7, (4, 5), has an estimated sigma of 0.183 LSB.
 
 ## Second simulation and hand calculation
 
-`make threshold-op` searches T7 at tt_1v80_27 again on the extracted bank and gain stage, by bisection of vin between 0.7300 V and 0.7400 V with one `.op` run for each point (`python -m addunit.op_search`, run folders in `build/op_search/`). Each run goes through the sizing's ngspice runner (`addunit/spice.py`), which writes the sign-off's start-up lines into the run folder, `ngbehavior=hsa` among them. On sources equal to 69f2611 it took 10 `.op` runs and 63 s.
+`make threshold-op` searches T7 at tt_1v80_27 again on the extracted bank and gain stage, by bisection of vin between 0.7070 V and 0.7170 V with one `.op` run for each point (`python -m addunit.op_search`, run folders in `build/op_search/`). Each run goes through the sizing's ngspice runner (`addunit/spice.py`), which writes the sign-off's start-up lines into the run folder, `ngbehavior=hsa` among them. On the sources of 4e5a041, whose cells other than gray_rom are those of b13050c, restricted to two cores of this host (`taskset -c 2,3`), it took 10 `.op` runs and 77 s with the extraction (71 CPU s).
 
 | T7 at tt_1v80_27 | V |
 |---|---|
-| thresholds bench, 0.1 mV steps | 0.7352567 |
-| `.op` bisection, final bracket 0.7351953 to 0.7352344 | 0.7352148 |
-| difference | 0.042 mV (limit 0.1 mV) |
+| thresholds bench, 0.1 mV steps (CI at b13050c) | 0.7120500 |
+| `.op` bisection, final bracket 0.7120391 to 0.7120781 | 0.7120586 |
+| difference | 0.0086 mV (limit 0.1 mV) |
 
-The bench reads T7 0.042 mV high. t7 rises from 0.03 V to 1.72 V within about 10 uV of vin, so the interpolation on a 0.1 mV grid lands near the middle of the grid step that holds the transition. A 5 uV sweep over 0.73510 V to 0.73535 V, with and without the sign-off's settings, put the crossing at 0.7352164 V both ways.
+The bench reads T7 0.0086 mV below the middle of the bisection's bracket, and both lie inside the bracket. t7 rises from 0.03 V to 1.79 V between vin = 0.712045 V and 0.712055 V, so the interpolation on a 0.1 mV grid lands near the middle of the grid step that holds the transition. A 5 uV sweep over 0.71195 V to 0.71220 V put the crossing at 0.7120480 V, 0.002 mV below the bench's figure, both with the sign-off's start-up lines and KLU and with neither. That sweep is `ngspice -b` of the CI's tt_1v80_27 deck at b13050c with its control block cut to the sweep, in a copy of its folder.
 
-At ss_1v71_85 the kit's mode moves T7 by 1.4 mV, so the sizing's runner is compared with the bench there too (design review, R12). `make threshold-dc` sweeps vin over 0.7200 V to 0.7300 V in 0.02 mV steps on the extracted bank and gain stage, in one deck through that runner (`python -m addunit.dc_level`, run folder `build/dc_level/`), and takes T7 where t7 rises through half of v(vdd). The bench's figure is from `signoff sim signoff/tiq_flash4.toml thresholds --corner ss_1v71_85 --samples 0` on the same sources (44 s on one core).
+The sizing's runner must run the kit's mode as the sign-off does (design review, R12), so it is compared with the bench at ss_1v71_85 too. `make threshold-dc` sweeps vin over 0.6960 V to 0.7060 V in 0.02 mV steps on the extracted bank and gain stage, in one deck through that runner (`python -m addunit.dc_level`, run folder `build/dc_level/`), and takes T7 where t7 rises through half of v(vdd). The target was run on the sources of 4e5a041, whose cells other than gray_rom are those of b13050c, and the bench's figure is from the CI run at b13050c.
 
-| T7 at ss_1v71_85, sources of deae55f | V |
+| T7 at ss_1v71_85 | V |
 |---|---|
-| thresholds bench, 0.1 mV steps | 0.72541 |
-| DC sweep through the sizing's runner, 0.02 mV steps | 0.72539 |
+| thresholds bench, 0.1 mV steps | 0.70085 |
+| DC sweep through the sizing's runner, 0.02 mV steps | 0.70087 |
 | difference | 0.02 mV (limit 0.1 mV) |
-| the same deck run with no start-up file | 0.72401 |
+| the same deck run with no start-up file | 0.70087 |
 
-The target took 30 s on one core, extraction included. The last row is the same deck file run by ngspice in a folder without the start-up file. Without the kit's mode it puts T7 1.38 mV (0.093 LSB) lower, which is the error that the sizing carried before R12 was repaired.
+The target took 28 s on two cores, extraction included. The last row is the same deck file run by `ngspice -b` in a folder without the start-up file (20 s on one core). Without the kit's mode it puts T7 at the same point to 0.1 uV, so on this bank the mode moves T7 at ss_1v71_85 by less than one 0.02 mV step, and this comparison no longer tells a runner without the start-up file from one with it.
 
-The LSB, DNL and INL at tt_1v80_27 by hand from the printed levels of the run at 9c9b020:
+The LSB, DNL and INL at tt_1v80_27 by hand from the printed levels of the CI run at b13050c:
 
-- T15 − T1 = 0.8449570 − 0.6521570 = 0.1928000 V, so the LSB is 0.1928 V / 14 = 13.771 mV. The bench prints 13.77143 mV.
-- The widest step is T15 − T14 = 0.8449570 − 0.8298570 = 15.100 mV, so DNL(14) = 15.100 / 13.771 − 1 = +0.0965 LSB. The narrowest is T10 − T9 = 0.7758530 − 0.7631570 = 12.696 mV, so DNL(9) = −0.0781 LSB. The bench prints a largest |DNL| of 0.09647 LSB.
-- INL(15) is 0 by the end-point line, so INL(14) = −DNL(14) = −0.0965 LSB, and (T14 − T1) / LSB − 13 = 177.700 / 13.771 − 13 = −0.0965 LSB agrees. The bench prints a largest |INL| of 0.09647 LSB.
+- T15 − T1 = 0.8115500 − 0.6370500 = 0.1745000 V, so the LSB is 0.1745 V / 14 = 12.4643 mV. The bench prints 12.46429 mV.
+- The widest step is T3 − T2 = 0.6622500 − 0.6488500 = 13.400 mV, so DNL(2) = 13.400 / 12.4643 − 1 = +0.0751 LSB. The narrowest is T11 − T10 = 0.7611500 − 0.7496500 = 11.500 mV, so DNL(10) = 11.500 / 12.4643 − 1 = −0.0774 LSB. The bench prints a largest |DNL| of 0.07736 LSB.
+- The largest INL is at k = 5. (T5 − T1) / LSB − 4 = 51.000 / 12.4643 − 4 = +0.0917 LSB, and the sum of DNL(1) to DNL(4), −0.0533 + 0.0751 − 0.0051 + 0.0751 = +0.0918 LSB, agrees to the rounding. The bench prints a largest |INL| of 0.09169 LSB.
 
 The post script's own tests (`tests/test_linearity.py`) hold a hand-worked series, the 0.9 LSB bound from both sides, unequal DNL and INL in both orders, an out-of-order pair, and missing, garbled and uncrossed data.
 
 ## The k7_pfet_halved fault
 
-`tests/faults/k7_pfet_halved.patch` gives comparator 7 6 pfet units in place of 13 in the sizing table, so the netlister and the layout generator both draw tiq_comp_n11p6, and LVS still passes (`signoff run --only lvs` on a patched copy, 17 of 17 cells). It is a `[[fault]]` with fails = "spec:thresholds_dnl". In the run at 9c9b020 the sign-off simulated that row alone at the nine corners and caught it at every one:
+`tests/faults/k7_pfet_halved.patch` gives comparator 7 2 pfet units in place of 5 in the sizing table, so the netlister and the layout generator both draw tiq_comp_n4p2, and the patched tiq_bank and gain_stage still match their netlists in the LVS of the fault's own run. It is a `[[fault]]` with fails = "spec:thresholds_dnl". In `.ci/run` on a clean clone at b13050c, on four cores, the sign-off simulated that row alone at the nine corners, one after another in 148 s, and caught it at every one:
 
 | corner | T4 (V) | T5 (V) | T7 with the fault (V) | largest abs DNL (LSB) |
 |---|---|---|---|---|
-| tt_1v80_27 | 0.69435 | 0.70776 | 0.70276 | 2.365 |
-| tt_1v71_m40 | 0.65329 | 0.66119 | 0.65829 | 2.390 |
-| tt_1v89_85 | 0.72565 | 0.74526 | 0.73786 | 2.367 |
-| ss_1v71_m40 | 0.65860 | 0.66610 | 0.66330 | 2.391 |
-| ss_1v71_85 | 0.68141 | 0.69591 | 0.69051 | 2.358 |
-| ff_1v71_85 | 0.66233 | 0.67853 | 0.67244 | 2.357 |
-| ff_1v89_85 | 0.71460 | 0.73540 | 0.72760 | 2.373 |
-| sf_1v71_m40 | 0.60020 | 0.60790 | 0.60500 | 2.395 |
-| fs_1v89_85 | 0.77553 | 0.79583 | 0.78823 | 2.368 |
+| tt_1v80_27 | 0.67465 | 0.68805 | 0.67725 | 2.813 |
+| tt_1v71_m40 | 0.62895 | 0.63685 | 0.63055 | 2.829 |
+| tt_1v89_85 | 0.70817 | 0.72835 | 0.71205 | 2.773 |
+| ss_1v71_m40 | 0.63265 | 0.64025 | 0.63415 | 2.831 |
+| ss_1v71_85 | 0.65975 | 0.67445 | 0.66255 | 2.808 |
+| ff_1v71_85 | 0.64575 | 0.66205 | 0.64885 | 2.796 |
+| ff_1v89_85 | 0.69985 | 0.72105 | 0.70385 | 2.779 |
+| sf_1v71_m40 | 0.58525 | 0.59285 | 0.58675 | 2.823 |
+| fs_1v89_85 | 0.74905 | 0.76985 | 0.75297 | 2.776 |
 
 T7 falls between T4 and T5 at every corner. So T6 to T7 is a negative step of more than one LSB, and the DNL is below −1. The entry `k7_pfet_halved_ramp` holds the same patch against spec:dnl in a release run (`doc/tiq_flash4.md`, Static transfer on the slow ramp).
 
 ## Run cost
 
-Wall times of one run, each `ngspice -b` of the sign-off's own deck and start-up file, copied out of `signoff sim signoff/tiq_flash4.toml thresholds` at 571b340 (four passes, KLU) and at 4b1e3cf (three passes, sparse solver), one run at a time on an otherwise idle machine, in three rounds that interleave the six decks:
+Every time in this section but those of the project's CI was taken on this host, which is slower than the one on which the bench's budget of 10 s a run was set (`doc/tiq_flash4.md`, Run cost). The ramp deck at sf_1v71_m40 took 468 CPU s alone here at 8552dab against 206 s there (architecture, Budgets, Hosts differ), so run times here are about 2.3 times those of that host.
 
-| run | four passes, KLU: min / median / max (s) | three passes: min / median / max (s) |
+Wall times of one run, each `ngspice -b` of the CI's own deck at 4e5a041, which is the same file as at b13050c, with the sign-off's start-up lines, in a copy of its folder, pinned to one core of a machine busy with other jobs, in two rounds that interleave the five decks:
+
+| run | round 1 (s) | round 2 (s) |
 |---|---|---|
-| tt_1v80_27 | 7.1 / 7.6 / 8.9 | 31.4 / 34.0 / 34.5 |
-| tt_1v80_27, mismatch sample 2 | 8.4 / 9.5 / 10.8 | 33.8 / 38.9 / 48.2 |
-| fs_1v89_85, the widest range | 8.1 / 8.7 / 16.1 | 40.4 / 41.5 / 42.6 |
+| tt_1v80_27, as the bench runs it (KLU) | 19.4 | 17.4 |
+| tt_1v80_27 with the default sparse solver | 31.9 | 24.1 |
+| tt_1v80_27 with `option noopiter` | 52.8 | 35.0 |
+| tt_1v71_m40, as the bench runs it (KLU, `option noopiter`) | 41.0 | 31.5 |
+| tt_1v71_m40 without `option noopiter` | 82.7 | 93.8 |
 
-The host's speed drifts: in the third round every run was slower, the three-pass mismatch sample by 24% over its median, and the four-pass run at fs_1v89_85 took 16.1 s, which is over the 15 s that the bench is allowed. The other eight four-pass runs took 7.1 s to 10.8 s.
+Each of the five gives the post script's levels of the CI run at its corner to the last printed digit, and the KLU and sparse runs differ by at most 1e-9 V in any value that they write. The host's load changed from one run to the next, so the two rounds differ by up to a third.
 
-Where the time goes, from decks cut down from the tt_1v80_27 deck at 2fb8746 and run the same way: start-up, reading and expanding the extracted netlists, takes about 1.8 s. One dc command of 120 steps took 5.9 s with the sparse solver and 5.0 s with KLU. Twenty dc commands of 6 steps each, the same 120 steps, took 9.8 s and 6.9 s, so each dc command costs about 0.2 s to start with the sparse solver and about 0.1 s with KLU. The bench's 32 dc commands made that start the largest part of the sparse run, so the four-pass deck took 16.0 s and 17.7 s with the sparse solver against 8.9 s and 9.7 s with KLU in two interleaved runs, and the levels of the two differed by at most 2.2e-11 V.
+Decks cut down from the tt_1v80_27 deck and run the same way, twice each, show where the time goes. Start-up, which reads and expands the extracted netlists, takes 1.8 s to 2.5 s. One dc command of 120 steps took 8.2 s to 9.2 s with the sparse solver and 5.0 s to 5.4 s with KLU. Twenty dc commands of 6 steps each, the same 120 steps, took 16.9 s to 18.6 s and 7.6 s to 10.3 s, so each dc command costs about 0.5 s to start with the sparse solver and about 0.2 s with KLU. The bench has 32 dc commands, so that start is a large part of a run with the sparse solver.
 
-In `.ci/run` on a clean clone at 7486466, restricted to two cores, the bench's 39 runs took 305 s from deck to post script, 7.8 s a run against the 10 s that the budget allows: 7 s for each of the 30 mismatch samples and the warm corners up to 8 s, and 17 s to 18 s for the three corners at −40 C. The same 39 runs took 407 s, 10.4 s a run, in the two-core CI at cd3578e, before passes 3 and 4 stopped solving the ends of their steps and before `option noopiter` below 0 C, with 30 s to 35 s at the cold corners. One run at tt_1v71_m40, the slowest corner, took 17.2 CPU seconds alone (`ngspice -b` in a copy of the 7486466 CI run's folder, pinned to one core of an otherwise idle machine). At the nine corners and for samples 1 and 7, the deck of 491cc32, run by `ngspice -b` in copies of the cd3578e CI run's folders, gives the post script's levels of that CI run but for one level that moves by 0.1 uV (t13 at tt_1v71_m40).
+The sign-off runs the bench 99 times (9 corners, and 30 samples at each of the three tt corners), and the fault 9 more times. A run's time is read from its folder, from the writing of the deck to the end of the post script. In `.ci/run` on a clean clone at 2687178, restricted to two cores, with the deck, bank and gain stage of b13050c and the same levels, the 99 runs took 1,966 s, 19.9 s a run. In `.ci/run` on a clean clone at b13050c, on four cores, they took 3,101 s, 31.3 s a run. That run is not the two-core budget's run. It ran several simulations at once on its four cores, and each run took longer than in the two-core CI.
 
-Agreement with the three-pass sweep, from `signoff sim signoff/tiq_flash4.toml thresholds` (nine corners and 30 mismatch samples) on the sources of 4b1e3cf and of 571b340, comparing t01 to t15 of every run's post script:
-
-| corner | largest difference (mV) | at |
+| runs | two-core CI at 2687178 (s) | four-core CI at b13050c (s) |
 |---|---|---|
-| tt_1v80_27 | 0.0070 | t13 |
-| tt_1v71_m40 | 0.0640 | t07 |
-| tt_1v89_85 | 0.0425 | t13 |
-| ss_1v71_m40 | 0.0500 | t15 |
-| ss_1v71_85 | 0.0640 | t14 |
-| ff_1v71_85 | 0.0633 | t10 |
-| ff_1v89_85 | 0.0614 | t08 |
-| sf_1v71_m40 | 0.0500 | t15 |
-| fs_1v89_85 | 0.0666 | t14 |
-| 30 mismatch samples at tt_1v80_27 | 0.0891 | sample 2, t06: 0.7173589 V against 0.7174480 V |
+| six warm corners | 9.0 to 16.0 | 10.7 to 25.3 |
+| three corners at −40 C | 25.0 to 39.1 | 35.8 to 40.6 |
+| 60 samples at tt_1v80_27 and tt_1v89_85 | 8.5 to 21.0 | 9.2 to 27.7 |
+| 30 samples at tt_1v71_m40 | 21.2 to 48.6 | 38.2 to 80.6 |
 
-Every level stays within 0.1 mV of the three-pass sweep's. Both sweeps read a transition to within half a 0.1 mV step, but on different grids: the three-pass sweep's grid started 1.5 mV below its 0.5 mV crossing, and the four-pass grid starts at the 0.5 mV step that holds the transition, so two readings of one transition can lie up to one step apart. The rows hold with the same margin: thresholds_dnl's worst is 0.13907 LSB at ss_1v71_m40 (0.14982 LSB at tt_1v71_m40 before), thresholds_inl's worst is 0.31687 LSB at tt_1v71_m40 (0.31949 LSB), and mc_dnl's mean is 1 in both. At tt_1v80_27 the four-pass sweep prints t01 to t15 = 0.65215, 0.66655, 0.68015, 0.69435, 0.70775, 0.72155, 0.73525, 0.74895, 0.76315, 0.77585, 0.78865, 0.80295, 0.81685, 0.82985, 0.84495 V, an LSB of 13.77143 mV and a largest |DNL| and |INL| of 0.09647 LSB.
-
-The sign-off runs the bench 39 times (9 corners and 30 samples), and the fault 9 more times. CI with the four-pass bench, and earlier runs with the three-pass bench:
+The 19.9 s a run of the two-core CI is twice the 10 s that the budget allows. Divided by the host ratio of 2.3 it comes to about 8.6 s a run, which is an estimate for the budget's host and not a run there. The 30 samples at tt_1v71_m40 make up about half of the bench's time in the two-core CI (963 s of 1,966 s) and 57% in the four-core CI (1,771 s of 3,101 s).
 
 | run | figure |
 |---|---|
-| `.ci/run` on a clean clone at 571b340, eight cores, empty HOME | signoff run 591 s wall and 49.2 CPU minutes (spec 434 s, faults 157 s), CI 662 s, SIGNOFF OPEN with every failure on the pending list |
-| `.ci/run` on a clean clone at 7491e70, eight cores | signoff run 398 s wall and 32.2 CPU minutes (spec 218 s, faults 180 s), CI 471 s, SIGNOFF OPEN with every failure on the pending list |
-| `.ci/run` on a clean clone at 9c9b020, two cores (`taskset -c 0,1`) | signoff run 1,258 s wall and 35.3 CPU minutes (spec 901 s, faults 356 s), CI 1,442 s; the run ended SIGNOFF FAIL only on two pending rows with nothing left under them, which were then removed, and every simulation ran |
+| `.ci/run` on a clean clone at b13050c, four cores (`taskset -c 0-3`), empty HOME | signoff run 3,124 s wall and 197.4 CPU minutes (spec 2,921 s, faults 202 s, 8 of 8 faults caught), CI 3,303 s. SIGNOFF PASS, with thresholds_dnl, thresholds_inl and mc_dnl passing, and `make model-check` passing after it |
+| `.ci/run` on a clean clone at 2687178, two cores (`taskset -c 0,1`), empty HOME | signoff run 5,252 s wall and 172.5 CPU minutes (spec 5,042 s, faults 209 s), CI 5,422 s. SIGNOFF FAIL on the converter's rows and on one fault entry, with thresholds_dnl, thresholds_inl and mc_dnl passing |
+| the project's CI on b09a3d0, whose cells and benches are those of b13050c | signoff run 1,707 s wall and 190.5 CPU minutes, CI 1,827 s, with several simulations at once. It failed only at `make model-check`, on the behavioural model's levels, which b13050c holds |
 
-Not done yet: the bench instantiates the bank and the gain stage, not the top cell. The latch and the ROM hold state, so an operating point of the whole converter from scratch seldom converges by plain Newton iteration. An 11-step DC sweep of vin over 0.60 V to 0.80 V on the extracted tiq_flash4 at tt_1v80_27 took 1,591 Newton iterations, with gmin stepping at 7 of the steps, against about 12 a step for the front end alone (`ngspice -b` of a deck of the whole converter on the netlists that the sign-off extracts at 571b340, with that sweep and `rusage everything`). The ramp bench's levels on the whole converter are compared with these in `doc/tiq_flash4.md` (Static transfer on the slow ramp).
+The project's CI spent 190.5 CPU minutes in its signoff run against 197.4 here, so it runs on a host about as fast as this one. The ratio of 2.3 compares this host with the one on which the budget was set.
+
+Not done yet: the bench instantiates the bank and the gain stage, not the top cell. The latch and the ROM hold state, and a DC sweep of the whole converter costs more Newton iterations a step. An 11-step DC sweep of vin over 0.60 V to 0.80 V on the extracted tiq_flash4 at tt_1v80_27 took 396 Newton iterations, about 36 a step and with no gmin stepping, against about 14 a step for the front end alone. That run is `ngspice -b` of the ramp deck at tt_1v80_27 of `.ci/run` on a clean clone at b13050c, with the sign-off's start-up lines and its control block cut to that sweep and `rusage everything`, in a copy of its folder, and it took 8.6 s on one core. The ramp bench's levels on the whole converter are compared with these in `doc/tiq_flash4.md` (Static transfer on the slow ramp).

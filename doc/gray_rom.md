@@ -31,7 +31,7 @@ Each of the four bit lines bl0 to bl3 (bl0 the least significant) has:
 | w14 | 1001 | bl0, bl3 |
 | w15 | 1000 | bl3 |
 
-The clocks come from one delay line of six inverters (0.42/0.5 um) on clk. `pre` is clk OR the second tap, from a NOR2 and an inverter, so the precharge stops as soon as clk rises and starts only two delay stages after clk falls, once the flip-flops have taken the bit lines. `foot` is clk AND the sixth tap, from a NAND2 and an inverter, so evaluation starts six stages after clk rises, when the word lines have settled, and stops as soon as clk falls, before the precharge starts. The flip-flops have their own clock buffer, clk to ckb to ck, two inverters of two gates each (0.84/1.68 um).
+The clocks come from one delay line of six inverters (0.42/0.55 um) on clk. `pre` is clk OR the second tap, from a NOR2 and an inverter, so the precharge stops as soon as clk rises and starts only two delay stages after clk falls, once the flip-flops have taken the bit lines. `foot` is clk AND the sixth tap, from a NAND2 and an inverter, so evaluation starts six stages after clk rises, when the word lines have settled, and stops as soon as clk falls, before the precharge starts. The delay inverters are drawn 0.55 um long to place the foot's rise. It must come late enough for an undecided latch to have settled on the word lines (`doc/thermo_latch.md`), and early enough for the discharged bit lines to be past their sense inverters well before the falling edge at the ss corners. The flip-flops have their own clock buffer, clk to ckb to ck, two inverters of two gates each (0.84/1.68 um).
 
 | port | direction | layer | place |
 |---|---|---|---|
@@ -44,30 +44,32 @@ bl0 to bl3 and ck carry met2 labels as well, so that the codes bench can probe t
 
 ### Timing in one period
 
-From `signoff sim signoff/tiq_flash4.toml rom_timing -j 6` at 5b60b3f, at tt_1v80_27, times from the clk edge through half the supply:
+From `taskset -c 4 signoff sim signoff/tiq_flash4.toml rom_timing --samples 0 -j 1` on the sources of b13050c, at tt_1v80_27, times from the clk edge through half the supply:
 
 ```
 clk      ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________
-pre      ‾‾‾‾‾‾\_ +0.29 ns: precharge off            ‾‾‾‾‾‾‾‾‾‾\_ +0.92 ns: precharge on
-foot     __________________/‾ +2.09 ns: evaluate ‾‾‾‾\_ +0.26 ns: evaluate ends
+pre      ‾‾‾‾‾‾\_ +0.33 ns: precharge off            ‾‾‾‾‾‾‾‾‾‾\_ +1.11 ns: precharge on
+foot     __________________/‾ +2.56 ns: evaluate ‾‾‾‾\_ +0.28 ns: evaluate ends
 blj      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_ selected line falls         ___/‾ rises past 0.1 VDD
-ck (ff)  ____________________________________________\_ +0.32 ns: flip-flops take obj
+ck (ff)  ____________________________________________\_ +0.34 ns: flip-flops take obj
 d        ======== sample n − 1 =========================== t_cq ==X== sample n ====
 ```
 
-The word lines must have settled by the foot's rise, 1.65 ns (ff_1v89_85) to 2.84 ns (ss_1v71_m40) after the rising edge, which is later than the 1 ns that the latch benches took for it before the ROM existed. The latch_timing bench now runs the extracted ROM on the word lines and reads them when its foot turns on (`doc/thermo_latch.md`). The flip-flops close 0.27 ns to 0.41 ns after the falling edge, and the precharge starts 0.45 ns to 0.83 ns after that (chain_gap_ns of rom_timing), so the captured bit lines do not move under them.
+In the same run the foot rises 2.03 ns (ff_1v89_85) to 3.47 ns (ss_1v71_m40) after the rising edge, and the word lines must have settled by then. The latch_timing bench runs the extracted ROM on the word lines and reads them when its foot turns on (`doc/thermo_latch.md`). The flip-flops close 0.29 ns to 0.44 ns after the falling edge, and the precharge starts 0.59 ns to 1.07 ns after that (chain_gap_ns of rom_timing), so the captured bit lines do not move under them.
 
 ## Layout
 
 ![gray_rom, clock row and bit rows 3 and 2](gray_rom.png)
 
-The picture shows the three lowest rows of `build/gds/gray_rom.gds` (`make picture`). The cell is drawn with `addunit/logic.py` like the latch. The word rows 1 to 15 stand at the bank's pitch, each with w(k) entering at the left at the height of the '01' generator's output and its pull-downs as islands of nfets alone, whose drain and source reach the bit line's and the foot node's met2 columns through tracks of their own. Below word 1 lie four bit rows, bit 0 nearest, with the precharge and keeper pfets, the sense inverter, the foot nfet and the flip-flop, and under them the clock row with the flip-flops' buffer, the delay line and the two gates. Fourteen met2 columns at the left carry vss, vdd, ck, ckb, pre, foot, the four bit lines and the four foot nodes.
+The picture shows the three lowest rows of `build/gds/gray_rom.gds` (`make picture`). The cell is drawn with `addunit/logic.py` like the latch. The word rows 1 to 15 stand at the bank's pitch, each with w(k) entering at the left at the height of the '01' generator's output and its pull-downs as islands of nfets alone, whose drain and source reach the bit line's and the foot node's met2 columns through tracks of their own. Below word 1 lie four bit rows, bit 0 nearest, with the precharge and keeper pfets, the sense inverter, the foot nfet and the flip-flop, and under them the clock row with the flip-flops' buffer, the delay line and the two gates. Fourteen met2 columns at the left carry, from the left edge, ck, ckb, pre, foot, f0, bl0, vss, bl1, f1, f2, bl2, vdd, bl3 and f3.
 
-From `.ci/run` on a clean clone at 5b60b3f, restricted to two cores, DRC (KLayout and Magic), LVS and extraction pass on gray_rom.
+The order of the columns matters because the bit lines run side by side over the whole height of the cell. A held bit line next to one that discharges is pulled down through their coupling, and with two discharging neighbours a held line can fall far enough for its sense inverter to read a 1. With the four bit lines in neighbouring columns, bl1 couples 15.8 fF to bl0 and 14.4 fF to bl2 of its 51 fF of wiring, and the codes bench reads wrong codes at fs_1v89_85 and ff_1v71_85 (`.ci/run` on a clean clone at 2687178, restricted to two cores). Each bit line therefore has only a supply strap or its own foot node beside it. In the extracted netlist of the CI run below, no bit line couples more than 1.7 fF to any one net of another bit (bl1 to f0, 1.66 fF), nor more than 4.6 fF to all of them together (bl1, of its 52.9 fF of wiring).
+
+From `.ci/run` on a clean clone at b13050c, on four cores, DRC (KLayout and Magic), LVS and extraction pass on gray_rom.
 
 | figure | gray_rom |
 |---|---|
-| size (bounding box) | 26.855 um × 164.505 um = 4,417.78 um² |
+| size (bounding box) | 27.155 um × 204.505 um = 5,553.33 um² |
 | devices matched in LVS | 156 (32 pull-downs) |
 | ports | 22 |
 
@@ -79,44 +81,46 @@ From `.ci/run` on a clean clone at 5b60b3f, restricted to two cores, DRC (KLayou
 
 `benches/codes.sp` wires the extracted thermo_latch, onehot_gen and gray_rom by net name and clocks them at 100 MHz. Count n is applied while clk is low before rising edge n, for n = 0 to 15, and a minimum inverter loads each d. The post script `python -m addunit.checks.codes` reads d at rising edge n + 1, in the middle of its output period and where a user captures it, and counts the n whose code is not Table 2's, or whose bits are within 10% of VDD of the midpoint or cross it in the last nanosecond before that edge. It prints code_errors for the locked row code_table, t_cq_ns, the largest delay from the falling clk edge to a changing d within 10% of VDD of its final level, and precharge_gap_ns, the smallest time from the flip-flops' own clock edge (ck falling) to the first discharged bit line rising past 0.1 VDD. Two own rows hold t_cq (at most 3.0 ns) and precharge_gap (at least 0.2 ns) at every locked corner, for review finding R5: d holds for the user's rising edge, and the capture stays ahead of the precharge.
 
-Code errors, t_cq and the gap from the codes runs of `.ci/run` at 5b60b3f, and the foot's delay from `signoff sim signoff/tiq_flash4.toml rom_timing -j 6` at 5b60b3f:
+Code errors, t_cq and the gap from the codes runs of `.ci/run` on a clean clone at b13050c, on four cores, and the foot's delay from `taskset -c 4 signoff sim signoff/tiq_flash4.toml rom_timing --samples 0 -j 1` on the sources of b13050c:
 
 | corner | code errors | t_cq (ns) | precharge gap (ns) | foot after the rising edge (ns) |
 |---|---|---|---|---|
-| tt_1v80_27 | 0 | 0.525 | 0.754 | 2.09 |
-| tt_1v71_m40 | 0 | 0.579 | 0.861 | 2.37 |
-| tt_1v89_85 | 0 | 0.478 | 0.687 | 1.92 |
-| ss_1v71_m40 | 0 | 0.704 | 1.044 | 2.84 |
-| ss_1v71_85 | 0 | 0.664 | 1.011 | 2.79 |
-| ff_1v71_85 | 0 | 0.499 | 0.676 | 1.97 |
-| ff_1v89_85 | 0 | 0.419 | 0.560 | 1.65 |
-| sf_1v71_m40 | 0 | 0.631 | 0.939 | 2.66 |
-| fs_1v89_85 | 0 | 0.477 | 0.662 | 1.87 |
+| tt_1v80_27 | 0 | 0.557 | 0.962 | 2.56 |
+| tt_1v71_m40 | 0 | 0.620 | 1.099 | 2.92 |
+| tt_1v89_85 | 0 | 0.506 | 0.877 | 2.36 |
+| ss_1v71_m40 | 0 | 0.743 | 1.309 | 3.47 |
+| ss_1v71_85 | 0 | 0.704 | 1.281 | 3.43 |
+| ff_1v71_85 | 0 | 0.511 | 0.869 | 2.45 |
+| ff_1v89_85 | 0 | 0.451 | 0.721 | 2.03 |
+| sf_1v71_m40 | 0 | 0.660 | 1.204 | 3.28 |
+| fs_1v89_85 | 0 | 0.521 | 0.850 | 2.29 |
 
-Every count gives its Table 2 code at every corner, and both own rows are met with a wide margin. The bench took 14 s to 15 s a corner on one thread, four runs side by side, in `signoff sim signoff/tiq_flash4.toml codes rom_timing -j 4` on the sources committed at 5b60b3f.
+Every count gives its Table 2 code at every corner, and both own rows are met with a wide margin.
+
+The ROM evaluates late in the high phase, from 2.0 ns to 3.5 ns after the rising edge until just after the falling edge. In the same codes runs the last discharged bit line passes 0.1 VDD at most 4.22 ns after the rising edge (bl3 at ss_1v71_85), 0.78 ns before the falling edge. The benches of the whole converter run with a largest step of 1 ns. In the same CI run the ramp bench finds no missing code and no non-monotonic step at any corner, with a DNL of 0.083 LSB at ss_1v71_85 and 0.117 LSB at ss_1v71_m40, where the ROM evaluates latest, and the clocked_ramp row at ss_1v71_85 has no sample in error.
 
 ### Checks of the figures
 
-- The precharge gap against the drawn delay chain. `benches/rom_timing.sp` runs the extracted ROM alone, with w8 held high so that bl2 and bl3 discharge in every evaluate phase. At tt_1v80_27 the chain puts `pre` through half the supply 0.599 ns after ck falls, and bl3 then rises past 0.1 VDD 0.792 ns after ck falls, against 0.754 ns in the codes bench (5% apart). The chain's 0.599 ns leaves out the bit line's own rise to 0.1 VDD, which is why the gap is 26% longer than it.
-- t_cq against a hand estimate at tt_1v80_27, with the same method as the latch's clk-to-w estimate (single-device DC currents, the extracted node capacitances, the Sakurai–Newton ramp-input form, and no multi-gate simulation). The worst path, d falling, runs through ckb (167 ps), ck (167 ps), the slave's pass gate feeding sj from the master's held output (85 ps) and the output nfet down to 0.1 VDD (50 ps): 0.469 ns against 0.525 ns simulated (ratio 0.89). The rising path gives 0.368 ns against 0.393 ns (0.94). The estimate leaves out, among other things, the slave's feedback nfet that still fights sj while ck falls.
+- The precharge gap against the drawn delay chain. `benches/rom_timing.sp` runs the extracted ROM alone, with w8 held high so that bl2 and bl3 discharge in every evaluate phase. At tt_1v80_27 (the rom_timing run above) the chain puts `pre` through half the supply 0.772 ns after ck falls, and bl3 then rises past 0.1 VDD 0.986 ns after ck falls, against 0.962 ns in the codes bench (2% apart). The chain's 0.772 ns leaves out the bit line's own rise to 0.1 VDD, which is why the gap is 25% longer than it.
+- t_cq against a hand estimate at tt_1v80_27, with the same method as the latch's clk-to-w estimate (single-device DC currents, the node capacitances of the extracted netlist of the CI run above, the Sakurai–Newton ramp-input form, and no multi-gate simulation). The worst path, d falling, runs through ckb (160 ps, 84.5 fF with the 18.9 fF of ck–ckb mutual capacitance counted twice), ck (154 ps, 80.3 fF), the slave's pass gate feeding sj from the master's held output (127 ps, 8.0 fF) and the output nfet down to 0.1 VDD (52 ps, 3.2 fF with the bench's load inverter): 0.493 ns against 0.557 ns simulated (ratio 0.89). The rising path, through ckb (160 ps), the slave's pass nfet (116 ps) and the output pfet up to 0.9 VDD (71 ps), gives 0.347 ns against 0.427 ns (0.81). The simulated figures are the largest delays of each direction in the codes run at tt_1v80_27. The estimate leaves out, among other things, the slave's feedback nfet that still fights sj while ck falls.
 
 ## Planted fault rom_pulldown_open
 
-`tests/faults/rom_pulldown_open.patch` removes, in the layout only, the licon between the gate poly of the pull-down of w8 on bl3 and its contact pad, so the gate floats apart from w8. It is two `[[fault]]` entries: rom_pulldown_open must fail LVS, and rom_pulldown_open_codes must fail the code_table row. On a patched copy, LVS reports that port w8 lacks one nfet gate, and the codes bench at tt_1v80_27 reads count 8 as 0100 in place of 1100. ngspice warns of a singular matrix at the floating gate node and goes on.
+`tests/faults/rom_pulldown_open.patch` removes, in the layout only, the licon between the gate poly of the pull-down of w8 on bl3 and its contact pad, so the gate floats apart from w8. It is two `[[fault]]` entries: rom_pulldown_open must fail LVS, and rom_pulldown_open_codes must fail the code_table row. In the fault runs of the CI run both are caught. LVS reports 81 nets in the layout against 80 in the schematic, port w8 lacking one nfet gate, and the floating gate as an unmatched net. The codes bench reads count 8 as 0100 in place of 1100 at every corner, one code error each, and ngspice warns of a singular matrix at the floating gate node and goes on.
 
 ## Current at 100 MHz
 
-`benches/latch_current.sp` now feeds the latch, the '01' generator and the ROM from their own supplies, with the ROM's outputs loaded by minimum inverters, and steps the thermometer through every count each period (0 up to 15 and back down to 1, 60 periods). From `signoff sim signoff/tiq_flash4.toml latch_current --corner tt_1v89_85 -j 1` at 5b60b3f:
+`benches/latch_current.sp` feeds the latch, the '01' generator and the ROM from their own supplies, with the ROM's outputs loaded by minimum inverters, and steps the thermometer through every count each period (0 up to 15 and back down to 1, 60 periods). From `taskset -c 4 signoff sim signoff/tiq_flash4.toml latch_current --corner tt_1v89_85 -j 1` on the sources of b13050c:
 
 | cell | mean current at tt_1v89_85 (uA) |
 |---|---|
-| thermo_latch | 42.0 |
-| onehot_gen | 4.0 |
-| gray_rom | 93.0 |
-| all three | 139.1 |
+| thermo_latch | 47.2 |
+| onehot_gen | 4.4 |
+| gray_rom | 103.5 |
+| all three | 155.1 |
 
-The front end drew 0.93 mA at tt_1v89_85 in the second review's run, so the blocks behind it leave about 0.93 mA of the supply_current row's 2 mA unused. The ROM's current is mostly the precharge of the discharged bit lines (about 50 fF each, up to four a period), the delay line and the flip-flops' clock.
+The whole converter draws 1.436 mA at tt_1v89_85 in the supply bench of the CI run above, against the supply_current row's 2 mA, and the three blocks take 0.155 mA of it. The ROM's current is mostly the precharge of the discharged bit lines (51 fF to 64 fF of wiring each, up to four a period), the delay line and the flip-flops' clock.
 
 ## Run cost
 
-`.ci/run` on a clean clone at 5b60b3f, restricted to two cores (`taskset -c 0,1`) with an empty HOME, took 2,365 s. Its signoff run took 2,238 s and 68.8 CPU minutes (spec 1,872 s, faults 365 s, 7 of 7 faults caught), below the 90 CPU minutes a run may take. The ROM adds the codes bench and its fault (about 15 s a corner each), and running the extracted ROM in latch_timing and in the undecided bench of that commit, since merged into latch_timing, made those two benches about a third slower.
+The ROM adds the codes bench and its fault to a signoff run. In `.ci/run` on a clean clone at b13050c, on four cores, the codes bench took 18 s to 34 s a corner, four runs side by side, and 21 s to 49 s a corner in the fault run of rom_pulldown_open_codes, two runs side by side. These are times of this host, which is slower than the project's own (the ramp deck at sf_1v71_m40 took 478 CPU s alone here against 206 s there, at an earlier design). rom_timing took 1 s to 5 s a corner in the run above, one corner after another. The whole CI run is costed in `doc/thermo_latch.md` (Run cost).
