@@ -123,4 +123,4 @@ The whole converter draws 1.436 mA at tt_1v89_85 in the supply bench of the CI r
 
 ## Run cost
 
-The ROM adds the codes bench and its fault to a signoff run. In `.ci/run` on a clean clone at b13050c, on four cores, the codes bench took 18 s to 34 s a corner, four runs side by side, and 21 s to 49 s a corner in the fault run of rom_pulldown_open_codes, two runs side by side. These are times of this host, which is slower than the project's own (the ramp deck at sf_1v71_m40 took 478 CPU s alone here against 206 s there, at an earlier design). rom_timing took 1 s to 5 s a corner in the run above, one corner after another. The whole CI run is costed in `doc/thermo_latch.md` (Run cost).
+The ROM adds the codes bench and its fault to a signoff run. In `.ci/run` on a clean clone at b13050c, on four cores, the codes bench took 18 s to 34 s a corner, four runs side by side, and 21 s to 49 s a corner in the fault run of rom_pulldown_open_codes, two runs side by side. These are times of this host, which is slower than the project's own (the ramp deck at sf_1v71_m40 of 8552dab took 468 CPU s alone here against 206 s there). rom_timing took 1 s to 5 s a corner in the run above, one corner after another. The whole CI run is costed in `doc/thermo_latch.md` (Run cost).
