@@ -77,7 +77,7 @@ Findings of the third review
      - The five extracted blocks joined cost about 1.4 CPU seconds a clock cycle at tt, so a ramp at 1/32 LSB a cycle over the whole range, about 580 cycles a direction, costs about 27 CPU minutes a corner and 245 for the nine.
      - High, every landing from the top cell on
      - The ramp is slow only in a window around each DC level found by a pre-pass, and fast between windows, within 7 CPU minutes a corner. The thresholds bench sweeps coarse, then fine near each crossing. The k7 entry on spec:dnl is release-only.
-     - The thresholds bench sweeps 20 mV, then 2 mV over the span of the transitions, then 0.5 mV and 0.1 mV only over the step that holds each transition, and a run costs between a fifth and a quarter of the three-pass sweep's (``doc/front_end.md``, Run cost). The top cell is drawn and signed off as a cell. The ramp bench finds the levels on two triangles with clk low, then crosses a window of four steps at 1/32 LSB a period where each rising and each falling transition is predicted, in one clocked transient (R14), and the rows missing_codes, monotonic, dnl and inl run on it at the nine corners in every signoff run. ``benches/ramp_full.sp`` crosses the whole range in one window each way outside CI, and on the sources of b13050c the windowed levels lie within 0.016 LSB of it at tt_1v80_27. The k7 entry on spec:dnl (``k7_pfet_halved_ramp``) is release-only. No release run was made for this design; the ramp on a patched copy of b13050c fails dnl at tt_1v80_27 and ss_1v71_85, the two corners run (``doc/tiq_flash4.md``, Static transfer on the slow ramp).
+     - The thresholds bench sweeps 20 mV, then 2 mV over the span of the transitions, then 0.5 mV and 0.1 mV only over the step that holds each transition, and a run costs between a fifth and a quarter of the three-pass sweep's (``doc/front_end.md``, Run cost). The top cell is drawn and signed off as a cell. The ramp bench finds the levels on two triangles with clk low, then crosses a window of four steps at 1/32 LSB a period where each rising and each falling transition is predicted, in one clocked transient (R14), and the rows missing_codes, monotonic, dnl and inl run on it at the nine corners in every signoff run. ``benches/ramp_full.sp`` crosses the whole range in one window each way outside CI, and on the sources of b13050c the windowed levels lie within 0.016 LSB of it at tt_1v80_27. The k7 entry on spec:dnl (``k7_pfet_halved_ramp``) is release-only. No release run was made for this design; the ramp on a patched copy of b13050c fails dnl at eight corners, and at sf_1v71_m40 its record repeats a time point at ten digits and is refused (``doc/tiq_flash4.md``, Static transfer on the slow ramp).
    * - R11
      - With t(k) 1 fs from the set-up boundary the latch resolves in about 0.3 ns, well before the ROM's foot turns on, so the word-line runs of the latch_timing bench pass both the clean design and the planted plain reader on l8.
      - Low, case S2

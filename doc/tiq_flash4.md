@@ -116,7 +116,7 @@ The rows missing_codes, monotonic, dnl and inl are met at every corner, and so i
 
 The tests of the plan script (`tests/test_ramp_plan.py`) read levels and lags back from a triangle they write, fail a pre-pass record in which a tk never rises, never falls back or is missing, take the shift from unequal rising and falling crossings in both orders, and check the window's width and grid, the run-up of three times the larger of two unequal lags in both orders, windows that merge where they overlap or where a run-up would reach back, and a schedule that samples each window on its grid and leaves at least a period between edges. The tests of the post script (`tests/test_ramp.py`) run it on records of an ideal converter written through the plan: with and without lag, unequal DNL, INL and hysteresis in both orders, a missing code, a thermometer bubble, drops on the rising ramp, across a move and on the falling ramp, a transition half a step inside and outside each end of a rising and of a falling window, the last transition past its window, d levels 1 mV inside and outside the undecided band, and missing, garbled, short, disordered and inconsistent files.
 
-The fault entry `k7_pfet_halved_ramp` applies the k7_pfet_halved patch, which puts the level of comparator 7 between T4 and T5, and must fail spec:dnl. A fault runs its row's simulations one after another, so this entry repeats the ramp at the nine corners in turn and is left to a release run, with `patience = 2` for the time-out. The entry on spec:thresholds_dnl catches the same patch in every run (`doc/front_end.md`), and in the CI run at b13050c it read 2.8311 LSB at ss_1v71_m40. No release run was made for this design. The ramp bench was run on a copy of the sources of b13050c with the patch applied and its views built by `make views`, with `signoff sim signoff/tiq_flash4.toml ramp --corner C --samples 0 -j 1` at two corners, one core each. At tt_1v80_27 code 6 never appears: the ramp puts T6 and T7 at the same level, 0.69977 V, so missing_codes is 1 and the largest |DNL| 1 LSB, against 0.5. At ss_1v71_85 the same happens, with T6 and T7 at 0.68747 V. The row dnl fails at both, as the entry asks. The two runs took 341 s and 327 s. The other seven corners were not run with the patch.
+The fault entry `k7_pfet_halved_ramp` applies the k7_pfet_halved patch, which puts the level of comparator 7 between T4 and T5, and must fail spec:dnl. A fault runs its row's simulations one after another, so this entry repeats the ramp at the nine corners in turn and is left to a release run, with `patience = 2` for the time-out. The entry on spec:thresholds_dnl catches the same patch in every run (`doc/front_end.md`), and in the CI run at b13050c it read 2.8311 LSB at ss_1v71_m40. No release run was made for this design. The ramp bench was run on a copy of the sources of b13050c with the patch applied and its views built by `make views`, with `signoff sim signoff/tiq_flash4.toml ramp --samples 0 -j 3` at the nine corners, three runs at once on three cores, in 1,215 s. At tt_1v80_27 code 6 never appears: the ramp puts T6 and T7 at the same level, 0.69977 V, so missing_codes is 1 and the largest |DNL| 1 LSB, against 0.5. Eight corners read one missing code and a largest |DNL| of 1.000 to 1.009 LSB, so the row dnl fails there as the entry asks. At sf_1v71_m40 the post script refuses the run's record, since two of its time points print alike at the deck's ten digits (2.393160000e-06 s, a step below 1 fs at a clk edge), so the row is not measured there. The clean design's record at that corner has no such step, but nothing in the deck prevents one (`signoff/pending`, addunit:miss:ramp_record_digits).
 
 ## Clocked ramp at 100 MS/s
 
