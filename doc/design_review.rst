@@ -54,7 +54,7 @@ Findings of the first review
      - With both ramp directions the simulation work was about 105 CPU minutes, over 52 minutes on two cores before build and tests.
      - Medium, every landing
      - The simulation work of one signoff run stays under 90 CPU minutes and the ramp under 1.5 CPU minutes a direction. CI prints its wall time and the CPU minutes of the signoff run, and a two-core run is timed whenever a bench changes.
-     - ``.ci/run`` prints both figures. After R10 and R13 the budget is the architecture's (Budgets): 100 CPU minutes for a signoff run in a two-core CI on the project's host, and 7 for the ramp at a corner, both directions. This design was timed on a host about 2.3 times slower (the architecture's Budgets, Hosts differ): ``.ci/run`` on a clean clone at 2687178 on two cores spent 172.5 CPU minutes in the signoff run and 469 s a corner in the ramp, and the ramp deck at sf_1v71_m40 took 478 CPU s alone (``doc/tiq_flash4.md``, Run cost).
+     - ``.ci/run`` prints both figures. After R10 and R13 the budget is the architecture's (Budgets): 100 CPU minutes for a signoff run in a two-core CI on the project's host, and 7 for the ramp at a corner, both directions. This design was timed on a host about 2.3 times slower (the architecture's Budgets, Hosts differ): ``.ci/run`` on a clean clone at 521ccdd on two cores spent 160.6 CPU minutes in the signoff run and 391 s a corner in the ramp, and the ramp deck at sf_1v71_m40 took 478 CPU s alone (``doc/tiq_flash4.md``, Run cost).
    * - R9
      - Review of the first cells: at ss_1v71_85 on a ramp of 0.42 mV/ns, the extracted tiq_comp_n16p1 (W = 3 um, L = 0.35 um, single-unit second stage) with the two gain-stage inverters lags 9.8 ns, against 7.0 ns as a schematic, which leaves nothing of the 10 ns for the latch's set-up time.
      - High, binding row clocked_ramp
@@ -105,7 +105,7 @@ Findings of the fourth review
      - The plan allowed 80 minutes of CI on two cores, against the specification's 60. A two-core CI on a clean clone at 4fd0afb took 58.9 minutes with no clocked bench yet, with 112.1 CPU minutes in the signoff run, of which the ramp took 71 and the latch benches 25.5.
      - High, every landing from the clocked bench on
      - CI ends within 60 minutes on two cores, so one signoff run stays under 100 CPU minutes with a budget for each bench. The ramp keeps its step of 1/32 LSB and loses clocked cycles. latch_timing and undecided share one bisection.
-     - On the project's host, ``.ci/run`` at c889c05 on two cores took 2,519 s, with the signoff run at 2,401 s and 79.1 CPU minutes, for the former comparators. This design was timed on a host about 2.3 times slower on the ramp deck (the architecture's Budgets, Hosts differ), where ``.ci/run`` on a clean clone at 2687178 on two cores with an empty HOME took 5,422 s, over the 60 minutes, with the signoff run at 5,252 s and 172.5 CPU minutes. Summed over their run folders, the ramp took 4,221 s, latch_timing with the word-line runs 1,067 s, the 99 thresholds runs 1,966 s (mc_dnl runs at three tt corners), supply at most 153 s and codes at most 35 s a corner, and the clocked bench's twenty ramps 2,085 CPU s. A run of the project's own CI on b09a3d0 took 1,827 s with several simulations at once (190.5 CPU minutes in 1,707 s), and no two-core run on the project's host was made for this design (``doc/tiq_flash4.md``, Run cost). The ramp keeps its step of 1/32 LSB with 151 clocked periods a corner.
+     - On the project's host, ``.ci/run`` at c889c05 on two cores took 2,519 s, with the signoff run at 2,401 s and 79.1 CPU minutes, for the former comparators. This design was timed on a host about 2.3 times slower on the ramp deck (the architecture's Budgets, Hosts differ), where ``.ci/run`` on a clean clone at 521ccdd on two cores with an empty HOME took 5,066 s, over the 60 minutes, with the signoff run at 4,890 s and 160.6 CPU minutes. Summed over their run folders, the ramp took 3,516 s, latch_timing with the word-line runs 1,153 s, the 99 thresholds runs 1,835 s (mc_dnl runs at three tt corners), supply at most 145 s and codes at most 28 s a corner, and the clocked bench's twenty ramps 1,972 CPU s. A run of the project's own CI on b09a3d0 took 1,827 s with several simulations at once (190.5 CPU minutes in 1,707 s), and no two-core run on the project's host was made for this design (``doc/tiq_flash4.md``, Run cost). The ramp keeps its step of 1/32 LSB with 151 clocked periods a corner.
    * - R14
      - One-sided ramp windows lose the slowest transition at ss_1v71_m40: one settle cycle after a move of about 1.1 LSB leaves the comparator behind its input, and the transition lands past a short window.
      - High, four binding rows at ss_1v71_m40

@@ -159,7 +159,7 @@ T7 falls between T4 and T5 at every corner. So T6 to T7 is a negative step of mo
 
 ## Run cost
 
-Every time in this section but those of the project's CI was taken on this host, which is slower than the one on which the bench's budget of 10 s a run was set (`doc/tiq_flash4.md`, Run cost). The ramp deck at sf_1v71_m40 took 468 CPU s alone here at 8552dab against 206 s there (architecture, Budgets, Hosts differ), so run times here are about 2.3 times those of that host.
+Every time in this section was taken on this host, which is slower than the one on which the bench's budget of 10 s a run was set (`doc/tiq_flash4.md`, Run cost). The ramp deck at sf_1v71_m40 took 468 CPU s alone here at 8552dab against 206 s there (architecture, Budgets, Hosts differ), so run times here are about 2.3 times those of that host.
 
 Wall times of one run, each `ngspice -b` of the CI's own deck at 4e5a041, which is the same file as at b13050c, with the sign-off's start-up lines, in a copy of its folder, pinned to one core of a machine busy with other jobs, in two rounds that interleave the five decks:
 
@@ -175,23 +175,15 @@ Each of the five gives the post script's levels of the CI run at its corner to t
 
 Decks cut down from the tt_1v80_27 deck and run the same way, twice each, show where the time goes. Start-up, which reads and expands the extracted netlists, takes 1.8 s to 2.5 s. One dc command of 120 steps took 8.2 s to 9.2 s with the sparse solver and 5.0 s to 5.4 s with KLU. Twenty dc commands of 6 steps each, the same 120 steps, took 16.9 s to 18.6 s and 7.6 s to 10.3 s, so each dc command costs about 0.5 s to start with the sparse solver and about 0.2 s with KLU. The bench has 32 dc commands, so that start is a large part of a run with the sparse solver.
 
-The sign-off runs the bench 99 times (9 corners, and 30 samples at each of the three tt corners), and the fault 9 more times. A run's time is read from its folder, from the writing of the deck to the end of the post script. In `.ci/run` on a clean clone at 2687178, restricted to two cores, with the deck, bank and gain stage of b13050c and the same levels, the 99 runs took 1,966 s, 19.9 s a run. In `.ci/run` on a clean clone at b13050c, on four cores, they took 3,101 s, 31.3 s a run. That run is not the two-core budget's run. It ran several simulations at once on its four cores, and each run took longer than in the two-core CI.
+The sign-off runs the bench 99 times (9 corners, and 30 samples at each of the three tt corners), and the fault 9 more times. A run's time is read from its folder, from the writing of the deck to the end of the post script. In `.ci/run` on a clean clone at 521ccdd, restricted to two cores with nothing else running, the 99 runs took 1,835 s, 18.5 s a run. In `.ci/run` on a clean clone at b13050c, on four cores, they took 3,101 s, 31.3 s a run, with several simulations at once and other jobs on the host's other cores, so each run took longer than in the two-core CI.
 
-| runs | two-core CI at 2687178 (s) | four-core CI at b13050c (s) |
+| runs | two-core CI at 521ccdd (s) | four-core CI at b13050c (s) |
 |---|---|---|
-| six warm corners | 9.0 to 16.0 | 10.7 to 25.3 |
-| three corners at −40 C | 25.0 to 39.1 | 35.8 to 40.6 |
-| 60 samples at tt_1v80_27 and tt_1v89_85 | 8.5 to 21.0 | 9.2 to 27.7 |
-| 30 samples at tt_1v71_m40 | 21.2 to 48.6 | 38.2 to 80.6 |
+| six warm corners | 10.6 to 15.8 | 10.7 to 25.3 |
+| three corners at −40 C | 21.4 to 31.2 | 35.8 to 40.6 |
+| 60 samples at tt_1v80_27 and tt_1v89_85 | 8.6 to 20.5 | 9.2 to 27.7 |
+| 30 samples at tt_1v71_m40 | 24.6 to 43.4 | 38.2 to 80.6 |
 
-The 19.9 s a run of the two-core CI is twice the 10 s that the budget allows. Divided by the host ratio of 2.3 it comes to about 8.6 s a run, which is an estimate for the budget's host and not a run there. The 30 samples at tt_1v71_m40 make up about half of the bench's time in the two-core CI (963 s of 1,966 s) and 57% in the four-core CI (1,771 s of 3,101 s).
-
-| run | figure |
-|---|---|
-| `.ci/run` on a clean clone at b13050c, four cores (`taskset -c 0-3`), empty HOME | signoff run 3,124 s wall and 197.4 CPU minutes (spec 2,921 s, faults 202 s, 8 of 8 faults caught), CI 3,303 s. SIGNOFF PASS, with thresholds_dnl, thresholds_inl and mc_dnl passing, and `make model-check` passing after it |
-| `.ci/run` on a clean clone at 2687178, two cores (`taskset -c 0,1`), empty HOME | signoff run 5,252 s wall and 172.5 CPU minutes (spec 5,042 s, faults 209 s), CI 5,422 s. SIGNOFF FAIL on the converter's rows and on one fault entry, with thresholds_dnl, thresholds_inl and mc_dnl passing |
-| the project's CI on b09a3d0, whose cells and benches are those of b13050c | signoff run 1,707 s wall and 190.5 CPU minutes, CI 1,827 s, with several simulations at once. It failed only at `make model-check`, on the behavioural model's levels, which b13050c holds |
-
-The project's CI spent 190.5 CPU minutes in its signoff run against 197.4 here, so it runs on a host about as fast as this one. The ratio of 2.3 compares this host with the one on which the budget was set.
+The 18.5 s a run of the two-core CI is above the 10 s that the budget allows. Divided by the host ratio of 2.3 it comes to about 8.0 s a run, which is an estimate for the budget's host and not a run there. The 30 samples at tt_1v71_m40 make up about half of the bench's time in the two-core CI (931 s of 1,835 s) and 57% in the four-core CI (1,771 s of 3,101 s). The whole CI run and its budget are costed once, in `doc/tiq_flash4.md` (Run cost).
 
 Not done yet: the bench instantiates the bank and the gain stage, not the top cell. The latch and the ROM hold state, and a DC sweep of the whole converter costs more Newton iterations a step. An 11-step DC sweep of vin over 0.60 V to 0.80 V on the extracted tiq_flash4 at tt_1v80_27 took 396 Newton iterations, about 36 a step and with no gmin stepping, against about 14 a step for the front end alone. That run is `ngspice -b` of the ramp deck at tt_1v80_27 of `.ci/run` on a clean clone at b13050c, with the sign-off's start-up lines and its control block cut to that sweep and `rusage everything`, in a copy of its folder, and it took 8.6 s on one core. The ramp bench's levels on the whole converter are compared with these in `doc/tiq_flash4.md` (Static transfer on the slow ramp).

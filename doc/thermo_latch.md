@@ -225,4 +225,4 @@ Wall times of one run on one thread, two runs side by side, from the runs on the
 
 latch_timing runs at every corner in `signoff run`. A corner holds at most 210 transients: in each of the six groups, 23 trials, one clk-to-w run and eleven word-line runs. 178 or 179 of them are run in the CI run, since the others repeat an applied edge (Steps of the edge). The step stays at its 50 ps maximum over most of a run, so the cost of a run follows its length. Each run starts the earlier of its clk edge and its tk edge 100 ps in and ends 50 ps after the instant it reads last. The deck solves with KLU and, below 0 C, goes straight to gmin stepping for the operating point; its comments give the reasons. In the CI run at b13050c the nine corners took 113 s to 166 s each, four runs side by side. The copies of the deck that read at 1 ns took 129 s to 270 s a corner, and those with exact corner times 135 s to 230 s, one at a time on a core of their own, most of them while the CI run used four others.
 
-`.ci/run` on a clean clone at b13050c, on four cores of this host, took 3,303 s. Its signoff run took 3,124 s and 197.4 CPU minutes (spec 2,921 s, faults 202 s, 8 of 8 faults caught). The project's CI on b09a3d0, whose sources differ from b13050c only in the behavioural model's levels, took 1,827 s, with 1,707 s wall and 190.5 CPU minutes in its signoff run, so it ran several simulations at once. The 100 CPU minutes that one signoff run may take (`doc/design_review.rst`, R13) are judged on a two-core run on the budget's host. On this host `.ci/run` on a clean clone at 2687178, restricted to two cores, spent 172.5 CPU minutes in its signoff run and took 5,422 s, over the 60 minutes; divided by the ramp deck's ratio of 2.3 that is about 75 CPU minutes, an estimate and not a run on that host (`doc/tiq_flash4.md`, Run cost).
+The whole CI run and its budget are costed once, in `doc/tiq_flash4.md` (Run cost).

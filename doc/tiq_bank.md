@@ -108,7 +108,7 @@ The comparator with the fewest pfet units has two of them, and (12, 2) is the on
 
 The times below were taken on a host that is slower than the one the budgets in `doc/tiq_flash4.md` (Run cost) were timed on. The ramp deck at sf_1v71_m40 took 468 CPU s alone here at 8552dab against 206 s there (architecture, Budgets, Hosts differ), so times on this host are about 2.3 times those of the budget's host.
 
-`.ci/run` on a clean clone at b13050c, on four cores, took 3,303 s and ended in `SIGNOFF PASS`, with `make model-check` passing after it. Signoff run took 3,124 s wall and 197.4 CPU minutes. The checks that cover the bank took little of it: drc 22 s, lvs and pex 10 s each, and the three faults above ran within the faults check's 202 s. The project's CI on b09a3d0, whose cells and benches are those of b13050c, spent 190.5 CPU minutes in its signoff run against the 197.4 above, so it runs on a host about as fast as this one. `.ci/run` on a clean clone at 2687178, restricted to two cores, has the same bank and took 5,422 s, with 5,252 s and 172.5 CPU minutes for signoff run.
+In `.ci/run` on a clean clone at b13050c, on four cores, the checks that cover the bank took little of the run: drc 22 s, lvs and pex 10 s each, and the three faults above ran within the faults check's 202 s. The whole run and its budget are costed once, in `doc/tiq_flash4.md` (Run cost).
 
 `taskset -c 0,1 make vin-capacitance` took 30 s wall and 0.5 CPU minutes, with the GDS already built.
 

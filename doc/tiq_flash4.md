@@ -226,7 +226,7 @@ That CI run took 3,303 s, with the signoff run at 3,124 s and 197.4 CPU minutes 
 
 The project's own CI on b09a3d0, whose sources differ from those of b13050c only in the model's levels, took 1,827 s in all, with the signoff run at 1,707 s wall and 190.5 CPU minutes, so it ran several simulations at once and is not a two-core run. It failed only at `make model-check`, because the model's levels in `designs/tiq_flash4.model.csv` were not yet those of this design.
 
-The two-core run of this design is `.ci/run` on a clean clone at 2687178, restricted to two cores (`taskset -c 0,1`) with an empty HOME, on this host. Its comparators, bank, gain stage, latch and benches are those of b13050c; its ROM had the same delay line with inverters of L = 0.5 um and another order of columns. It took 5,422 s, with the signoff run at 5,252 s and 172.5 CPU minutes, so on this host two cores miss the 60 minutes. Summed over its run folders, the ramp took 4,221 s (at most 557 s a corner), latch_timing 1,067 s, the 99 thresholds runs 1,966 s (19.9 s a run), supply at most 153 s and codes at most 35 s a corner, and the clocked bench's twenty ramps 2,085 CPU s. Divided by the ramp deck's ratio of 2.3, each comes within its budget: the ramp 1,835 s of 2,400 s, latch_timing 464 s of 900 s, the clocked ramps 907 CPU s of 1,260 s, thresholds 8.7 s of 10 s a run, supply 67 s of 90 s and codes 15 s of 20 s a corner, and the signoff run's 172.5 CPU minutes become about 75 of the 100 allowed. That ratio is of one deck run alone, so these quotients are estimates, not timings. No two-core run on the budget's host was made for this design.
+The two-core run of this design is `.ci/run` on a clean clone at 521ccdd, restricted to two cores (`taskset -c 0,1`) with an empty HOME, on this host, with nothing else running. It ended SIGNOFF PASS, with `make model-check` passing after it, and took 5,066 s, with the signoff run at 4,890 s wall and 160.6 CPU minutes (spec 4,627 s, faults 262 s), so on this host two cores miss the 60 minutes. Summed over its run folders, the ramp took 3,516 s (at most 452 s a corner), latch_timing 1,153 s, the 99 thresholds runs 1,835 s (18.5 s a run), supply at most 145 s and codes at most 28 s a corner, and the clocked bench's twenty ramps 1,972 CPU s. Divided by the ramp deck's ratio of 2.3, each comes within its budget: the ramp 1,529 s of 2,400 s, latch_timing 501 s of 900 s, the clocked ramps 857 CPU s of 1,260 s, thresholds 8.0 s of 10 s a run, supply 63 s of 90 s and codes 12 s of 20 s a corner, and the signoff run's 160.6 CPU minutes become about 70 of the 100 allowed. That ratio is of one deck run alone, so these quotients are estimates, not timings. No two-core run on the budget's host was made for this design.
 
 ## Not done yet
 
