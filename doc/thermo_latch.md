@@ -1,6 +1,6 @@
 # Thermometer latch and '01' generator
 
-The thermometer latch samples t1 to t15 at the rising edge of clk and holds them while clk is high, when the ROM evaluates. Its closing is the converter's sampling instant. The '01' generator turns the latched thermometer into one word line, w(k) for count k, and none for count 0. Both cells are drawn in rows at the bank's pitch, so that the top cell can abut them to the gain stage and to each other.
+The thermometer latch samples t1 to t15 at the rising edge of clk and holds them while clk is high, when the ROM evaluates. Its closing decides which thermometer is converted. Each bit arrives one front-end lag after vin crosses its level (Front-end lag and the clocked budget, below), and the lag differs from bit to bit, so the code is that of vin up to one lag before the rising edge, at the cold corners more than a period before it, and vin must be steady for that long before the edge. The '01' generator turns the latched thermometer into one word line, w(k) for count k, and none for count 0. Both cells are drawn in rows at the bank's pitch, so that the top cell can abut them to the gain stage and to each other.
 
 ## Circuits
 
