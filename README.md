@@ -92,6 +92,6 @@ The LEF abstract is a CLASS BLOCK macro of the cell's size, 91.11 um by 204.505 
 
 The xschem symbol is found by adding `build/xschem` to xschem's library path (`append XSCHEM_LIBRARY_PATH :<repository>/build/xschem` in a user xschemrc, or `XSCHEM_USER_LIBRARY_PATH` with the kit's xschemrc), and is then placed like any other symbol. vin and clk are on the left, d0 to d3 on the right, vdd on top and vss at the bottom. It netlists as a call only, for example `x1 ain ck q0 q1 q2 q3 avdd avss tiq_flash4`, so the testbench includes `tiq_flash4.spice`, `tiq_bank.spice`, `gain_stage.spice`, `thermo_latch.spice`, `onehot_gen.spice` and `gray_rom.spice` from `build/spice/` (the bank's file holds the comparators), or the extracted netlist from `signoff extract`.
 
-The behavioural model samples vin at the rising edge of clk and puts the Gray code of the count on d3 to d0 t_cq after the following falling edge. The model has no front-end lag. The converter converts vin as it was up to one front-end lag before the edge (`doc/thermo_latch.md`, Front-end lag and the clocked budget). vin is a real variable port (`input var real vin`), so the model is compiled as SystemVerilog (`iverilog -g2012 testbench.v build/verilog/tiq_flash4.v`) and vin is driven from a `real` in the testbench. The transition levels T01 to T15 (V) and T_CQ (ns) are parameters whose defaults are the ramp and codes benches' figures at tt_1v80_27, named with their run in the file's header, and an instance can override them, for example `tiq_flash4 #(.T_CQ(0.6)) adc (...)`. vdd and vss are ports only when `USE_POWER_PINS` is defined, and the model does not use them. Its outputs are unknown until the first falling edge after a rising edge.
+The behavioural model samples vin at the rising edge of clk and puts the Gray code of the count on d3 to d0 t_cq after the following falling edge. The model has no front-end lag. The converter converts vin as it was up to one front-end lag before the rising edge (`doc/thermo_latch.md`, Front-end lag and the clocked budget). vin is a real variable port (`input var real vin`), so the model is compiled as SystemVerilog (`iverilog -g2012 testbench.v build/verilog/tiq_flash4.v`) and vin is driven from a `real` in the testbench. The transition levels T01 to T15 (V) and T_CQ (ns) are parameters whose defaults are the ramp and codes benches' figures at tt_1v80_27, named with their run in the file's header, and an instance can override them, for example `tiq_flash4 #(.T_CQ(0.6)) adc (...)`. vdd and vss are ports only when `USE_POWER_PINS` is defined, and the model does not use them. Its outputs are unknown until the first falling edge after a rising edge.
 
 The comparator cells and their figures are described in `doc/comparator.md`, the bank in `doc/tiq_bank.md`, the gain stage and the front end's thresholds in `doc/front_end.md`, the thermometer latch and the '01' generator in `doc/thermo_latch.md`, the ROM and its output register in `doc/gray_rom.md`, the whole converter in `doc/tiq_flash4.md`, the sizing in `doc/sizing.md`, the unit study in `doc/unit_study.md`, and the design review with its coverage in `doc/design_review.rst`.

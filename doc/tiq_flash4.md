@@ -192,7 +192,7 @@ The current at tt_1v89_85 by block, against the 2 mA row:
 
 - The LEF abstract (`build/lef/tiq_flash4.lef`, `addunit/lef.py`) is read from the GDS. Each port's PIN is the merged metal under its labels in the top cell, cut into rectangles, and the rest of the drawn metal is OBS, rectangle by rectangle. To give the abstract the usual origin, the top cell's contents are moved by 51.325 um in y so that its lower-left corner lies at (0, 0), and every met3 supply strap carries a label of its net, so that vdd and vss are PINs on all 13 of their straps. The writer refuses a port with no label on metal, a label with no metal under it, two ports on one piece of metal, a cell away from the origin and a slanted edge.
 - The xschem symbol (`build/xschem/tiq_flash4.sym`, `addunit/symbol.py`) has its pins in the port order, each numbered, and netlists as a subcircuit call only.
-- The behavioural model (`build/verilog/tiq_flash4.v`, `addunit/model.py`) samples the real input at the rising edge of clk and gives the Gray code t_cq after the following falling edge. The model has no front-end lag. The converter converts vin as it was up to one front-end lag before the edge (`doc/thermo_latch.md`, Front-end lag and the clocked budget). Its default levels and t_cq are the ramp and codes benches' figures at tt_1v80_27, kept in `designs/tiq_flash4.model.csv` with the run that made them, since the views are built before signoff.
+- The behavioural model (`build/verilog/tiq_flash4.v`, `addunit/model.py`) samples the real input at the rising edge of clk and gives the Gray code t_cq after the following falling edge. The model has no front-end lag. The converter converts vin as it was up to one front-end lag before the rising edge (`doc/thermo_latch.md`, Front-end lag and the clocked budget). Its default levels and t_cq are the ramp and codes benches' figures at tt_1v80_27, kept in `designs/tiq_flash4.model.csv` with the run that made them, since the views are built before signoff.
 
 | view | tried in | result |
 |---|---|---|
